@@ -1,0 +1,60 @@
+# reach-buffer build and checks
+
+CELLS := bias first_stage second_stage fourth_stage third_stage trim_dac trim_switch
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists logic logic-bench test signoff pending own-tests clean
+
+all: netlists logic
+	signoff sim signoff/buffer.toml follower --corner tt
+
+# Leaf netlists from the schematics
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
+
+# Trim search for Icarus and for d_cosim
+logic: build/logic/trim_search_tb.vvp build/logic/trim_search_reset_tb.vvp build/logic/trim_search_cosim.vvp
+
+build/logic/trim_search_tb.vvp: rtl/trim_search.sv tb/trim_search_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s trim_search_tb $^
+
+build/logic/trim_search_reset_tb.vvp: rtl/trim_search.sv tb/trim_search_reset_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s trim_search_reset_tb $^
+
+build/logic/trim_search_cosim.vvp: tb/trim_search_cosim.sv rtl/trim_search.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s trim_search_cosim $^
+
+logic-bench: build/logic/trim_search_tb.vvp build/logic/trim_search_reset_tb.vvp
+	vvp -n build/logic/trim_search_tb.vvp
+	vvp -n build/logic/trim_search_reset_tb.vvp
+
+# Sign-off of every configuration, then the pending list and the own tests
+test: netlists logic
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) -s pending; \
+	$(MAKE) -s own-tests || status=1; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+own-tests:
+	@echo "== own tests"
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

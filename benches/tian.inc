@@ -1,0 +1,24 @@
+* Loop gain by double injection
+.control
+ac dec 20 0.01 1e9
+alterparam loop_v=0
+alterparam loop_i=1
+reset
+ac dec 20 0.01 1e9
+
+* Combine the voltage and the current injection
+let loop_tv = -ac1.v(loop_r)/ac1.v(loop_f)
+let loop_ti = -ac2.i(vloop)/(ac2.i(vloop)-1)
+let loop = (loop_tv*loop_ti-1)/(loop_tv+loop_ti+2)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+
+* Read gain, crossover and margin
+meas ac gain_db find loop_db at=0.01
+meas ac crossover_hz when loop_db=0 fall=1
+meas ac phase_at_crossover find loop_phase when loop_db=0 fall=1
+let ugb_mhz = crossover_hz/1e6
+* Wrap the phase into (-360, 0], since a loop that starts as a differentiator begins near +90
+let pm_deg = 180+phase_at_crossover-360*ceil(phase_at_crossover/360)
+print ugb_mhz pm_deg
+.endc
