@@ -5,19 +5,25 @@
 vfast vdd_fast 0 pwl(0 0 10u {vdd})
 vslow vdd_slow 0 pwl(0 0 1m {vdd})
 vin src 0 0.9
-rsource src in 10k
 
-xfast vdd_fast 0 in out_fast 0 0 0 0 0 0 0 decision_fast buffer
-xslow vdd_slow 0 in out_slow 0 0 0 0 0 0 0 decision_slow buffer
+* Each buffer has its own source resistance, because an unpowered buffer loads its input
+rsource_fast src in_fast 10k
+rsource_slow src in_slow 10k
+
+xfast vdd_fast 0 in_fast out_fast 0 0 0 0 0 0 0 decision_fast buffer
+xslow vdd_slow 0 in_slow out_slow 0 0 0 0 0 0 0 decision_slow buffer
 cload_fast out_fast 0 100p
 cload_slow out_slow 0 100p
 
 .control
 tran 50n 1.1m 0 200n
 
-* Last exit from 1 mV of the input, counted from the end of each ramp
-let fast_error = abs(v(out_fast)-v(in))
-let slow_error = abs(v(out_slow)-v(in))
+* Last exit from 1 mV of the settled output, counted from the end of each ramp
+* The untrimmed offset can exceed 1 mV, so the band is centred on the settled value
+meas tran fast_settled find v(out_fast) at=1.09m
+meas tran slow_settled find v(out_slow) at=1.09m
+let fast_error = abs(v(out_fast)-fast_settled)
+let slow_error = abs(v(out_slow)-slow_settled)
 meas tran fast_in when fast_error=1m fall=last
 meas tran slow_in when slow_error=1m fall=last
 let startup_fast_us = (fast_in-10u)*1e6

@@ -47,7 +47,8 @@ proc figure {log name} {
 
 set header "* trim search\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n.include \"$root/spice/buffer.spice\"\n"
 
-# ngspice lowers the case of sim_args, so the logic is linked into the run folder
+# ngspice lowers the case of sim_args, so the logic is linked into the run folder, where ngspice runs
+cd $folder
 file delete [file join $folder trim_search.vvp]
 file link -symbolic [file join $folder trim_search.vvp] $vvp
 
