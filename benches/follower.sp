@@ -17,11 +17,16 @@ cload_low out_low 0 100p
 cload_mid out_mid 0 100p
 cload_high out_high 0 100p
 
+* Error of each buffer 50 us after the ramp, each printed and judged
 .control
 tran 20n 60u 0 20n
 meas tran out_low find v(out_low) at=59u
 meas tran out_mid find v(out_mid) at=59u
 meas tran out_high find v(out_high) at=59u
-let error_mv = 1000*max(max(abs(out_low-0.7), abs(out_mid-0.9)), abs(out_high-1.1))
+let error_mv = 1000*abs(out_low-0.7)
+print error_mv
+let error_mv = 1000*abs(out_mid-0.9)
+print error_mv
+let error_mv = 1000*abs(out_high-1.1)
 print error_mv
 .endc

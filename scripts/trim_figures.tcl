@@ -71,6 +71,44 @@ proc trim_figures::worst_offset {records} {
     return $worst
 }
 
+# The code whose closed-loop offset is smallest
+proc trim_figures::best_code {records} {
+    set best {}
+    foreach record $records {
+        lassign $record code offset
+        if {$best eq {} || abs($offset) < $smallest} {
+            set best [expr {int($code)}]
+            set smallest [expr {abs($offset)}]
+        }
+    }
+    if {$best eq {}} {
+        error "no codes to choose from"
+    }
+    return $best
+}
+
+# Signed code from the six trim levels, sign first
+proc trim_figures::code_from_levels {levels supply} {
+    if {[llength $levels] != 6} {
+        error "expected 6 trim levels, got [llength $levels]"
+    }
+    set bits {}
+    foreach level $levels {
+        if {$level < 0.1 * $supply} {
+            lappend bits 0
+        } elseif {$level > 0.9 * $supply} {
+            lappend bits 1
+        } else {
+            error "trim level $level V is neither low nor high at $supply V"
+        }
+    }
+    set magnitude 0
+    foreach bit [lrange $bits 1 end] {
+        set magnitude [expr {2 * $magnitude + $bit}]
+    }
+    return [expr {[lindex $bits 0] ? -$magnitude : $magnitude}]
+}
+
 proc trim_figures::main {kind path} {
     switch -- $kind {
         dac {

@@ -92,11 +92,7 @@ if {[figure $log done_level] < $supply / 2} {
     puts stderr "Error: the search did not finish"
     exit 1
 }
-set magnitude 0
-foreach name {bit4 bit3 bit2 bit1 bit0} {
-    set magnitude [expr {2 * $magnitude + ([figure $log $name] > $supply / 2)}]
-}
-set found [expr {[figure $log bit5] > $supply / 2 ? -$magnitude : $magnitude}]
+set found [trim_figures::code_from_levels [lmap name {bit5 bit4 bit3 bit2 bit1 bit0} {figure $log $name}] $supply]
 
 # Sweep every code with the loop closed
 set handle [open [file join $root benches trim_dac.sp] r]
@@ -106,8 +102,11 @@ set sweep [regsub {^[^\n]*\n} $sweep ""]
 set sweep [string map [list "../spice/buffer.spice" "$root/spice/buffer.spice"] $sweep]
 set log [run_deck $folder sweep "* trim sweep\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n$sweep\n.end"]
 set records [trim_figures::read_records [file join $folder sweep.log] trim_code 2]
-set best [lindex [lsort -real -index 1 [lmap record $records {list [lindex $record 0] [expr {abs([lindex $record 1])}]}]] 0 0]
-set best [expr {int($best)}]
+if {[llength $records] != 63} {
+    puts stderr "Error: the sweep gave [llength $records] codes, not 63"
+    exit 1
+}
+set best [trim_figures::best_code $records]
 
 puts "found_code = $found"
 puts "best_code = $best"

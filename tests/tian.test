@@ -38,4 +38,11 @@ test tian-known-loop {gain, crossover and margin of a known loop} -body {
          [expr {abs([dict get $found pm_deg] - $margin) < 0.5}]
 } -result {1 1 1}
 
+test tian-positive-feedback {the same loop with its sign swapped has a negative margin} -body {
+    set found [figures [file join $here cases tian_positive.sp]]
+    lassign [expected] gain crossover margin
+    list [expr {abs([dict get $found ugb_mhz] / $crossover - 1) < 0.01}] \
+         [expr {abs([dict get $found pm_deg] - ($margin - 180)) < 0.5}]
+} -result {1 1}
+
 cleanupTests

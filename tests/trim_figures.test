@@ -64,4 +64,27 @@ test offset-short {a sweep with missing conditions fails} -body {
     trim_figures::main offset [file join $cases trim_conditions_short.log]
 } -returnCodes error -match glob -result {expected 9 trim conditions*}
 
+test best-code {the best code has the smallest offset magnitude, in either order} -body {
+    list [trim_figures::best_code {{-2 -0.4e-3} {-1 0.1e-3} {0 0.5e-3}}] \
+         [trim_figures::best_code {{0 0.5e-3} {-1 -0.3e-3} {-2 0.2e-3}}]
+} -result {-1 -2}
+
+test best-code-empty {no codes fail} -body {
+    trim_figures::best_code {}
+} -returnCodes error -result {no codes to choose from}
+
+test levels-negative {sign and magnitude levels give a signed code} -body {
+    list [trim_figures::code_from_levels {1.8 0 0 1.8 1.8 0} 1.8] \
+         [trim_figures::code_from_levels {0 1.62 0 0 0 1.62} 1.62] \
+         [trim_figures::code_from_levels {1.8 0 0 0 0 0} 1.8]
+} -result {-6 17 0}
+
+test levels-undecided {a level between the rails fails} -body {
+    trim_figures::code_from_levels {0 0.9 0 0 0 0} 1.8
+} -returnCodes error -match glob -result {trim level 0.9 V is neither*}
+
+test levels-short {a missing level fails} -body {
+    trim_figures::code_from_levels {0 0 0 0 0} 1.8
+} -returnCodes error -match glob -result {expected 6 trim levels*}
+
 cleanupTests

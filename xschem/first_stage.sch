@@ -53,9 +53,9 @@ C {lab_pin.sym} 1120 -160 0 1 {name=l15 sig_type=std_logic lab=vss}
 T {120 um2 per device sets the input offset.
 W/L 30 keeps the pair in weak inversion (gm/Id near 26 at 27 C).} 1230 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 40 0 0 {name=M2a
-W=28
+W=56
 L=20
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -70,14 +70,14 @@ C {lab_pin.sym} 180 40 0 0 {name=l16 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 220 10 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 70 0 1 {name=l18 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 220 40 0 1 {name=l19 sig_type=std_logic lab=vdd}
-T {560 um2 keeps the mirror's mismatch well below the pair's.
-Its pole sits near a tenth of the unity-gain frequency, so
-the doublet costs about 7 degrees of margin.
+T {1120 um2, W/L 2.8. The low overdrive keeps the mirror saturated
+with n1 only 0.3 V below vdd (fs, 85 C), and its pole sits
+near a tenth of the unity-gain frequency.
 pfet_01v8_lvt needs 7 um per finger.} 330 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 40 0 0 {name=M2b
-W=28
+W=56
 L=20
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -92,9 +92,9 @@ C {lab_pin.sym} 1080 40 0 0 {name=l20 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 1120 10 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 70 0 1 {name=l22 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1120 40 0 1 {name=l23 sig_type=std_logic lab=vdd}
-T {560 um2 keeps the mirror's mismatch well below the pair's.
-Its pole sits near a tenth of the unity-gain frequency, so
-the doublet costs about 7 degrees of margin.
+T {1120 um2, W/L 2.8. The low overdrive keeps the mirror saturated
+with n1 only 0.3 V below vdd (fs, 85 C), and its pole sits
+near a tenth of the unity-gain frequency.
 pfet_01v8_lvt needs 7 um per finger.} 1230 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=Mt
 W=5

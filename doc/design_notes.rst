@@ -1,0 +1,31 @@
+Design notes
+============
+
+Each note is a failure met while the buffer was built, with its cause and its fix.
+
+Regular PMOS loads at 1.62 V
+   The fourth stage's diode loads were first pfet_01v8. Their threshold is 1.0 V at tt and 1.14 V at ss and -40 C, so at 1.62 V the fourth stage's outputs sat near 0.5 V and its pair left saturation. The loads, the third stage's source and its copy device are now pfet_01v8_lvt, which needs 7 um per finger.
+
+Second stage railed
+   With the second stage's trip point far above the first stage's natural n1, the operating point settled with n2 at vdd and the fourth stage's n2 device in triode. The loop then closed through the fourth stage alone, a second and false working point. The second stage is now a pfet_01v8_lvt whose gate voltage at 0.2 uA lies near the mirror's, and n1 and n2 sit within a few millivolts of each other.
+
+Oscillation near 3 MHz with a clean Bode plot
+   The follower oscillated in transient while the loop gain at its feedback input showed 67 degrees of margin. The loop broken there still held the second stage's own loop, which was unstable. The fourth stage's input capacitance does not load n2, because the pair's tail node follows both gates, so the second stage's unity-gain frequency reached the inner loop's crossover. A MOS capacitor on n2 slows it. The inner_loop bench and the transient benches now cover this, because the loop gain alone does not.
+
+Unity-gain frequency half of gm1/Cc
+   The mirror's pole lies below the unity-gain frequency, and above it only the direct half of the pair's current reaches n1. Cc was reduced to 1.2 pF, and the mirror was made large enough that its pole sits near a tenth of the unity-gain frequency, where its doublet costs about 7 degrees.
+
+Offset drift at fs and 85 C
+   After the second stage's device was shortened to lighten n1, n1 sat 0.26 V below vdd at fs and 85 C and the mirror's output device left saturation. The trimmed offset then moved by 2.3 mV between 27 and 85 C. The mirror now runs at a lower overdrive (W/L 2.8) and the second stage's device has L=8, which keeps the mirror saturated and the drift near 0.2 mV.
+
+Bias start-up at -40 C
+   At ss and fs, -40 C and 1.62 V, the beta multiplier stayed near zero current for more than 30 us, because pbias lagged vdd during the ramp and the start-up detector never fired. A 0.8 pF cap_mim_m3_1 from pbias to vdd holds pbias at vdd during the ramp, and the detector device is a low-threshold one.
+
+Model check at ss
+   A pfet_01v8 of W=0.42 and L=20, and an nfet_01v8 of the same size, fail the kit's parameter check at ss (negative Pclm), which stops the operating point. The start-up device uses L=8 and the DAC units use W=0.5.
+
+Start-up bench loaded by the other buffer
+   The start-up bench first fed both buffers from one source resistor. The buffer whose supply was still ramping loaded the shared input, so the other output seemed to settle in 400 us. Each buffer now has its own source resistance.
+
+xschem left the subcircuit commented out
+   The project's xschemrc set ``top_subckt``, which xschem 3.4.7 ignores, so every netlist came out with ``**.subckt``. The variable is ``top_is_subckt``, and the Makefile checks that each netlist has its subcircuit.

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of the buffer was reviewed by working concrete cases through it, and the faults below were shown before any design work. Each row gives the failing case, its severity, the fix that the design carries and the test or run that covers it. Later rows come from a second review of the plan and from the first simulations, which changed the architecture and so were reviewed the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The third stage mirrored one diode load, so the inner Miller loop crossed at 1.0 to 1.4 times the outer unity-gain frequency and loop models gave 18 to 32 degrees of margin.
+     - serious
+     - Push-pull output fed from both fourth-stage outputs, with 25 copies of each side current.
+     - Rows phase_margin, phase_margin_mismatch, settle_rise and settle_fall; bench inner_loop with rows inner_loop_crossover and inner_loop_margin.
+   * - 2
+     - The DAC decoded a sign bit while the logic used two's complement, so code -1 gave -31 steps.
+     - serious
+     - Sign and magnitude from -31 to +31 in the DAC, the logic and every bench.
+     - Row trim_monotonic over all 63 codes; the logic bench; row trim_search.
+   * - 3
+     - A 150 us decision could not resolve the last bits from a rail, so a third of offsets ended 2 or 3 codes off.
+     - serious
+     - The logic closes the loop for 20 us before every decision and opens it for a 120 us window.
+     - The logic bench checks both times; row trim_search at tt and ss.
+   * - 4
+     - The search truncated and the offset bench used the best code, so one code of error was never seen.
+     - serious
+     - A half-step cell in trim mode makes the search round, and trim_offset applies the logic's own rule.
+     - Row offset_trimmed.
+   * - 5
+     - The step could not hold its window of about 4% when the pair sat in moderate inversion.
+     - serious
+     - Pair in weak inversion, weak-inversion beta multiplier, DAC current copied from a stack of tail-sized devices so that it tracks the tail.
+     - Rows trim_range and trim_step at all five corners.
+   * - 6
+     - The mismatch coefficient was taken per pair, so the pre-trim offset was underestimated by about 40%.
+     - serious
+     - 120 um² per input device and 1120 um² per mirror device.
+     - Rows offset_trimmed and offset_untrimmed over 30 samples.
+   * - 7
+     - Slew targets did not follow from the sizes, and a class-A sink could not slew the load.
+     - minor
+     - Push-pull output. The steps are judged by their settling time.
+     - Rows settle_rise and settle_fall.
+   * - 8
+     - The CPU budget left the planted faults outside the sign-off run.
+     - minor
+     - The budget holds the whole run. The faults are not planted yet.
+     - CI time recorded in the README.
+   * - 9
+     - The half-step cell had no defined polarity. With a fixed polarity a residual of -1.4 steps returned code 0, not +1.
+     - serious
+     - The half-step current opposes the current that trim[5] selects, and reverses with it, also at code +0.
+     - The logic bench checks -1.4 and +1.4 steps against codes +1 and -1. The DAC's half step was checked in both directions at all five corners in a run outside the project's benches.
+   * - 10
+     - A binary DAC can't hold the 0.35 mV step under mismatch, because the carry from 15 to 16 swaps 15 units for 16 others.
+     - serious
+     - Not fixed. Thermometer-coded units of about 130 um² each are the likely fix.
+     - Rows trim_step_mismatch and trim_range_mismatch, both unmet and listed in ``signoff/pending``.
+   * - 11
+     - The fourth stage's input capacitance does not load n2, because the pair's tail node follows its gates. The second stage then reached the inner loop's crossover and the follower oscillated near 3 MHz, while the loop gain at the feedback input still showed 67 degrees.
+     - serious
+     - A MOS capacitor of about 0.8 pF on n2.
+     - Transient rows settle_rise, settle_fall, follow and startup; bench inner_loop.
+   * - 12
+     - Above the mirror's pole only half of the pair's current reaches n1, so the unity-gain frequency was half of gm1/Cc.
+     - serious
+     - Cc of 1.2 pF, with the mirror's pole near a tenth of the unity-gain frequency.
+     - Row ugb at every corner.
+   * - 13
+     - With the second stage at 0.2 uA, n1 sat only 0.26 V below vdd at fs and 85 C, and the mirror's output left saturation. The offset then moved by 2 mV between 27 and 85 C.
+     - serious
+     - Mirror of W/L 2.8 at low overdrive, second-stage device of L=8.
+     - Row offset_trimmed at fs.

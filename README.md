@@ -1,0 +1,88 @@
+# reach-buffer
+
+reach-buffer is a trimmed unity-gain output buffer for SKY130. It drives the voltage of an on-chip DAC onto a pin loaded with 100 pF, from a supply of 1.62 to 1.98 V and from -40 to 85 C. Its offset is trimmed once in production by a 6-bit signed current DAC, and after trim it stays within 1.5 mV over temperature and supply.
+
+The amplifier has four gain stages and a single compensation capacitor. A fully differential fourth stage takes both the first stage's output (n1) and the slow second stage's inverted copy of it (n2), and its two outputs drive a push-pull third stage at the pin. Cc, one cap_mim_m3_1 from the pin to n1, therefore sits inside two Miller loops. The outer loop passes the second stage and sets the DC gain, and the inner loop bypasses it and carries the loop at high frequency. The technique follows the four-stage transconductance amplifier of Babazadeh et al. (Design of a four-stage transconductance amplifier with low chip area, Journal of the Iranian Association of Electrical and Electronics Engineers, vol. 18, no. 4, section 2).
+
+```
+               +-------------+ n1  +----------+ n2  +----------------+ drive   +-------------+
+ inp --------->| first stage +--+->|  second  +---->| fourth stage   +-------->| third stage +--+-- out (pin, 100 pF)
+ inn <- switch | NMOS pair,  |  |  | PMOS CS  |     | fully diff.,   +-------->| PMOS source,|  |
+               | PMOS mirror |  +------------------>| inputs n1, n2  | drive_b | NMOS sink   |  |
+               +------^------+  ^                   +----------------+         +-------------+  |
+                      | trim DAC|                                                               |
+                      |         +------------------- Cc (cap_mim_m3_1) <------------------------+
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| in | input | DAC voltage, 0.7 to 1.1 V |
+| out | output | pin, up to 100 pF |
+| trim[5:0] | input | trim code, sign and magnitude (trim5 to trim0 in SPICE) |
+| trim_mode | input | high opens the loop for the trim search |
+| decision | output | high when the pin rose during a compare window |
+
+The trim code runs from -31 to +31. trim[5] is the sign and trim[4:0] the magnitude. A positive code raises the output by one step of about 0.34 mV a code, and a negative code lowers it. In trim mode both amplifier inputs sit at in, the loop is open, and half a step of current is added against the sign that the code selects, so that the search returns the rounded code.
+
+## Blocks
+
+| Block | Source | Contents |
+|---|---|---|
+| bias | `xschem/bias.sch` | beta multiplier in weak inversion with res_high_po, start-up that injects current only at zero bias |
+| first_stage | `xschem/first_stage.sch` | nfet_01v8_lvt pair in weak inversion, pfet_01v8_lvt mirror |
+| second_stage | `xschem/second_stage.sch` | pfet_01v8_lvt common source at 0.2 uA, MOS capacitor on n2 |
+| fourth_stage | `xschem/fourth_stage.sch` | nfet_01v8_lvt pair with diode-connected pfet_01v8_lvt loads |
+| third_stage | `xschem/third_stage.sch` | push-pull output, 25 copies of the fourth stage's side currents |
+| trim_dac | `xschem/trim_dac.sch` | sign-and-magnitude current DAC into n1 or the mirror's diode node, with the half-step cell |
+| trim_switch | `xschem/trim_switch.sch` | transmission gates that open the loop in trim mode, inverter chain to decision |
+| core, buffer | `spice/core.spice`, `spice/buffer.spice` | hand-written SPICE above the leaves, with Cc and estimated wire loads |
+| trim_search | `rtl/trim_search.sv` | successive-approximation search of the trim code |
+
+## Results
+
+Every figure below comes from the run `signoff run signoff/buffer.toml` of 24 December 2026 on the schematic netlists with estimated wire loads, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). Nothing is from an extracted layout yet, because the core is not drawn. The full table of that run is written to `build/signoff/buffer/spec/table.md`.
+
+| Row | Limit | Worst (where) | Source |
+|---|---|---|---|
+| DC open-loop gain | at least 85 dB | 113.1 dB (ss) | schematic |
+| Unity-gain bandwidth, 100 pF | at least 2 MHz | 2.20 MHz (ss) | schematic |
+| Follower phase margin | at least 50 deg | 53.7 deg (sf) | schematic |
+| Phase margin, 30 mismatch samples at ss | at least 50 deg | 53.4 deg | schematic |
+| 0.7 to 1.1 V step, settling to 0.1% | at most 1.5 us | 1.15 us (sf) | schematic |
+| 1.1 to 0.7 V step, settling to 0.1% | at most 1.5 us | 1.07 us (ff) | schematic |
+| Post-trim offset, 30 samples, every corner | at most 1.5 mV | 0.38 mV (tt) | schematic |
+| Pre-trim offset, standard deviation at ss | reported | 0.66 mV | schematic |
+| Trim range, each sign | at least 10 mV | 10.25 mV (sf) | schematic |
+| Largest trim step | at most 0.35 mV | 0.345 mV (fs) | schematic |
+| Co-simulated search against the best code | at most 1 LSB | 0 LSB (tt, ss) | schematic and RTL |
+| Supply power at tt | at most 1.0 mW | 0.805 mW | schematic |
+| Follower error after power-up, untrimmed | at most 3 mV | 0.91 mV (fs) | schematic |
+| Start-up after the supply ramp | at most 10 us | 5.1 us (ss) | schematic |
+| Trim logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
+| DC gain, stretch | at least 100 dB | 115.7 dB (tt) | schematic |
+| Input noise at 10 kHz, stretch | at most 40 nV/rtHz | 36.4 nV/rtHz (tt) | schematic |
+| Inner Miller loop crossover | at least 6 MHz | 8.05 MHz (sf) | schematic |
+| Inner Miller loop phase margin | at least 45 deg | 69.4 deg (ff) | schematic |
+| Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.438 mV, unmet | schematic |
+| Trim range, 30 mismatch samples | at least 10 mV | 9.71 mV, unmet | schematic |
+
+The last two rows are the project's own and are not met. The Verilog-A model, the OpenROAD flow of the trim logic, the drawn core, the production target, the datasheet and the planted faults are not built yet. `signoff/pending` lists each of them with its reason, and CI prints that list.
+
+## Use
+
+You need the sign-off command `signoff`, which is installed on the machine and which the project uses as it is. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. You also need ngspice 45 with its d_cosim Icarus interface, xschem, Icarus Verilog 13, tclsh and the sky130A PDK under `PDK_ROOT`.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the schematics, builds the trim logic and runs the follower bench at the typical corner |
+| `make test` | builds everything, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the project's own tests |
+
+`.ci/run` installs the Debian packages that the flow uses and calls `make test`. One run of `.ci/run` on 8 cores took CI_TIME.
+
+## Documents
+
+- `doc/design_review.rst`: faults found in the plan and the test or run that covers each.
+- `doc/design_notes.rst`: design failures met while building the buffer, with cause and fix.
