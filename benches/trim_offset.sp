@@ -24,48 +24,19 @@ op
 let offset_pretrim_mv = 1000*(v(out)-v(in))
 print offset_pretrim_mv
 
-* Search as the trim logic does, with the half-LSB cell on: sign at +0, then magnitude bits from the top
-alter vmode dc = 1.8
-set sign = 0
-set magnitude = 0
-foreach weight 0 16 8 4 2 1
-  let trial = $magnitude+$weight
-  let sign_level = 1.8*$sign
-  let level4 = 1.8*(floor(trial/16) % 2)
-  let level3 = 1.8*(floor(trial/8) % 2)
-  let level2 = 1.8*(floor(trial/4) % 2)
-  let level1 = 1.8*(floor(trial/2) % 2)
-  let level0 = 1.8*(trial % 2)
-  set trial_magnitude = "$&trial"
-  alter vtrim5 dc = $&sign_level
-  alter vtrim4 dc = $&level4
-  alter vtrim3 dc = $&level3
-  alter vtrim2 dc = $&level2
-  alter vtrim1 dc = $&level1
-  alter vtrim0 dc = $&level0
-  op
-  let pin_high = v(decision) gt 0.9
-  set decision_high = "$&pin_high"
-  if $weight eq 0
-    set sign = $decision_high
-  else
-    if $decision_high eq $sign
-      set magnitude = $trial_magnitude
-    end
-  end
-end
-let found = $magnitude*(1-2*$sign)
-let trim_code = found
-print trim_code
+set trim_level = 1.8
+.endc
+.include trim_rule.inc
 
-* Close the loop with the code found
-alter vmode dc = 0
-let bit4 = floor($magnitude/16) % 2
-let bit3 = floor($magnitude/8) % 2
-let bit2 = floor($magnitude/4) % 2
-let bit1 = floor($magnitude/2) % 2
-let bit0 = $magnitude % 2
-set bits = ( $sign $&bit4 $&bit3 $&bit2 $&bit1 $&bit0 )
+.control
+let trim_code = $trim_code
+print trim_code
+let bit4 = floor($trim_magnitude/16) % 2
+let bit3 = floor($trim_magnitude/8) % 2
+let bit2 = floor($trim_magnitude/4) % 2
+let bit1 = floor($trim_magnitude/2) % 2
+let bit0 = $trim_magnitude % 2
+set bits = ( $trim_sign $&bit4 $&bit3 $&bit2 $&bit1 $&bit0 )
 
 * Sweep temperature and supply
 foreach temperature -40 27 85

@@ -1,0 +1,41 @@
+* Trim search by the logic's rule, with the half-step cell on
+* The deck names its sources vmode and vtrim5 to vtrim0, its pin decision and its logic level
+* trim_level; the search leaves the code in trim_sign, trim_magnitude and trim_code.
+.control
+alter vmode dc = $trim_level
+set trim_sign = 0
+set trim_magnitude = 0
+
+* Decide the sign at +0, then each magnitude bit from the top
+foreach weight 0 16 8 4 2 1
+  let trial = $trim_magnitude+$weight
+  let sign_level = $trim_level*$trim_sign
+  let level4 = $trim_level*(floor(trial/16) % 2)
+  let level3 = $trim_level*(floor(trial/8) % 2)
+  let level2 = $trim_level*(floor(trial/4) % 2)
+  let level1 = $trim_level*(floor(trial/2) % 2)
+  let level0 = $trim_level*(trial % 2)
+  set trial_magnitude = "$&trial"
+  alter vtrim5 dc = $&sign_level
+  alter vtrim4 dc = $&level4
+  alter vtrim3 dc = $&level3
+  alter vtrim2 dc = $&level2
+  alter vtrim1 dc = $&level1
+  alter vtrim0 dc = $&level0
+  op
+  let pin_high = v(decision) gt $trim_level/2
+  set decision_high = "$&pin_high"
+  if $weight eq 0
+    set trim_sign = $decision_high
+  else
+    if $decision_high eq $trim_sign
+      set trim_magnitude = $trial_magnitude
+    end
+  end
+end
+
+* Close the loop with the code found
+alter vmode dc = 0
+let found = $trim_magnitude*(1-2*$trim_sign)
+set trim_code = "$&found"
+.endc

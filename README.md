@@ -41,6 +41,8 @@ The trim code runs from -31 to +31. trim[5] is the sign and trim[4:0] the magnit
 | core, buffer | `spice/core.spice`, `spice/buffer.spice` | hand-written SPICE above the leaves, with Cc and estimated wire loads |
 | trim_search | `rtl/trim_search.sv` | successive-approximation search of the trim code |
 
+The trim DAC's schematic is typed out by `scripts/trim_dac_schematic.py`, and a test checks that the committed schematic is the script's output. The other leaf schematics are edited as schematics.
+
 ## Results
 
 Every figure below comes from the run `signoff run signoff/buffer.toml` of 24 December 2026 on the schematic netlists with estimated wire loads, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). Nothing is from an extracted layout yet, because the core is not drawn. The full table of that run is written to `build/signoff/buffer/spec/table.md`.
