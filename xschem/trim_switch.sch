@@ -154,9 +154,29 @@ model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 180 440 0 0 {name=l33 sig_type=std_logic lab=out}
 C {lab_pin.sym} 220 410 0 1 {name=l34 sig_type=std_logic lab=out_b}
-C {lab_pin.sym} 220 470 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 470 0 1 {name=l35 sig_type=std_logic lab=sense_foot}
 C {lab_pin.sym} 220 440 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {Weak NMOS against the lvt PMOS puts the threshold near 0.9 V at 1.8 V.} 330 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 540 0 0 {name=Mn_enable
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 180 540 0 0 {name=l70 sig_type=std_logic lab=trim_mode}
+C {lab_pin.sym} 220 510 0 1 {name=l71 sig_type=std_logic lab=sense_foot}
+C {lab_pin.sym} 220 570 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 540 0 1 {name=l73 sig_type=std_logic lab=vss}
+T {Opens the sense inverter outside trim mode, because the pin sits near
+its threshold and would draw about 8 uA. decision then rests low.} 330 520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 440 0 0 {name=Mp_sense
 W=7
 L=4
