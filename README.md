@@ -60,18 +60,20 @@ Every figure below comes from the run `signoff run signoff/buffer.toml` of 24 De
 | Trim range, each sign | at least 10 mV | 10.25 mV (sf) | schematic |
 | Largest trim step | at most 0.35 mV | 0.345 mV (fs) | schematic |
 | Co-simulated search against the best code | at most 1 LSB | 0 LSB (tt, ss) | schematic and RTL |
-| Supply power at tt | at most 1.0 mW | 0.805 mW | schematic |
+| Supply power at tt | at most 1.0 mW | 0.791 mW | schematic |
 | Follower error after power-up, untrimmed | at most 3 mV | 0.91 mV (fs) | schematic |
-| Start-up after the supply ramp | at most 10 us | 5.1 us (ss) | schematic |
+| Start-up after 10 us and 1 ms supply ramps | at most 10 us | 5.1 us (ss) | schematic |
 | Trim logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
 | DC gain, stretch | at least 100 dB | 115.7 dB (tt) | schematic |
 | Input noise at 10 kHz, stretch | at most 40 nV/rtHz | 36.4 nV/rtHz (tt) | schematic |
 | Inner Miller loop crossover | at least 6 MHz | 8.05 MHz (sf) | schematic |
 | Inner Miller loop phase margin | at least 45 deg | 69.4 deg (ff) | schematic |
+| Residuals of +1.4 and -1.4 steps not rounded to -1 and +1 | 0 | 0 (every corner) | schematic |
+| Trim steps that do not raise the offset | 0 | 0 (every corner) | schematic |
 | Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.438 mV, unmet | schematic |
 | Trim range, 30 mismatch samples | at least 10 mV | 9.71 mV, unmet | schematic |
 
-The last two rows are the project's own and are not met. The Verilog-A model, the OpenROAD flow of the trim logic, the drawn core, the production target, the datasheet and the planted faults are not built yet. `signoff/pending` lists each of them with its reason, and CI prints that list.
+The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The start-up time is counted to the last exit from 1 mV of the settled output, because the untrimmed offset can exceed 1 mV. The last two rows are not met. The Verilog-A model, the OpenROAD flow of the trim logic, the drawn core, the production target, the datasheet and the planted faults are not built yet. `signoff/pending` lists each of them with its reason, and CI prints that list.
 
 ## Use
 
