@@ -1,29 +1,74 @@
 * Start-up from supply ramps
 .include ../spice/buffer.spice
 
-* Ramps of 10 us and 1 ms
+* Ramps of 10 us and 1 ms, and the corner's supply as a level
 vfast vdd_fast 0 pwl(0 0 10u {vdd})
 vslow vdd_slow 0 pwl(0 0 1m {vdd})
+vlevel level 0 {vdd}
 vin src 0 0.9
 
 * Each buffer has its own source resistance, because an unpowered buffer loads its input
 rsource_fast src in_fast 10k
 rsource_slow src in_slow 10k
-xfast vdd_fast 0 in_fast out_fast 0 0 0 0 0 0 0 decision_fast buffer
-xslow vdd_slow 0 in_slow out_slow 0 0 0 0 0 0 0 decision_slow buffer
+
+* Trim code at 1.8 V levels, scaled to each buffer's supply as a register's outputs would be
+vmode trim_mode 0 0
+vtrim5 trim5 0 0
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+bmode_fast mode_fast 0 v=v(vdd_fast)*v(trim_mode)/1.8
+bfast5 fast5 0 v=v(vdd_fast)*v(trim5)/1.8
+bfast4 fast4 0 v=v(vdd_fast)*v(trim4)/1.8
+bfast3 fast3 0 v=v(vdd_fast)*v(trim3)/1.8
+bfast2 fast2 0 v=v(vdd_fast)*v(trim2)/1.8
+bfast1 fast1 0 v=v(vdd_fast)*v(trim1)/1.8
+bfast0 fast0 0 v=v(vdd_fast)*v(trim0)/1.8
+bmode_slow mode_slow 0 v=v(vdd_slow)*v(trim_mode)/1.8
+bslow5 slow5 0 v=v(vdd_slow)*v(trim5)/1.8
+bslow4 slow4 0 v=v(vdd_slow)*v(trim4)/1.8
+bslow3 slow3 0 v=v(vdd_slow)*v(trim3)/1.8
+bslow2 slow2 0 v=v(vdd_slow)*v(trim2)/1.8
+bslow1 slow1 0 v=v(vdd_slow)*v(trim1)/1.8
+bslow0 slow0 0 v=v(vdd_slow)*v(trim0)/1.8
+
+xfast vdd_fast 0 in_fast out_fast fast5 fast4 fast3 fast2 fast1 fast0 mode_fast decision buffer
+xslow vdd_slow 0 in_slow out_slow slow5 slow4 slow3 slow2 slow1 slow0 mode_slow decision_slow buffer
 cload_fast out_fast 0 100p
 cload_slow out_slow 0 100p
 
-* Time from the end of each ramp to the last exit from 1 mV of the settled output
-* The band is centred on the settled value, because the untrimmed offset can exceed 1 mV
+* Trim at 27 C and 1.8 V, as in production, with both supplies held
 .control
+op
+let corner_level = v(level)
+set corner_vdd = "$&corner_level"
+set corner_temp = $temp
+option temp=27
+alter @vfast[pwl] = [ 0 1.8 1 1.8 ]
+alter @vslow[pwl] = [ 0 1.8 1 1.8 ]
+set trim_level = 1.8
+.endc
+.include trim_rule.inc
+
+* Power up at the corner with the code found
+.control
+let trim_code = $trim_code
+print trim_code
+option temp=$corner_temp
+alter @vfast[pwl] = [ 0 0 10u $corner_vdd ]
+alter @vslow[pwl] = [ 0 0 1m $corner_vdd ]
 tran 50n 1.1m 0 200n
 meas tran idle_current avg i(vfast) from=1.05m to=1.1m
 let idle_ua = -idle_current*1e6
 print idle_ua
+
+* Time from the end of each ramp to the last exit from 1 mV of the input
 set settle_band = 1m
 set settle_names = ( startup_us startup_us )
 set settle_nodes = ( out_fast out_slow )
+set settle_targets = ( in_fast in_slow )
 set settle_starts = ( 10u 1m )
 set settle_ends = ( 1.09m 1.09m )
 .endc

@@ -13,6 +13,7 @@ tran 2n 22u 0 2n
 set settle_band = 0.4m
 set settle_names = ( settle_rise_us settle_fall_us )
 set settle_nodes = ( out out )
+set settle_targets = ( out out )
 set settle_starts = ( 2u 12u )
 set settle_ends = ( 11.95u 21.95u )
 .endc

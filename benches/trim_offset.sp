@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vin src 0 0.9
 rsource src in 10k
 
-* Trim inputs
+* Trim code at 1.8 V levels, scaled to the supply as a register's outputs would be
 vmode trim_mode 0 0
 vtrim5 trim5 0 0
 vtrim4 trim4 0 0
@@ -13,7 +13,14 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
-xbuffer vdd 0 in out trim5 trim4 trim3 trim2 trim1 trim0 trim_mode decision buffer
+bmode mode 0 v=v(vdd)*v(trim_mode)/1.8
+bbit5 bit5 0 v=v(vdd)*v(trim5)/1.8
+bbit4 bit4 0 v=v(vdd)*v(trim4)/1.8
+bbit3 bit3 0 v=v(vdd)*v(trim3)/1.8
+bbit2 bit2 0 v=v(vdd)*v(trim2)/1.8
+bbit1 bit1 0 v=v(vdd)*v(trim1)/1.8
+bbit0 bit0 0 v=v(vdd)*v(trim0)/1.8
+xbuffer vdd 0 in out bit5 bit4 bit3 bit2 bit1 bit0 mode decision buffer
 cload out 0 100p
 
 .control
@@ -31,24 +38,12 @@ set trim_level = 1.8
 .control
 let trim_code = $trim_code
 print trim_code
-let bit4 = floor($trim_magnitude/16) % 2
-let bit3 = floor($trim_magnitude/8) % 2
-let bit2 = floor($trim_magnitude/4) % 2
-let bit1 = floor($trim_magnitude/2) % 2
-let bit0 = $trim_magnitude % 2
-set bits = ( $trim_sign $&bit4 $&bit3 $&bit2 $&bit1 $&bit0 )
 
 * Sweep temperature and supply
 foreach temperature -40 27 85
   option temp=$temperature
   foreach supply 1.62 1.8 1.98
     alter vdd dc = $supply
-    alter vtrim5 dc = $supply*$bits[1]
-    alter vtrim4 dc = $supply*$bits[2]
-    alter vtrim3 dc = $supply*$bits[3]
-    alter vtrim2 dc = $supply*$bits[4]
-    alter vtrim1 dc = $supply*$bits[5]
-    alter vtrim0 dc = $supply*$bits[6]
     op
     let offset = v(out)-v(in)
     echo "trim_condition $temperature $supply $&offset"

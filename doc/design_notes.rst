@@ -24,8 +24,20 @@ Bias start-up at -40 C
 Model check at ss
    A pfet_01v8 of W=0.42 and L=20, and an nfet_01v8 of the same size, fail the kit's parameter check at ss (negative Pclm), which stops the operating point. The start-up device uses L=8 and the DAC units use W=0.5.
 
+Trim DAC unit diode in one device
+   The DAC's unit diode was first one device of 36 fingers. Its threshold differed from the single-finger unit sinks by about 30 mV, which made the step 27% too large. The diode is now 26 separate unit devices, exactly like the sinks.
+
+Trim step moving with process
+   The DAC first copied its current from one W=1 L=4 device off nbias, while the first-stage tail (W=5) carries 3.02 to 3.47 uA across process because of the reference's narrow channel. The step then spread by 7% over the corners. The copy is now a stack of four devices of the tail's size, and the step holds within 0.3%.
+
 Start-up bench loaded by the other buffer
    The start-up bench first fed both buffers from one source resistor. The buffer whose supply was still ramping loaded the shared input, so the other output seemed to settle in 400 us. Each buffer now has its own source resistance.
+
+Bench vectors lost after an operating point
+   In ngspice's control language every ``op`` makes a new plot, and vectors made with ``let`` in the old one are no longer found. The code sweeps first failed silently this way. Their state is now kept in shell variables (``set``).
+
+Unknown check in the reset test
+   Icarus 13's ``$isunknown`` returned 1 for a fully known concatenation, so every sample counted as unknown. The reset test uses the reduction ``^{...} === 1'bx`` instead.
 
 xschem left the subcircuit commented out
    The project's xschemrc set ``top_subckt``, which xschem 3.4.7 ignores, so every netlist came out with ``**.subckt``. The variable is ``top_is_subckt``, and the Makefile checks that each netlist has its subcircuit.

@@ -12,6 +12,7 @@ tran 2n 22u 0 2n
 set settle_band = 0.4m
 set settle_names = ( rise_us fall_us late_us )
 set settle_nodes = ( out slow out )
+set settle_targets = ( out slow out )
 set settle_starts = ( 2u 12u 2u )
 set settle_ends = ( 11.95u 21.95u 1.5u )
 .endc

@@ -73,7 +73,7 @@ Every figure below comes from the run `signoff run signoff/buffer.toml` of 24 De
 | Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.438 mV, unmet | schematic |
 | Trim range, 30 mismatch samples | at least 10 mV | 9.71 mV, unmet | schematic |
 
-The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The start-up time is counted to the last exit from 1 mV of the settled output, because the untrimmed offset can exceed 1 mV. The last two rows are not met. The Verilog-A model, the OpenROAD flow of the trim logic, the drawn core, the production target, the datasheet and the planted faults are not built yet. `signoff/pending` lists each of them with its reason, and CI prints that list.
+The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The start-up bench first trims the buffer at 27 C and 1.8 V as production does, then ramps the supply at the corner and counts the time from the end of the ramp to the last exit from 1 mV of the input. During a 10 us ramp the pin overshoots to near the supply for about 1 us before it settles. The last two rows are not met. The Verilog-A model, the OpenROAD flow of the trim logic, the drawn core, the production target, the datasheet and the planted faults are not built yet. `signoff/pending` lists each of them with its reason, and CI prints that list.
 
 ## Use
 
