@@ -34,7 +34,7 @@ Start-up bench loaded by the other buffer
    The start-up bench first fed both buffers from one source resistor. The buffer whose supply was still ramping loaded the shared input, so the other output seemed to settle in 400 us. Each buffer now has its own source resistance.
 
 Bench vectors lost after an operating point
-   In ngspice's control language every ``op`` makes a new plot, and vectors made with ``let`` in the old one are no longer found. The code sweeps first failed silently this way. Their state is now kept in shell variables (``set``).
+   In ngspice's control language every ``op`` makes a new plot, and vectors made with ``let`` in the old one are no longer found. The code sweeps first failed this way. Their state is now kept in shell variables (``set``).
 
 Unknown check in the reset test
    Icarus 13's ``$isunknown`` returned 1 for a fully known concatenation, so every sample counted as unknown. The reset test uses the reduction ``^{...} === 1'bx`` instead.
