@@ -1,6 +1,7 @@
 * Trim search by the logic's rule, with the half-step cell on
 * The deck names its sources vmode and vtrim5 to vtrim0, its pin decision and its logic level
-* trim_level; the search leaves the code in trim_sign, trim_magnitude and trim_code.
+* trim_level. The search leaves the code applied, with the loop closed, and in trim_sign,
+* trim_magnitude and trim_code.
 .control
 alter vmode dc = $trim_level
 set trim_sign = 0
@@ -34,7 +35,19 @@ foreach weight 0 16 8 4 2 1
   end
 end
 
-* Close the loop with the code found
+* Apply the code found, since the sources still hold the last trial, and close the loop
+let sign_level = $trim_level*$trim_sign
+let level4 = $trim_level*(floor($trim_magnitude/16) % 2)
+let level3 = $trim_level*(floor($trim_magnitude/8) % 2)
+let level2 = $trim_level*(floor($trim_magnitude/4) % 2)
+let level1 = $trim_level*(floor($trim_magnitude/2) % 2)
+let level0 = $trim_level*($trim_magnitude % 2)
+alter vtrim5 dc = $&sign_level
+alter vtrim4 dc = $&level4
+alter vtrim3 dc = $&level3
+alter vtrim2 dc = $&level2
+alter vtrim1 dc = $&level1
+alter vtrim0 dc = $&level0
 alter vmode dc = 0
 let found = $trim_magnitude*(1-2*$trim_sign)
 set trim_code = "$&found"

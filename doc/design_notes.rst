@@ -36,6 +36,9 @@ Start-up bench loaded by the other buffer
 Bench vectors lost after an operating point
    In ngspice's control language every ``op`` makes a new plot, and vectors made with ``let`` in the old one are no longer found. The code sweeps first failed this way. Their state is now kept in shell variables (``set``).
 
+Trim rule left its last trial applied
+   When the trim rule was moved into one include shared by three benches, it returned the code but left the sources at the last trial, which is one code off whenever the last bit is rejected. A sample at ss then kept 0.49 mV after trim where 0.15 mV was expected. The include now applies the code it found, and trim_rounding checks a residual of -2.3 steps, whose last trial is rejected, and the half step that may remain.
+
 Unknown check in the reset test
    Icarus 13's ``$isunknown`` returned 1 for a fully known concatenation, so every sample counted as unknown. The reset test uses the reduction ``^{...} === 1'bx`` instead.
 

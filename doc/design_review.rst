@@ -56,7 +56,7 @@ The plan of the buffer was reviewed by working concrete cases through it, and th
      - The half-step cell had no defined polarity. With a fixed polarity a residual of -1.4 steps returned code 0, not +1.
      - serious
      - The half-step current opposes the current that trim[5] selects, and reverses with it, also at code +0.
-     - Row trim_rounding adds a known offset on the transistors at every corner and runs the logic's rule, which must return -1 for +1.4 steps and +1 for -1.4 steps. The logic bench checks the same cases on the RTL.
+     - Row trim_rounding adds a known offset on the transistors at every corner and runs the logic's rule, which must return -1 for +1.4 steps, +1 for -1.4 steps and +2 for -2.3 steps, and leave at most half a step. The logic bench checks the same cases on the RTL.
    * - 10
      - A binary DAC can't hold the 0.35 mV step under mismatch, because the carry from 15 to 16 swaps 15 units for 16 others.
      - serious

@@ -68,7 +68,7 @@ Every figure below comes from the run `signoff run signoff/buffer.toml` of 24 De
 | Input noise at 10 kHz, stretch | at most 40 nV/rtHz | 36.4 nV/rtHz (tt) | schematic |
 | Inner Miller loop crossover | at least 6 MHz | 8.05 MHz (sf) | schematic |
 | Inner Miller loop phase margin | at least 45 deg | 69.4 deg (ff) | schematic |
-| Residuals of +1.4 and -1.4 steps not rounded to -1 and +1 | 0 | 0 (every corner) | schematic |
+| Residuals of +1.4, -1.4 and -2.3 steps not rounded to -1, +1 and +2 | 0 | 0 (every corner) | schematic |
 | Trim steps that do not raise the offset | 0 | 0 (every process at 27 C, 1.8 V) | schematic |
 | Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.438 mV, unmet | schematic |
 | Trim range, 30 mismatch samples | at least 10 mV | 9.71 mV, unmet | schematic |
