@@ -84,7 +84,7 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 | `make` | netlists the schematics, builds the trim logic and runs the follower bench at the typical corner |
 | `make test` | builds everything, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the project's own tests |
 
-`.ci/run` installs the Debian packages that the flow uses and calls `make test`. One run of `.ci/run` in a clean clone on 8 cores, with an empty HOME, took 186 s on 24 December 2026, of which `signoff run` took 178 s.
+`.ci/run` installs the Debian packages that the flow uses and calls `make test`. One run of `.ci/run` in a clean clone on 8 cores, with an empty HOME, took 179 s on 24 December 2026, of which `signoff run` took 173 s.
 
 ## Documents
 
