@@ -1,6 +1,7 @@
 # Co-simulated trim search against the best code
 
 source [file join [file dirname [info script]] trim_figures.tcl]
+source [file join [file dirname [info script]] ngspice_run.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -14,35 +15,6 @@ set vvp [file join $root build logic trim_search_cosim.vvp]
 if {![file exists $vvp]} {
     puts stderr "Error: $vvp is missing; run make logic"
     exit 1
-}
-
-# Run one deck and return its log, failing on any error line
-proc run_deck {folder name text} {
-    set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    puts "running $name"
-    if {[catch {exec ngspice -b $deck > [file join $folder $name.log] 2>@1} message]} {
-        error "ngspice failed on $name: $message"
-    }
-    set handle [open [file join $folder $name.log] r]
-    set log [read $handle]
-    close $handle
-    foreach line [split $log "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted} $line]} {
-            error "$name: $line"
-        }
-    }
-    return $log
-}
-
-# Read a printed figure
-proc figure {log name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
-        error "no figure $name"
-    }
-    return $value
 }
 
 set header "* trim search\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n.include \"$root/spice/buffer.spice\"\n"
