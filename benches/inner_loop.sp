@@ -1,5 +1,5 @@
 * Inner Miller loop gain
-.include ../spice/buffer.spice
+.include ../spice/core_open.spice
 .include tian.inc
 .param loop_v=1 loop_i=0
 

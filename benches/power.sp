@@ -1,10 +1,17 @@
 * Supply power
-.include ../spice/buffer.spice
+.include ../spice/core_open.spice
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 vin src 0 0.9
 rsource src in 10k
-xbuffer vdd 0 in out 0 0 0 0 0 0 0 decision buffer
+
+* Buffer from the schematics, with the core's estimated wire loads
+xbias vdd 0 nbias pbias bias
+xcore vdd 0 inp inn out 0 0 0 0 0 0 0 nbias core_estimated
+xswitch vdd 0 0 in out inp inn decision trim_switch
+cwire_inp inp 0 10f
+cwire_inn inn 0 10f
+cwire_nbias nbias 0 20f
 cload out 0 100p
 
 .control
