@@ -5,8 +5,8 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 test trim-dac-schematic {the committed trim DAC schematic is the script's output} -body {
-    set fresh [file join [tcltest::temporaryDirectory] trim_dac.sch]
-    exec python3 [file join $root scripts trim_dac_schematic.py] $fresh
+    set fresh [file join [tcltest::temporaryDirectory] trim_dac_fresh.sch]
+    exec [info nameofexecutable] [file join $root scripts trim_dac_schematic.tcl] $fresh
     set handle [open $fresh r]
     set made [read $handle]
     close $handle
@@ -14,6 +14,23 @@ test trim-dac-schematic {the committed trim DAC schematic is the script's output
     set committed [read $handle]
     close $handle
     expr {$made eq $committed}
+} -cleanup {
+    file delete $fresh
 } -result 1
+
+test trim-dac-schematic-flag {the generator refuses a flag in place of the output} -body {
+    catch {exec [info nameofexecutable] [file join $root scripts trim_dac_schematic.tcl] --stdout} message
+    set message
+} -match glob -result {usage: *}
+
+test trim-dac-schematic-bare-name {the generator refuses an output that is not a schematic} -body {
+    catch {exec [info nameofexecutable] [file join $root scripts trim_dac_schematic.tcl] trim_dac} message
+    set message
+} -match glob -result {usage: *}
+
+test trim-dac-schematic-no-argument {the generator prints its usage without an output} -body {
+    catch {exec [info nameofexecutable] [file join $root scripts trim_dac_schematic.tcl]} message
+    set message
+} -match glob -result {usage: *}
 
 cleanupTests

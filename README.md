@@ -36,12 +36,12 @@ The trim code runs from -31 to +31. trim[5] is the sign and trim[4:0] the magnit
 | second_stage | `xschem/second_stage.sch` | pfet_01v8_lvt common source at 0.2 uA, MOS capacitor on n2 |
 | fourth_stage | `xschem/fourth_stage.sch` | nfet_01v8_lvt pair with diode-connected pfet_01v8_lvt loads |
 | third_stage | `xschem/third_stage.sch` | push-pull output, 25 copies of the fourth stage's side currents |
-| trim_dac | `xschem/trim_dac.sch` | sign-and-magnitude current DAC into n1 or the mirror's diode node, with the half-step cell |
+| trim_dac | `xschem/trim_dac.sch` | sign-and-magnitude current DAC of 31 thermometer-coded unit sinks into n1 or the mirror's diode node, with the half-step cell |
 | trim_switch | `xschem/trim_switch.sch` | transmission gates that open the loop in trim mode, inverter chain to decision |
 | core, buffer | `spice/core.spice`, `spice/buffer.spice` | hand-written SPICE above the leaves, with Cc and estimated wire loads |
 | trim_search | `rtl/trim_search.sv` | successive-approximation search of the trim code |
 
-The trim DAC's schematic is typed out by `scripts/trim_dac_schematic.py`, and a test checks that the committed schematic is the script's output. The other leaf schematics are edited as schematics.
+The trim DAC's schematic is typed out by `scripts/trim_dac_schematic.tcl` (`tclsh scripts/trim_dac_schematic.tcl xschem/trim_dac.sch`), and a test checks that the committed schematic is the script's output. The other leaf schematics are edited as schematics.
 
 ## Results
 
