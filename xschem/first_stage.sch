@@ -97,7 +97,7 @@ with n1 only 0.3 V below vdd (fs, 85 C), and its pole sits
 near a tenth of the unity-gain frequency.
 pfet_01v8_lvt needs 7 um per finger.} 1230 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=Mt
-W=25
+W=20
 L=20
 nf=1
 mult=1
