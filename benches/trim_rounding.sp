@@ -38,48 +38,72 @@ let offset_minus = v(out)-v(in)
 let trim_step_mv = 1000*($plus - offset_minus)/2
 print trim_step_mv
 set step_mv = "$&trim_step_mv"
-let shift = 1.4*($plus - offset_minus)/2 - $zero
-set shift_low = "$&shift"
-let shift = -1.4*($plus - offset_minus)/2 - $zero
-set shift_high = "$&shift"
-let shift = -2.3*($plus - offset_minus)/2 - $zero
-set shift_two = "$&shift"
+set codes_found = ""
+set steps_left = ""
+set rounding_count = 0
 
 * Residual of +1.4 steps, which must round to -1
-alter vshift dc = $shift_low
+let shift = 1.4*$step_mv/1000 - $zero
+alter vshift dc = $&shift
+set expected = -1
 .endc
 .include trim_rule.inc
+.include trim_rounding_check.inc
 
 .control
-set code_for_positive = $trim_code
-
-* The code must be left applied, with no more than half a step remaining
-op
-let residual = abs(1000*(v(out)-v(in))/$step_mv)
-set residual_positive = "$&residual"
-
 * Residual of -1.4 steps, which must round to +1
-alter vshift dc = $shift_high
+let shift = -1.4*$step_mv/1000 - $zero
+alter vshift dc = $&shift
+set expected = 1
 .endc
 .include trim_rule.inc
+.include trim_rounding_check.inc
 
 .control
-set code_for_negative = $trim_code
-op
-let residual = abs(1000*(v(out)-v(in))/$step_mv)
-set residual_negative = "$&residual"
-
 * Residual of -2.3 steps, which must round to +2; its last trial, +3, is rejected
-alter vshift dc = $shift_two
+let shift = -2.3*$step_mv/1000 - $zero
+alter vshift dc = $&shift
+set expected = 2
 .endc
 .include trim_rule.inc
+.include trim_rounding_check.inc
 
 .control
-set code_for_two = $trim_code
-op
-let residual_two = abs(1000*(v(out)-v(in))/$step_mv)
-echo "codes found for +1.4, -1.4 and -2.3 steps: $code_for_positive $code_for_negative $code_for_two"
-echo "steps remaining: $residual_positive $residual_negative $&residual_two"
-let rounding_errors = ($code_for_positive ne -1)+($code_for_negative ne 1)+($code_for_two ne 2)+($residual_positive gt 0.5)+($residual_negative gt 0.5)+(residual_two gt 0.5)
+* Residuals of 2.4 and 2.6 steps of each sign, which lie 0.1 step from the rounding edge
+let shift = 2.4*$step_mv/1000 - $zero
+alter vshift dc = $&shift
+set expected = -2
+.endc
+.include trim_rule.inc
+.include trim_rounding_check.inc
+
+.control
+let shift = 2.6*$step_mv/1000 - $zero
+alter vshift dc = $&shift
+set expected = -3
+.endc
+.include trim_rule.inc
+.include trim_rounding_check.inc
+
+.control
+let shift = -2.4*$step_mv/1000 - $zero
+alter vshift dc = $&shift
+set expected = 2
+.endc
+.include trim_rule.inc
+.include trim_rounding_check.inc
+
+.control
+let shift = -2.6*$step_mv/1000 - $zero
+alter vshift dc = $&shift
+set expected = 3
+.endc
+.include trim_rule.inc
+.include trim_rounding_check.inc
+
+.control
+echo "codes found for +1.4, -1.4, -2.3, +2.4, +2.6, -2.4 and -2.6 steps:$codes_found"
+echo "steps remaining:$steps_left"
+let rounding_errors = $rounding_count
 print rounding_errors
 .endc

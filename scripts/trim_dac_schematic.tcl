@@ -16,7 +16,7 @@ if {[string match -* $output] || ![string match *.sch $output]} {
 # Sizes
 array set size {
     tail_w 20  tail_l 20  copies 4
-    mirror_w 8  mirror_l 20  mirror_stack 6  mirror_in 3  mirror_out_w 7.4
+    mirror_w 8  mirror_l 20  mirror_stack 6  mirror_in 3  mirror_out_w 7.36
     unit_w 0.5  unit_l 20  stack 10
     reference 16
     switch_w 0.42  switch_l 0.15
