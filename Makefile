@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic logic-bench test signoff pending own-tests clean
+.PHONY: all netlists layout logic logic-bench test signoff pending own-tests clean
 
 all: netlists logic
 	signoff sim signoff/buffer.toml follower --corner tt
@@ -18,6 +18,22 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
+
+# Core's LVS netlist, the leaves below the hand-written core
+CORE_LEAVES := first_stage second_stage fourth_stage third_stage trim_dac
+
+build/netlist/core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/core.spice
+	cat $^ > $@
+
+# Drawn core
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/core.log"; exit 1; }
 
 # Trim search for Icarus and for d_cosim
 logic: build/logic/trim_search_tb.vvp build/logic/trim_search_reset_tb.vvp build/logic/trim_search_cosim.vvp
@@ -39,7 +55,7 @@ logic-bench: build/logic/trim_search_tb.vvp build/logic/trim_search_reset_tb.vvp
 	vvp -n build/logic/trim_search_reset_tb.vvp
 
 # Sign-off of every configuration, then the pending list and the own tests
-test: netlists logic
+test: netlists build/netlist/core.spice layout logic
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
