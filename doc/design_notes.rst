@@ -44,3 +44,15 @@ Unknown check in the reset test
 
 xschem left the subcircuit commented out
    The project's xschemrc set ``top_subckt``, which xschem 3.4.7 ignores, so every netlist came out with ``**.subckt``. The variable is ``top_is_subckt``, and the Makefile checks that each netlist has its subcircuit.
+
+Mirror gates shorted to n1 in the layout
+   In the first drawing, each mirror row joined its gate contacts to its diode line by a metal3 jumper. In the lower row the diode line lies below the n1 line, so the jumper crossed n1 and LVS found n1 and diode as one net. The gate and diode lines of both rows are now joined by metal4 links, which cross the n1 line without contact.
+
+Mirror rows joined outside their inner lines
+   The metal4 links between the two mirror rows were first placed near the left dummies. The lines of the inner strips (2 and 6) end well inside the row, so the upper row's n1 line stayed open. The links now sit between strips 2 and 6, where every line of both rows passes.
+
+Guard rings shared between unlike rows
+   A PMOS row placed edge to edge with the mirror shared its guard ring side, but the devices above and below it end at different places. Magic refuses tap contacts that partly overlap between subcells, so the row now sits 0.8 um away, and a drawn n-well fills the gap to avoid the n-well spacing rule.
+
+Sink row lines too close
+   The sink devices are 1 um wide, so an out line at the middle of the strips left 0.28 um to the gate line at the contact row. The out line now runs 0.1 um below the middle.
