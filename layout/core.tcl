@@ -28,16 +28,27 @@ set sink_l 0.5
 set sink_finger 1
 set sink_nf 25
 set cc_size 24
+set unit_w 0.5
+set unit_l 20
+set unit_stack 10
+set units 31
+set reference_stacks 16
+set copy_w 25
+set copy_l 20
+set copy_stack 4
+set dac_mirror_w 8
+set dac_mirror_l 20
+set dac_mirror_stack 6
 
 set output build/layout/core.gds
 
 # Drawing helpers, all coordinates in microns
-proc grid {value} {
+proc on_grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     paint $layer
 }
 
@@ -72,7 +83,7 @@ proc via2 {x y} {
 
 proc via3 {x y} {
     square metal3 $x $y 0.25
-    square metal4 $x $y 0.25
+    square metal4 $x $y 0.17
     square via3 $x $y 0.16
 }
 
@@ -95,7 +106,7 @@ proc up4 {x y} {
 # Devices from the kit's generators, placed by the lower left corner of the guard ring
 proc device {name type x y args} {
     global devices
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
     magic::gencell sky130::$type $name {*}$args
     select cell $name
     set fixed [cellname property [instance list celldef] FIXED_BBOX]
@@ -111,46 +122,46 @@ proc device {name type x y args} {
     return [expr {$x + 2 * $half_width}]
 }
 
-proc get {name key} {
+proc param {name key} {
     global devices
     return [dict get $devices $name $key]
 }
 
 # Source or drain strip k, counted from the left
 proc strip {name k} {
-    set pitch [expr {[get $name l] + 0.29}]
-    return [expr {[get $name x] + ($k - [get $name nf] / 2.0) * $pitch}]
+    set pitch [expr {[param $name l] + 0.29}]
+    return [expr {[param $name x] + ($k - [param $name nf] / 2.0) * $pitch}]
 }
 
 # Gate of finger k, counted from the left
 proc finger {name k} {
-    set pitch [expr {[get $name l] + 0.29}]
-    return [expr {[get $name x] + ($k - ([get $name nf] - 1) / 2.0) * $pitch}]
+    set pitch [expr {[param $name l] + 0.29}]
+    return [expr {[param $name x] + ($k - ([param $name nf] - 1) / 2.0) * $pitch}]
 }
 
 # Gate contact row above (n) or below (s) the device
 proc pad {name side} {
-    set offset [expr {[get $name hh] - 0.51}]
+    set offset [expr {[param $name hh] - 0.51}]
     if {$side eq "n"} {
-        return [expr {[get $name y] + $offset}]
+        return [expr {[param $name y] + $offset}]
     }
-    return [expr {[get $name y] - $offset}]
+    return [expr {[param $name y] - $offset}]
 }
 
 proc left {name} {
-    return [expr {[get $name x] - [get $name hw]}]
+    return [expr {[param $name x] - [param $name hw]}]
 }
 
 proc right {name} {
-    return [expr {[get $name x] + [get $name hw]}]
+    return [expr {[param $name x] + [param $name hw]}]
 }
 
 proc top {name} {
-    return [expr {[get $name y] + [get $name hh]}]
+    return [expr {[param $name y] + [param $name hh]}]
 }
 
 proc bottom {name} {
-    return [expr {[get $name y] - [get $name hh]}]
+    return [expr {[param $name y] - [param $name hh]}]
 }
 
 # Strips joined to a metal3 line at height y
@@ -211,7 +222,7 @@ proc tie {x y} {
 proc dummy {name y} {
     set y2 [expr {[pad $name n] + 0.115}]
     rect metal1 [expr {[strip $name 0] - 0.115}] [expr {$y - 0.16}] [expr {[strip $name 1] + 0.115}] $y2
-    up3 [get $name x] $y
+    up3 [param $name x] $y
     hwire metal3 $y [left $name] [right $name]
 }
 
@@ -227,7 +238,6 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 set mirror_base 91.34
 set channel_top 81.0
 set nmos_top 73.0
-set lower_channel 46.0
 
 # Mirror, two rows ABBAABBA and BAABBAAB between dummies, A the diode side
 set mirror_pitch [expr {2 * 4.33}]
@@ -236,7 +246,7 @@ foreach {row y pattern} [list upper [expr {$mirror_base + $mirror_pitch}] {diode
     set x [device ${row}_mirror_left $plvt 0 $y w $mirror_finger l $mirror_l nf 1]
     set x [device ${row}_mirror $plvt $x $y w $mirror_finger l $mirror_l nf 8]
     device ${row}_mirror_right $plvt $x $y w $mirror_finger l $mirror_l nf 1
-    set cy [get ${row}_mirror y]
+    set cy [param ${row}_mirror y]
     set gate_y [gates ${row}_mirror [range 8] n]
     lassign $pattern outer inner
     set mirror_y($row,$outer) [expr {$cy + 2.4}]
@@ -264,11 +274,11 @@ proc link {x args} {
     foreach y $args {
         via3 $x $y
     }
-    vwire metal4 $x [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
+    vwire metal4 $x [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args] 0.3
 }
 
 # Link a line to a channel track, whose length is drawn at the end
-proc drop {net x y} {
+proc to_track {net x y} {
     global track track_x
     link $x $y $track($net)
     lappend track_x($net) $x
@@ -290,7 +300,7 @@ set x [device source_left $plvt $x $row_y w $source_finger l $source_l nf [expr 
 set x [device load $plvt $x $row_y w $load_w l $load_l nf 1]
 device source_right $plvt $x $row_y w $source_finger l $source_l nf [expr {$source_nf - $source_nf / 2}]
 rect nwell [expr {[left second] - 0.265}] [top second] [expr {[right source_right] + 0.265}] $mirror_base
-set cy [get second y]
+set cy [param second y]
 set prow_vdd [expr {$cy - 0.4}]
 set prow_drain [expr {$cy + 1.6}]
 foreach name {second load_b copy load} {
@@ -306,38 +316,34 @@ link 36 $prow_vdd $mirror_y(lower,vdd)
 proc diode {name} {
     set x1 [finger $name 0]
     set x2 [expr {[strip $name 1] + 0.115}]
-    rect metal1 $x1 [expr {[get $name y] + [get $name w] / 2.0 - 0.5}] $x2 [expr {[pad $name n] + 0.115}]
+    rect metal1 $x1 [expr {[param $name y] + [param $name w] / 2.0 - 0.5}] $x2 [expr {[pad $name n] + 0.115}]
 }
 diode load_b
 diode load
 
 # Second stage: n1 in, n2 out
 set y [gates second 0 s]
-drop n1 [finger second 0] $y
+to_track n1 [finger second 0] $y
 strips second 1 $prow_drain
-drop n2 [strip second 1] $prow_drain
+to_track n2 [strip second 1] $prow_drain
 
 # Fourth-stage loads, copy and third-stage source
 set y [gates load_b 0 n]
 gates copy 0 n
 hwire metal3 $y [finger load_b 0] [finger copy 0]
-drop drive_b [finger load_b 0] $y
+to_track drive_b [finger load_b 0] $y
 strips copy 1 $prow_drain
-drop sink_gate [strip copy 1] $prow_drain
+to_track sink_gate [strip copy 1] $prow_drain
 set y [gates source_left [range [expr {$source_nf / 2}]] n]
 gates load 0 n
 gates source_right [range [expr {$source_nf - $source_nf / 2}]] n
 hwire metal3 $y [finger source_left 0] [finger source_right 0]
-drop drive [finger load 0] $y
+to_track drive [finger load 0] $y
 strips source_left [odds [expr {$source_nf / 2 + 1}]] $prow_drain
 strips source_right [odds [expr {$source_nf - $source_nf / 2 + 1}]] $prow_drain
 hwire metal3 $prow_drain [strip source_left 1] [strip source_right 1]
 set out_x [expr {[strip source_right 1] + 0.8}]
-drop out $out_x $prow_drain
-
-# Lower channel tracks, under the NMOS band
-set track(vss) $lower_channel
-set track(nbias_low) [expr {$lower_channel - 1}]
+to_track out $out_x $prow_drain
 
 # Height of a guarded device of finger width w
 proc height {type w} {
@@ -345,6 +351,16 @@ proc height {type w} {
         return [expr {$w + 1.66}]
     }
     return [expr {$w + 1.57}]
+}
+
+# Lower channel under the NMOS band, DAC buses below its first tracks
+set pair_bottom [expr {$nmos_top - 2 * [height $nlvt $pair_finger] - 0.8 - [height $nfet $tail_w]}]
+set lower_channel [expr {min($pair_bottom, $nmos_top - $cc_size - 0.4) - 1.5}]
+set buses {equal0 equal1 equal2 equal3 above0 bit4 over0 over1 over2 bit2 over4 over5 over6 active}
+set index 0
+foreach net [concat {vss nbias_low n1_dac diode_dac} $buses] {
+    set track($net) [expr {$lower_channel - 0.8 * $index}]
+    incr index
 }
 
 # Metal2 strap from a strip at y1 to a metal3 line at y2
@@ -360,7 +376,7 @@ set x [device sink_left $nfet 2 $row_y w $sink_finger l $sink_l nf [expr {$sink_
 set x [device sink_diode $nfet $x $row_y w $sink_finger l $sink_l nf 1]
 device sink_right $nfet $x $row_y w $sink_finger l $sink_l nf [expr {$sink_nf - $sink_nf / 2}]
 set sink_vss [bottom sink_left]
-set cy [expr {[get sink_left y] - 0.1}]
+set cy [expr {[param sink_left y] - 0.1}]
 foreach {name count} [list sink_left [expr {$sink_nf / 2}] sink_right [expr {$sink_nf - $sink_nf / 2}]] {
     foreach k [evens [expr {$count + 1}]] {
         strap [strip $name $k] $cy $sink_vss
@@ -372,22 +388,22 @@ foreach {name count} [list sink_left [expr {$sink_nf / 2}] sink_right [expr {$si
 strap [strip sink_diode 0] $cy $sink_vss
 diode sink_diode
 hwire metal3 $cy [strip sink_left 1] [strip sink_right [expr {$sink_nf - $sink_nf / 2}]]
-drop out [strip sink_left 5] $cy
+to_track out [strip sink_left 5] $cy
 set y [gates sink_left [range [expr {$sink_nf / 2}]] n]
 gates sink_diode 0 n
 gates sink_right [range [expr {$sink_nf - $sink_nf / 2}]] n
 hwire metal3 $y [finger sink_left 0] [finger sink_right 0]
-drop sink_gate [finger sink_left 0] $y
+to_track sink_gate [finger sink_left 0] $y
 
 # Second-stage current source beside the sink
 set x [expr {[right sink_right] + 1.5}]
 device second_load $nfet $x $row_y w $second_load_w l $second_load_l nf 1
-set cy [get second_load y]
+set cy [param second_load y]
 up3 [strip second_load 0] $cy
-drop n2 [strip second_load 0] $cy
+to_track n2 [strip second_load 0] $cy
 strap [strip second_load 1] $cy $sink_vss
 set y [gates second_load 0 n]
-drop nbias [finger second_load 0] $y
+to_track nbias [finger second_load 0] $y
 hwire metal3 $sink_vss [left sink_left] [right second_load]
 tie [left sink_left] $sink_vss
 tie [expr {[left second_load] + 0.6}] $sink_vss
@@ -399,7 +415,7 @@ lappend track_x(nbias) $x
 lappend track_x(nbias_low) $x
 
 # Input pair, two rows ABBAABBA and BAABBAAB between dummies, A the inp side
-set axis [get upper_mirror x]
+set axis [param upper_mirror x]
 set pair_dummy_width [expr {2 * ($pair_l + 0.29) / 2.0 + 1.14}]
 set pair_width [expr {8 * ($pair_l + 0.29) + 1.14 + 2 * $pair_dummy_width}]
 set pair_height [height $nlvt $pair_finger]
@@ -407,7 +423,7 @@ foreach {row y} [list upper [expr {$nmos_top - $pair_height}] lower [expr {$nmos
     set x [device ${row}_pair_left $nlvt [expr {$axis - $pair_width / 2}] $y w $pair_finger l $pair_l nf 1]
     set x [device ${row}_pair $nlvt $x $y w $pair_finger l $pair_l nf 8]
     device ${row}_pair_right $nlvt $x $y w $pair_finger l $pair_l nf 1
-    set cy [get ${row}_pair y]
+    set cy [param ${row}_pair y]
     set pair_y($row,n1) [expr {$cy + 2.5}]
     set pair_y($row,diode) [expr {$cy + 1.2}]
     set pair_y($row,tail) [expr {$cy - 0.1}]
@@ -430,7 +446,7 @@ set pair_y(lower,inn) [gates lower_pair {0 3 4 7} s]
 # Tail below the pair
 set y [expr {[bottom lower_pair] - 0.8 - [height $nfet $tail_w]}]
 device tail $nfet [expr {$axis - $tail_l / 2.0 - 0.145 - 0.57}] $y w $tail_w l $tail_l nf 1
-set cy [get tail y]
+set cy [param tail y]
 set tail_drain [expr {$cy + 1.0}]
 set tail_vss [expr {$cy - 1.0}]
 strips tail 0 $tail_drain
@@ -460,7 +476,7 @@ set x [device fourth_a $nlvt $x $y w $fourth_finger l $fourth_l nf $fourth_nf]
 set x [device fourth_b $nlvt $x $y w $fourth_finger l $fourth_l nf $fourth_nf]
 set x [device fourth_tail $nfet $x $y w $fourth_tail_finger l $fourth_tail_l nf $fourth_tail_nf]
 device n2_cap $nfet $x $y w $n2_cap_w l $n2_cap_l nf 1
-set cy [get fourth_a y]
+set cy [param fourth_a y]
 set fourth_drain [expr {$cy + 3.0}]
 set fourth_t4 [expr {$cy + 1.5}]
 set fourth_vss [expr {$cy - 1.5}]
@@ -475,23 +491,23 @@ strips n2_cap {0 1} $fourth_vss
 hwire metal3 $fourth_vss [left fourth_a] [strip n2_cap 1]
 tie [left fourth_a] $fourth_vss
 set y [gates fourth_a [range $fourth_nf] n]
-drop n1 [finger fourth_a 0] $y
-drop drive_b [strip fourth_a [expr {$fourth_nf - 1}]] $fourth_drain
+to_track n1 [finger fourth_a 0] $y
+to_track drive_b [strip fourth_a [expr {$fourth_nf - 1}]] $fourth_drain
 set y [gates fourth_b [range $fourth_nf] s]
-drop n2 [finger fourth_b [expr {$fourth_nf - 1}]] $y
-drop drive [strip fourth_b 1] $fourth_drain
+to_track n2 [finger fourth_b [expr {$fourth_nf - 1}]] $y
+to_track drive [strip fourth_b 1] $fourth_drain
 set y [gates fourth_tail [range $fourth_tail_nf] s]
 link [finger fourth_tail 0] $y $track(nbias_low)
 lappend track_x(nbias_low) [finger fourth_tail 0]
 link [strip fourth_tail 0] $fourth_vss $track(vss)
 lappend track_x(vss) [strip fourth_tail 0]
 set y [gates n2_cap 0 n]
-drop n2 [finger n2_cap 0] $y
+to_track n2 [finger n2_cap 0] $y
 
 # Cc beside the stages, n1 on the top plate
 set cc_x [expr {[right n2_cap] + 4}]
 set cc_y [expr {$nmos_top - $cc_size - 0.4}]
-box [grid $cc_x]um [grid $cc_y]um [grid $cc_x]um [grid $cc_y]um
+box [on_grid $cc_x]um [on_grid $cc_y]um [on_grid $cc_x]um [on_grid $cc_y]um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc w $cc_size l $cc_size
 set top_plate_x [expr {$cc_x + $cc_size / 2.0}]
 set bottom_plate_x [expr {$cc_x + $cc_size + 1.6}]
@@ -503,6 +519,516 @@ via3 $bottom_plate_x $track(out)
 vwire metal4 $bottom_plate_x $plate_top $track(out) 0.48
 lappend track_x(out) $bottom_plate_x
 
+# Logic rows of minimum devices, NMOS below PMOS, every gate a list of columns
+# {pmos_left pmos_right nmos_left nmos_right input}, "-" where a column has no device
+set logic_pitch 1.58
+set logic_gap 1.4
+
+proc logic_gate {name x y columns} {
+    global nfet logic logic_pitch logic_gap
+    set pfet sky130_fd_pr__pfet_01v8
+    set count [llength $columns]
+    set nmos_y $y
+    set pmos_y [expr {$y + 1.68 + $logic_gap}]
+    set pmos_top [expr {$pmos_y + 2.15}]
+    dict set logic $name [dict create x $x count $count nmos_y $nmos_y pmos_y $pmos_y]
+
+    # Line of each net, per side, in order of use
+    set lines(p) [list vdd]
+    set lines(n) [list vss]
+    foreach column $columns {
+        lassign $column pl pr nl nr input
+        foreach net [list $pl $pr] {
+            if {$net ne "-" && [lsearch -exact $lines(p) $net] < 0} {lappend lines(p) $net}
+        }
+        foreach net [list $nl $nr] {
+            if {$net ne "-" && [lsearch -exact $lines(n) $net] < 0} {lappend lines(n) $net}
+        }
+    }
+    set left $x
+    set right [expr {$x + $count * $logic_pitch}]
+    foreach side {p n} {
+        set index 0
+        foreach net $lines($side) {
+            if {$side eq "p"} {
+                set line_y [expr {$pmos_top + 0.8 * $index}]
+            } else {
+                set line_y [expr {$nmos_y - 0.8 * $index}]
+            }
+            dict set logic $name line $side $net $line_y
+            if {$index > 0} {
+                hwire metal3 $line_y $left $right
+            }
+            incr index
+        }
+    }
+
+    # Devices, strips run out to their lines, gates joined between the rows
+    set i 0
+    foreach column $columns {
+        lassign $column pl pr nl nr input
+        set cx [expr {$x + $logic_pitch * ($i + 0.5)}]
+        set pin_low [expr {$nmos_y + 1.17}]
+        set pin_high $pin_low
+        if {$nl ne "-"} {
+            device ${name}_n$i $nfet [expr {$cx - 0.79}] $nmos_y w 0.42 l 0.15 nf 1 topc 1 botc 0
+            foreach net [list $nl $nr] offset {-0.22 0.22} {
+                set sx [expr {$cx + $offset}]
+                set line_y [dict get $logic $name line n $net]
+                rect metal1 [expr {$sx - 0.115}] $line_y [expr {$sx + 0.115}] [expr {$nmos_y + 0.895}]
+                up3 $sx $line_y
+            }
+        }
+        if {$pl ne "-"} {
+            device ${name}_p$i $pfet [expr {$cx - 0.79}] $pmos_y w 0.84 l 0.15 nf 1 topc 0 botc 1
+            foreach net [list $pl $pr] offset {-0.22 0.22} {
+                set sx [expr {$cx + $offset}]
+                set line_y [dict get $logic $name line p $net]
+                rect metal1 [expr {$sx - 0.115}] [expr {$pmos_y + 0.835}] [expr {$sx + 0.115}] $line_y
+                up3 $sx $line_y
+            }
+            set pin_high [expr {$pmos_y + 0.515}]
+        }
+        rect metal1 [expr {$cx - 0.145}] [expr {$pin_low - 0.115}] [expr {$cx + 0.145}] [expr {$pin_high + 0.115}]
+        set pin_y [expr {($pin_low + $pin_high) / 2.0}]
+        if {$pl eq "-"} {
+            set pin_y [expr {$pin_low + 1.0}]
+            rect metal1 [expr {$cx - 0.145}] [expr {$pin_low - 0.115}] [expr {$cx + 0.145}] [expr {$pin_y + 0.16}]
+        }
+        up3 $cx $pin_y
+        dict set logic $name pin $i [list $cx $pin_y $input]
+        incr i
+    }
+
+    # Rings tied to the rails
+    tie $x $nmos_y
+    if {[lindex $columns 0 0] ne "-"} {
+        tie $x $pmos_top
+    }
+
+    # Nets on both sides joined at the column boundaries, right to left, inputs to their line
+    set boundary $count
+    foreach net [lrange $lines(n) 1 end] {
+        set bx [expr {$x + $logic_pitch * $boundary}]
+        set ys [list [dict get $logic $name line n $net]]
+        if {[dict exists $logic $name line p $net]} {
+            lappend ys [dict get $logic $name line p $net]
+        }
+        if {[llength $ys] > 1 || $net eq "vdd"} {
+            if {$net eq "vdd"} {lappend ys $pmos_top}
+            link $bx {*}$ys
+        }
+        dict set logic $name attach $net [list $bx [lindex $ys 0]]
+        incr boundary -1
+    }
+    foreach net [lrange $lines(p) 1 end] {
+        if {![dict exists $logic $name attach $net]} {
+            set bx [expr {$x + $logic_pitch * $boundary}]
+            dict set logic $name attach $net [list $bx [dict get $logic $name line p $net]]
+            incr boundary -1
+        }
+    }
+    dict for {i pin} [dict get $logic $name pin] {
+        lassign $pin cx pin_y net
+        foreach side {p n} {
+            if {[dict exists $logic $name line $side $net]} {
+                link $cx $pin_y [dict get $logic $name line $side $net]
+                break
+            }
+        }
+        if {![dict exists $logic $name attach $net]} {
+            dict set logic $name attach $net [list $cx $pin_y]
+        } elseif {![dict exists $logic $name line p $net] && ![dict exists $logic $name line n $net]} {
+            dict set logic $name attach $net [concat [dict get $logic $name attach $net] $cx $pin_y]
+        }
+    }
+    return [expr {$x + $count * $logic_pitch + 1.2}]
+}
+
+# Metal4 from a gate's net to a track at height y
+proc reach {name net y} {
+    global logic
+    set xs {}
+    foreach {x from} [dict get $logic $name attach $net] {
+        link $x $from $y
+        lappend xs $x
+    }
+    return $xs
+}
+
+# Gates as columns
+proc inverter {a y} {
+    return [list [list vdd $y vss $y $a]]
+}
+proc nor {inputs y tag} {
+    set columns {}
+    set previous vdd
+    set count [llength $inputs]
+    for {set i 0} {$i < $count} {incr i} {
+        set next [expr {$i == $count - 1 ? $y : "${tag}_$i"}]
+        lappend columns [list $previous $next $y vss [lindex $inputs $i]]
+        set previous $next
+    }
+    return $columns
+}
+proc nand {inputs y tag} {
+    set columns {}
+    set previous $y
+    set count [llength $inputs]
+    for {set i 0} {$i < $count} {incr i} {
+        set next [expr {$i == $count - 1 ? "vss" : "${tag}_$i"}]
+        lappend columns [list vdd $y $previous $next [lindex $inputs $i]]
+        set previous $next
+    }
+    return $columns
+}
+proc aoi21 {a b c y tag} {
+    return [list [list vdd ${tag}_p $y ${tag}_n $a] [list vdd ${tag}_p ${tag}_n vss $b] [list ${tag}_p $y $y vss $c]]
+}
+proc oai21 {a b c y tag} {
+    return [list [list vdd ${tag}_p $y ${tag}_n $a] [list ${tag}_p $y $y ${tag}_n $b] [list vdd $y ${tag}_n vss $c]]
+}
+
+# Trim DAC: unit array between two rows of unit slices, decoder and reference below
+set margin_x {vss -1.0 vdd -2.0 nbias -3.0 nunit -4.0 gh -5.0 n1 -6.0 diode -7.0}
+proc margin {net} {
+    global margin_x
+    return [dict get $margin_x $net]
+}
+proc to_margin {net y} {
+    global margin_y
+    via3 [margin $net] $y
+    lappend margin_y($net) $y
+}
+set dac_right 210.0
+proc bus_x {net} {
+    global buses dac_right
+    return [expr {$dac_right + 0.8 * [lsearch -exact $buses $net]}]
+}
+
+# Rails of a logic row out to the margin
+proc rails {x1 x2 nmos_y} {
+    global logic_gap
+    set pmos_y [expr {$nmos_y + 1.68 + $logic_gap}]
+    set pmos_top [expr {$pmos_y + 2.15}]
+    hwire metal3 $nmos_y [margin vss] $x2
+    hwire metal3 $pmos_top [margin vdd] $x2
+    to_margin vss $nmos_y
+    to_margin vdd $pmos_top
+    rect nwell [expr {$x1 - 0.265}] [expr {$pmos_y - 0.265}] [expr {$x2 + 0.265}] [expr {$pmos_top + 0.265}]
+}
+
+# Unit slice k: AOI21 and inverter, then the unit switch and its dump switch
+proc slice {k x y} {
+    set row [expr {$k / 8}]
+    set column [expr {$k % 8}]
+    set equal [lindex {equal0 equal1 equal2 equal3} $row]
+    set over [lindex {over0 over1 over2 bit2 over4 over5 over6 vss} $column]
+    set above [lindex {above0 bit4 equal3 vss} $row]
+    set columns [aoi21 $equal $over $above off$k s$k]
+    lappend columns [list vdd on$k vss on$k off$k]
+    lappend columns [list - - active g$k on$k]
+    lappend columns [list - - vdd g$k off$k]
+    return [logic_gate slice$k $x $y $columns]
+}
+
+# Unit array rows, bottom to top: two dummies, 16 units, the reference, 15 units, the half cell, two dummies
+set array_rows [expr {2 + $units + $reference_stacks + 2 + 2}]
+set row_of_half1 [expr {4 + $units + $reference_stacks - 2}]
+set row_of_half0 [expr {$row_of_half1 + 1}]
+set first_reference [expr {2 + ($units + 1) / 2}]
+proc unit_row {k} {
+    global units first_reference reference_stacks
+    if {$k % 2 == 0} {
+        return [expr {$first_reference - 1 - $k / 2}]
+    }
+    return [expr {$first_reference + $reference_stacks + ($k - 1) / 2}]
+}
+
+# Upper slice row, odd units
+set slice_pitch [expr {6 * $logic_pitch + 1.2}]
+set upper_nmos [expr {$track(active) - 1.0 - 7.9}]
+set x 8.0
+for {set k 1} {$k < $units} {incr k 2} {
+    slice $k $x $upper_nmos
+    set x [expr {$x + $slice_pitch}]
+}
+rails 8.0 $x $upper_nmos
+
+# Unit array in two blocks, so that every row lies within 15 um of a tap, gates on nunit through the shared poly
+set array_top [expr {$upper_nmos - 4.8 - 1.5}]
+set lower_rows [expr {$first_reference + $reference_stacks / 2}]
+set upper_rows [expr {$array_rows - $lower_rows}]
+set row_pitch [expr {$unit_w + 0.55}]
+set array_y [expr {$array_top - $row_pitch * $array_rows - 2.04}]
+device units_low $nfet 1.0 $array_y w $unit_w l $unit_l nf $unit_stack m $lower_rows poverlap 1
+device units_high $nfet 1.0 [top units_low] w $unit_w l $unit_l nf $unit_stack m $upper_rows poverlap 1
+proc block {r} {
+    global lower_rows
+    if {$r < $lower_rows} {
+        return [list units_low $r]
+    }
+    return [list units_high [expr {$r - $lower_rows}]]
+}
+proc row_y {r} {
+    global unit_w row_pitch
+    lassign [block $r] name local
+    return [expr {[bottom $name] + 0.785 + $unit_w / 2.0 + $row_pitch * $local}]
+}
+proc pad_y {r} {
+    global row_pitch
+    lassign [block $r] name local
+    return [expr {[bottom $name] + 0.51 + $row_pitch * $local}]
+}
+set array_bottom [bottom units_low]
+set first_strip [strip units_low 0]
+set last_strip [strip units_low $unit_stack]
+foreach y [list [pad_y 0] [pad_y [expr {$lower_rows - 1}]] [pad_y $lower_rows] [pad_y [expr {$array_rows - 1}]]] offset {0 1.05 0 1.05} {
+    set y [expr {$y + $offset}]
+    rect metal1 [expr {$first_strip + 0.165}] [expr {$y - 0.115}] [expr {$last_strip - 0.165}] [expr {$y + 0.115}]
+}
+
+# Dummy rows shorted to nunit, the gate that they share with the units, then every source end on vss
+set stub [expr {$first_strip + 1.0}]
+foreach r [list 0 1 [expr {$array_rows - 2}] [expr {$array_rows - 1}]] {
+    rect metal1 [expr {$first_strip - 0.115}] [expr {[row_y $r] - 0.115}] [expr {$last_strip + 0.115}] [expr {[row_y $r] + 0.115}]
+}
+rect metal1 [expr {$stub - 0.115}] [pad_y 0] [expr {$stub + 0.115}] [row_y 1]
+rect metal1 [expr {$stub - 0.115}] [row_y [expr {$array_rows - 2}]] [expr {$stub + 0.115}] [expr {[pad_y [expr {$array_rows - 1}]] + 1.05}]
+for {set r 2} {$r <= $row_of_half1} {incr r} {
+    via1 $last_strip [row_y $r]
+}
+vwire metal2 $last_strip $array_bottom [row_y $row_of_half1] 0.3
+mcon $last_strip $array_bottom
+via1 $last_strip $array_bottom
+via2 $last_strip [row_y 0]
+hwire metal3 [row_y 0] [margin vss] $last_strip 0.3
+to_margin vss [row_y 0]
+
+# Reference stacks diode connected on nunit
+set last_reference [expr {$first_reference + $reference_stacks - 1}]
+for {set r $first_reference} {$r <= $last_reference} {incr r} {
+    via1 $first_strip [row_y $r]
+}
+vwire metal2 $first_strip [row_y $first_reference] [row_y $last_reference] 0.3
+foreach r [list [expr {$first_reference + 2}] [expr {$last_reference - 2}]] {
+    via1 [expr {$first_strip + 1.0}] [pad_y $r]
+    hwire metal2 [pad_y $r] $first_strip [expr {$first_strip + 1.0}] 0.3
+}
+set gate_row [expr {$first_reference + $reference_stacks / 2}]
+via2 $first_strip [row_y $gate_row]
+hwire metal3 [row_y $gate_row] [margin nunit] $first_strip 0.3
+to_margin nunit [row_y $gate_row]
+
+# Half cell, two stacks in series
+set half0 [row_y $row_of_half0]
+set half1 [row_y $row_of_half1]
+up3 $last_strip $half0
+set turn [expr {$first_strip + 2.0}]
+hwire metal3 $half0 $turn $last_strip 0.3
+link $turn $half0 $half1
+hwire metal3 $half1 $first_strip $turn 0.3
+up3 $first_strip $half1
+up3 $first_strip $half0
+hwire metal3 $half0 [margin gh] $first_strip 0.3
+to_margin gh $half0
+
+# Lower slice row, even units
+set lower_pmos_top [expr {$array_bottom - 1.5 - 2.4 - 0.25}]
+set lower_nmos [expr {$lower_pmos_top - 2.15 - 1.68 - $logic_gap}]
+set x [expr {8.0 + $slice_pitch / 2.0}]
+for {set k 0} {$k < $units} {incr k 2} {
+    slice $k $x $lower_nmos
+    set x [expr {$x + $slice_pitch}]
+}
+rails 8.0 $x $lower_nmos
+
+# Each unit switch to its stack's drain
+for {set k 0} {$k < $units} {incr k} {
+    set y [row_y [unit_row $k]]
+    set x [lindex [reach slice$k g$k $y] 0]
+    hwire metal3 $y $first_strip $x 0.3
+    up3 $first_strip $y
+}
+
+# Channel below the lower slices
+set channel_top [expr {$lower_nmos - 4.8 - 1.2}]
+set index 0
+foreach net $buses {
+    set low($net) [expr {$channel_top - 0.8 * $index}]
+    incr index
+}
+
+# Slices to the buses above and below
+for {set k 0} {$k < $units} {incr k} {
+    set row [expr {$k / 8}]
+    set column [expr {$k % 8}]
+    set nets [list active [lindex {equal0 equal1 equal2 equal3} $row]]
+    lappend nets [lindex {over0 over1 over2 bit2 over4 over5 over6 vss} $column]
+    lappend nets [lindex {above0 bit4 equal3 vss} $row]
+    foreach net [lsort -unique $nets] {
+        if {$net eq "vss"} continue
+        if {$k % 2} {
+            lappend track_x($net) {*}[reach slice$k $net $track($net)]
+        } else {
+            lappend low_x($net) {*}[reach slice$k $net $low($net)]
+        }
+    }
+}
+
+# Buses joined along the right-hand side
+foreach net $buses {
+    lappend track_x($net) [bus_x $net]
+    lappend low_x($net) [bus_x $net]
+    link [bus_x $net] $track($net) $low($net)
+}
+foreach net [array names low_x] {
+    set xs $low_x($net)
+    hwire metal3 $low($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# Decoder row under the channel: input buffers, row and column decode, sign and half-step switches
+set decoder_nmos [expr {$low(active) - 0.8 - 2.4 - 2.15 - 1.68 - $logic_gap - 1.0}]
+set decoder {
+    buffer0 {inverter trim0 bit0_b} {inverter bit0_b bit0}
+    buffer1 {inverter trim1 bit1_b} {inverter bit1_b bit1}
+    buffer2 {inverter trim2 bit2_b} {inverter bit2_b bit2}
+    buffer3 {inverter trim3 bit3_b} {inverter bit3_b bit3}
+    buffer4 {inverter trim4 bit4_b} {inverter bit4_b bit4}
+    buffer5 {inverter trim5 positive} {inverter positive negative}
+    buffer6 {inverter trim_mode mode_b} {inverter mode_b mode}
+    equal0 {nor {bit4 bit3} equal0 e0} {inverter equal0 above0}
+    equal1 {nor {bit4 bit3_b} equal1 e1}
+    equal2 {nor {bit4_b bit3} equal2 e2}
+    equal3 {nand {bit4 bit3} above2_b a2} {inverter above2_b equal3}
+    over0 {nor {bit2 bit1 bit0} over0_b c0} {inverter over0_b over0}
+    over1 {nor {bit2 bit1} over1_b c1} {inverter over1_b over1}
+    over2 {aoi21 bit1 bit0 bit2 over2_b c2} {inverter over2_b over2}
+    over4 {oai21 bit1 bit0 bit2 over4_b c4} {inverter over4_b over4}
+    over5 {nand {bit2 bit1} over5_b c5} {inverter over5_b over5}
+    over6 {nand {bit2 bit1 bit0} over6_b c6} {inverter over6_b over6}
+}
+set x 8.0
+foreach line [split [string trim $decoder] \n] {
+    set name [lindex $line 0]
+    set columns {}
+    foreach part [lrange $line 1 end] {
+        set columns [concat $columns [{*}$part]]
+    }
+    set x [logic_gate $name $x $decoder_nmos $columns]
+    lappend decoder_names $name
+}
+set sign_columns {
+    {- - n1 active positive} {- - diode active negative} {- - half gh mode}
+    {- - vdd gh mode_b} {- - diode half positive} {- - n1 half negative}
+}
+set x [logic_gate sign $x $decoder_nmos $sign_columns]
+lappend decoder_names sign
+rails 8.0 $x $decoder_nmos
+
+# Decoder channel below the row, buses joined on the right-hand side
+set decoder_channel [expr {$decoder_nmos - 4.8 - 1.2}]
+set index 0
+foreach net [concat $buses {bit0 bit1 bit3 bit3_b bit4_b positive negative mode mode_b n1 diode gh}] {
+    set deep($net) [expr {$decoder_channel - 0.8 * $index}]
+    incr index
+}
+foreach name $decoder_names {
+    dict for {net point} [dict get $logic $name attach] {
+        if {[info exists deep($net)]} {
+            foreach x [reach $name $net $deep($net)] {
+                lappend deep_x($net) $x
+            }
+        }
+    }
+}
+foreach net {n1 diode gh} {
+    lappend deep_x($net) [margin $net]
+    to_margin $net $deep($net)
+}
+foreach net $buses {
+    lappend deep_x($net) [bus_x $net]
+    link [bus_x $net] $low($net) $deep($net)
+}
+foreach net [array names deep_x] {
+    set xs $deep_x($net)
+    hwire metal3 $deep($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# Trim inputs labelled on their pins
+foreach net {trim0 trim1 trim2 trim3 trim4 trim5 trim_mode} name {buffer0 buffer1 buffer2 buffer3 buffer4 buffer5 buffer6} {
+    lassign [dict get $logic $name attach $net] x y
+    lappend trim_pins $net $x $y
+}
+
+# Unit reference: copy of the first-stage tail, and the PMOS mirror whose output feeds the reference stacks
+set stack_y [expr {$deep(gh) - 1.5 - [height $nfet $copy_w]}]
+set x [device tail_copy $nfet 1.0 $stack_y w $copy_w l $copy_l nf $copy_stack]
+set mirror_x [expr {$x + 2.0}]
+device dac_mirror sky130_fd_pr__pfet_01v8 $mirror_x $stack_y w $dac_mirror_w l $dac_mirror_l nf $dac_mirror_stack m 3 poverlap 1
+set mirror_row0 [expr {[bottom dac_mirror] + 0.83 + $dac_mirror_w / 2.0}]
+set mirror_pitch_rows [expr {$dac_mirror_w + 0.64}]
+set mirror_row1 [expr {$mirror_row0 + $mirror_pitch_rows}]
+set mirror_row2 [expr {$mirror_row1 + $mirror_pitch_rows}]
+set mirror_pad0 [expr {[bottom dac_mirror] + 0.51}]
+
+# pref: copy drain, mirror inputs and every mirror gate
+up3 [strip tail_copy 0] $mirror_row0
+set turn [expr {$mirror_x - 1.0}]
+hwire metal3 $mirror_row0 [strip tail_copy 0] [strip dac_mirror 0]
+up3 [strip dac_mirror 0] $mirror_row0
+up3 [strip dac_mirror 0] $mirror_row2
+hwire metal3 $mirror_row2 $turn [strip dac_mirror 0]
+rect metal1 [expr {[strip dac_mirror 0] + 0.165}] [expr {$mirror_pad0 - 0.115}] [expr {[strip dac_mirror $dac_mirror_stack] - 0.165}] [expr {$mirror_pad0 + 0.115}]
+up3 [expr {[strip dac_mirror 0] + 1.0}] $mirror_pad0
+hwire metal3 $mirror_pad0 $turn [expr {[strip dac_mirror 0] + 1.0}]
+link $turn $mirror_pad0 $mirror_row0 $mirror_row2
+
+# nunit from the mirror output, vdd at the far end
+up3 [strip dac_mirror 0] $mirror_row1
+hwire metal3 $mirror_row1 [margin nunit] [strip dac_mirror 0] 0.3
+to_margin nunit $mirror_row1
+set far [strip dac_mirror $dac_mirror_stack]
+foreach y [list $mirror_row0 $mirror_row1 $mirror_row2] {
+    up3 $far $y
+}
+set mirror_top [top dac_mirror]
+link $far $mirror_row0 $mirror_row1 $mirror_row2 $mirror_top
+tie $far $mirror_top
+hwire metal3 $mirror_top [margin vdd] $far
+to_margin vdd $mirror_top
+
+# Copy: gate on nbias, source end on vss
+set copy_pad [pad tail_copy s]
+rect metal1 [expr {[strip tail_copy 0] + 0.165}] [expr {$copy_pad - 0.115}] [expr {[strip tail_copy $copy_stack] - 0.165}] [expr {$copy_pad + 0.115}]
+up3 [expr {[strip tail_copy 0] + 1.0}] $copy_pad
+hwire metal3 $copy_pad [margin nbias] [expr {[strip tail_copy 0] + 1.0}]
+to_margin nbias $copy_pad
+set copy_vss [expr {[top tail_copy] - 2.0}]
+up3 [strip tail_copy $copy_stack] $copy_vss
+hwire metal3 $copy_vss [margin vss] [strip tail_copy $copy_stack]
+tie [left tail_copy] $copy_vss
+to_margin vss $copy_vss
+
+# Amplifier nets out to the margin
+to_margin n1 $track(n1)
+lappend track_x(n1) [margin n1]
+to_margin vss $track(vss)
+lappend track_x(vss) [margin vss]
+to_margin nbias $track(nbias_low)
+lappend track_x(nbias_low) [margin nbias]
+hwire metal3 $mirror_y(upper,vdd) [margin vdd] 0
+to_margin vdd $mirror_y(upper,vdd)
+link [expr {$axis - 2}] $pair_y(lower,diode) $track(diode_dac)
+lappend track_x(diode_dac) [expr {$axis - 2}] [margin diode]
+to_margin diode $track(diode_dac)
+
+# Margin columns
+foreach net [array names margin_y] {
+    set ys $margin_y($net)
+    vwire metal4 [margin $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.5
+}
+
 # Channel tracks
 foreach net [array names track_x] {
     set xs $track_x($net)
@@ -511,16 +1037,19 @@ foreach net [array names track_x] {
 
 # Ports on metal3
 proc pin {name x y} {
-    box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    box [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
     label $name c metal3
     port make
 }
-pin vdd [get upper_mirror x] $mirror_y(upper,vdd)
+pin vdd [param upper_mirror x] $mirror_y(upper,vdd)
 pin vss [lindex $track_x(vss) 0] $track(vss)
 pin inp [expr {$axis + 2}] $pair_y(upper,inp)
 pin inn [expr {$axis + 4}] $pair_y(upper,inn)
 pin out [lindex $track_x(out) 0] $track(out)
 pin nbias [lindex $track_x(nbias_low) 0] $track(nbias_low)
+foreach {net x y} $trim_pins {
+    pin $net $x $y
+}
 
 select top cell
 gds write $output
