@@ -44,3 +44,15 @@ Unknown check in the reset test
 
 xschem left the subcircuit commented out
    The project's xschemrc set ``top_subckt``, which xschem 3.4.7 ignores, so every netlist came out with ``**.subckt``. The variable is ``top_is_subckt``, and the Makefile checks that each netlist has its subcircuit.
+
+Unity-gain frequency at high R and C
+   At ff with high R and C, 85 C and 1.62 V the follower's unity-gain frequency was 1.81 MHz, under the specification's 2 MHz, and tt, ff and sf with high R and C missed by up to 10% at either end of the temperature range. The frequency goes as 1/(R·Cc), and the beta multiplier gives about 20% less current at ff than at ss for the same resistor, so these corners lie below the locked ss corner. Cc could not simply shrink, because low R and C already held the phase margin near 51 degrees at sf and -40 C. Cc is now 22 x 22 um, and the inner loop is faster to pay for it: the third stage carries 30 copies of the side currents, the fourth-stage pair is W=40, and the second stage's device is W=1 L=2, whose gate loads n1 far less than W=7 L=8 did. ff with high R and C at 85 C is kept as a project corner of the sign-off configuration.
+
+Phase margin with the floorplan's wire loads
+   The wire loads estimated from the floorplan (90 fF on n1 where 20 fF stood before) took the phase margin at sf from 53.7 to 53.0 degrees, under the 55 degrees that leave room for the drawn core. The same changes as in the previous note bring the worst locked corner to 57.1 degrees (ss) and the worst of 30 mismatch samples at ss to 56.0 degrees.
+
+Start-up slowed by the n2 capacitor
+   A MOS capacitor of 30 x 10 um on n2 bought about a degree of phase margin, but stretched the start-up to 7.9 us at ss and 9.6 us at sf with high R and C at -40 C, close to the 10 us limit. After the supply ramp the second stage's 0.2 uA must slew n2 across that capacitor. The capacitor stays at 10 x 10 um, and Cc's size is the trade instead.
+
+Second stage device and the level of n1
+   A second-stage device of W=5 L=4 lightened n1 as well, but left n1 only 0.28 V below vdd at fs and 85 C, the case of the note on offset drift at fs and 85 C. W=1 L=2 has a lower threshold that makes up for its smaller W/L, so n1 stays within 25 mV of its old level at tt, ss and fs, with a gate of 2 um2 in place of 56 um2.

@@ -11,8 +11,8 @@ C {ipin.sym} -160 -80 0 0 {name=p3 lab=n1}
 C {opin.sym} -160 -40 0 0 {name=p4 lab=n2}
 C {ipin.sym} -160 0 0 0 {name=p5 lab=nbias}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -160 0 0 {name=M3
-W=7
-L=8
+W=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,8 +29,8 @@ C {lab_pin.sym} 220 -190 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -130 0 1 {name=l8 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 220 -160 0 1 {name=l9 sig_type=std_logic lab=vdd}
 T {Weak inversion at 0.2 uA, so gm stays low.
-L=8 sets n1 about 0.4 V below vdd, which keeps the mirror
-saturated while the gate adds little load to n1.} 330 -200 0 0 0.25 0.25 {}
+W/L 0.5 sets n1 near the mirror's diode voltage, which keeps the mirror
+saturated, and its 2 um2 gate leaves n1 light for the inner loop.} 330 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -160 0 0 {name=M3load
 W=0.42
 L=4
