@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic logic-bench test signoff pending own-tests clean
+.PHONY: all netlists logic logic-bench test signoff pending own-tests crossings clean
 
 all: netlists logic
 	signoff sim signoff/buffer.toml follower --corner tt
@@ -55,6 +55,17 @@ pending:
 own-tests:
 	@echo "== own tests"
 	tclsh tests/run.tcl
+
+# Corner crossings, run once outside CI
+CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/buffer.toml) ff_rc_high_hot
+CROSSING_BENCHES := loop inner_loop step follower startup trim_rounding
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+crossings: netlists
+	@echo "== crossings: $(CROSSING_BENCHES) at $(words $(CROSSING_CORNERS)) corners"
+	signoff sim crossings/buffer.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(strip $(CROSSING_CORNERS))) --samples 0 -j 2 --out build/signoff/crossings
 
 clean:
 	rm -rf build
