@@ -3,19 +3,19 @@
 # Sizes from the leaf schematics
 set pair_l 2
 set pair_finger 7.5
-set tail_l 4
-set tail_w 5
+set tail_l 20
+set tail_w 20
 set mirror_l 20
 set mirror_finger 7
-set second_l 8
-set second_w 7
+set second_l 2
+set second_w 1
 set second_load_l 4
 set second_load_w 0.42
 set n2_cap_l 10
 set n2_cap_w 10
 set fourth_l 0.5
 set fourth_finger 10
-set fourth_nf 8
+set fourth_nf 4
 set fourth_tail_l 4
 set fourth_tail_finger 10
 set fourth_tail_nf 4
@@ -23,22 +23,24 @@ set load_l 0.5
 set load_w 7
 set source_l 0.5
 set source_finger 7
-set source_nf 25
+set source_nf 30
 set sink_l 0.5
 set sink_finger 1
-set sink_nf 25
-set cc_size 24
+set sink_nf 30
+set cc_size 22
 set unit_w 0.5
 set unit_l 20
 set unit_stack 10
 set units 31
 set reference_stacks 16
-set copy_w 25
+set copy_w 20
 set copy_l 20
 set copy_stack 4
 set dac_mirror_w 8
+set dac_mirror_out_w 7.4
 set dac_mirror_l 20
 set dac_mirror_stack 6
+set dac_mirror_in 3
 
 set output build/layout/core.gds
 
@@ -53,6 +55,8 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc square {layer x y half} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -188,6 +192,14 @@ proc gates {name list side} {
     return $y
 }
 
+# Height of a guarded device of finger width w
+proc height {type w} {
+    if {[string match *pfet* $type]} {
+        return [expr {$w + 1.66}]
+    }
+    return [expr {$w + 1.57}]
+}
+
 proc range {count} {
     set list {}
     for {set k 0} {$k < $count} {incr k} {
@@ -293,23 +305,26 @@ foreach x [list [expr {[strip upper_mirror 2] + 6}] [expr {[strip upper_mirror 6
 
 # Second stage, fourth-stage loads, sink copy and third-stage source with its reference in the middle
 set row_y [expr {$mirror_base - $mirror_pitch - 0.8}]
-set x [device second $plvt 0 $row_y w $second_w l $second_l nf 1]
-set x [device load_b $plvt $x $row_y w $load_w l $load_l nf 1]
+set second_y [expr {$row_y + ([height $plvt $load_w] - [height $plvt $second_w]) / 2.0}]
+set x [device second $plvt 0 $second_y w $second_w l $second_l nf 1]
+set x [device load_b $plvt [expr {$x + 1.0}] $row_y w $load_w l $load_l nf 1]
 set x [device copy $plvt $x $row_y w $load_w l $load_l nf 1]
 set x [device source_left $plvt $x $row_y w $source_finger l $source_l nf [expr {$source_nf / 2}]]
 set x [device load $plvt $x $row_y w $load_w l $load_l nf 1]
 device source_right $plvt $x $row_y w $source_finger l $source_l nf [expr {$source_nf - $source_nf / 2}]
-rect nwell [expr {[left second] - 0.265}] [top second] [expr {[right source_right] + 0.265}] $mirror_base
-set cy [param second y]
+rect nwell [expr {[left second] - 0.265}] [top load_b] [expr {[right source_right] + 0.265}] $mirror_base
+rect nwell [expr {[left second] - 0.265}] [bottom load_b] [left load_b] [top load_b]
+set cy [param load_b y]
 set prow_vdd [expr {$cy - 0.4}]
 set prow_drain [expr {$cy + 1.6}]
-foreach name {second load_b copy load} {
+strips second 1 $prow_vdd
+foreach name {load_b copy load} {
     strips $name 0 $prow_vdd
 }
 strips source_left [evens [expr {$source_nf / 2 + 1}]] $prow_vdd
 strips source_right [evens [expr {$source_nf - $source_nf / 2 + 1}]] $prow_vdd
-hwire metal3 $prow_vdd [left second] [right source_right]
-tie [left second] $prow_vdd
+hwire metal3 $prow_vdd [strip second 1] [right source_right]
+tie [right second] $prow_vdd
 link 36 $prow_vdd $mirror_y(lower,vdd)
 
 # Diode-connected loads tied gate to drain in metal1
@@ -324,8 +339,8 @@ diode load
 # Second stage: n1 in, n2 out
 set y [gates second 0 s]
 to_track n1 [finger second 0] $y
-strips second 1 $prow_drain
-to_track n2 [strip second 1] $prow_drain
+strips second 0 [expr {$cy + 0.4}]
+to_track n2 [strip second 0] [expr {$cy + 0.4}]
 
 # Fourth-stage loads, copy and third-stage source
 set y [gates load_b 0 n]
@@ -345,13 +360,6 @@ hwire metal3 $prow_drain [strip source_left 1] [strip source_right 1]
 set out_x [expr {[strip source_right 1] + 0.8}]
 to_track out $out_x $prow_drain
 
-# Height of a guarded device of finger width w
-proc height {type w} {
-    if {[string match *pfet* $type]} {
-        return [expr {$w + 1.66}]
-    }
-    return [expr {$w + 1.57}]
-}
 
 # Lower channel under the NMOS band, DAC buses below its first tracks
 set pair_bottom [expr {$nmos_top - 2 * [height $nlvt $pair_finger] - 0.8 - [height $nfet $tail_w]}]
@@ -961,39 +969,49 @@ foreach net {trim0 trim1 trim2 trim3 trim4 trim5 trim_mode} name {buffer0 buffer
     lappend trim_pins $net $x $y
 }
 
-# Unit reference: copy of the first-stage tail, and the PMOS mirror whose output feeds the reference stacks
-set stack_y [expr {$deep(gh) - 1.5 - [height $nfet $copy_w]}]
+# Unit reference: copy of the first-stage tail, the PMOS mirror's input stacks and its output stack above them
+set mirror_height [expr {($dac_mirror_w + 0.64) * $dac_mirror_in + 1.02 + [height sky130_fd_pr__pfet_01v8 $dac_mirror_out_w]}]
+set stack_y [expr {$deep(gh) - 1.5 - max([height $nfet $copy_w], $mirror_height)}]
 set x [device tail_copy $nfet 1.0 $stack_y w $copy_w l $copy_l nf $copy_stack]
 set mirror_x [expr {$x + 2.0}]
-device dac_mirror sky130_fd_pr__pfet_01v8 $mirror_x $stack_y w $dac_mirror_w l $dac_mirror_l nf $dac_mirror_stack m 3 poverlap 1
-set mirror_row0 [expr {[bottom dac_mirror] + 0.83 + $dac_mirror_w / 2.0}]
-set mirror_pitch_rows [expr {$dac_mirror_w + 0.64}]
-set mirror_row1 [expr {$mirror_row0 + $mirror_pitch_rows}]
-set mirror_row2 [expr {$mirror_row1 + $mirror_pitch_rows}]
-set mirror_pad0 [expr {[bottom dac_mirror] + 0.51}]
-
-# pref: copy drain, mirror inputs and every mirror gate
-up3 [strip tail_copy 0] $mirror_row0
-set turn [expr {$mirror_x - 1.0}]
-hwire metal3 $mirror_row0 [strip tail_copy 0] [strip dac_mirror 0]
-up3 [strip dac_mirror 0] $mirror_row0
-up3 [strip dac_mirror 0] $mirror_row2
-hwire metal3 $mirror_row2 $turn [strip dac_mirror 0]
-rect metal1 [expr {[strip dac_mirror 0] + 0.165}] [expr {$mirror_pad0 - 0.115}] [expr {[strip dac_mirror $dac_mirror_stack] - 0.165}] [expr {$mirror_pad0 + 0.115}]
-up3 [expr {[strip dac_mirror 0] + 1.0}] $mirror_pad0
-hwire metal3 $mirror_pad0 $turn [expr {[strip dac_mirror 0] + 1.0}]
-link $turn $mirror_pad0 $mirror_row0 $mirror_row2
-
-# nunit from the mirror output, vdd at the far end
-up3 [strip dac_mirror 0] $mirror_row1
-hwire metal3 $mirror_row1 [margin nunit] [strip dac_mirror 0] 0.3
-to_margin nunit $mirror_row1
+device dac_mirror sky130_fd_pr__pfet_01v8 $mirror_x $stack_y w $dac_mirror_w l $dac_mirror_l nf $dac_mirror_stack m $dac_mirror_in poverlap 1
+device dac_output sky130_fd_pr__pfet_01v8 $mirror_x [top dac_mirror] w $dac_mirror_out_w l $dac_mirror_l nf $dac_mirror_stack
+set near [strip dac_mirror 0]
 set far [strip dac_mirror $dac_mirror_stack]
-foreach y [list $mirror_row0 $mirror_row1 $mirror_row2] {
+set turn [expr {$mirror_x - 1.0}]
+set rows {}
+for {set r 0} {$r < $dac_mirror_in} {incr r} {
+    lappend rows [expr {[bottom dac_mirror] + 0.83 + $dac_mirror_w / 2.0 + ($dac_mirror_w + 0.64) * $r}]
+}
+set output_y [param dac_output y]
+
+# pref: copy drain, every input stack's drain and every mirror gate
+set pref_y [lindex $rows 0]
+up3 [strip tail_copy 0] $pref_y
+hwire metal3 $pref_y [strip tail_copy 0] $near
+set pref_points {}
+foreach y $rows {
+    up3 $near $y
+    hwire metal3 $y $turn $near
+    lappend pref_points $y
+}
+foreach {name y} [list dac_mirror [expr {[bottom dac_mirror] + 0.51}] dac_output [pad dac_output s]] {
+    rect metal1 [expr {$near + 0.165}] [expr {$y - 0.115}] [expr {$far - 0.165}] [expr {$y + 0.115}]
+    up3 [expr {$near + 1.0}] $y
+    hwire metal3 $y $turn [expr {$near + 1.0}]
+    lappend pref_points $y
+}
+link $turn {*}$pref_points
+
+# nunit from the output stack, vdd at the far end
+up3 $near $output_y
+hwire metal3 $output_y [margin nunit] $near 0.3
+to_margin nunit $output_y
+foreach y [concat $rows $output_y] {
     up3 $far $y
 }
-set mirror_top [top dac_mirror]
-link $far $mirror_row0 $mirror_row1 $mirror_row2 $mirror_top
+set mirror_top [top dac_output]
+link $far {*}$rows $output_y $mirror_top
 tie $far $mirror_top
 hwire metal3 $mirror_top [margin vdd] $far
 to_margin vdd $mirror_top
