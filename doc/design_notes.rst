@@ -68,3 +68,24 @@ Start-up slowed by the n2 capacitor
 
 Second stage device and the level of n1
    A second-stage device of W=5 L=4 lightened n1 as well, but left n1 only 0.28 V below vdd at fs and 85 C, the case of the note on offset drift at fs and 85 C. W=1 L=2 has a lower threshold that makes up for its smaller W/L, so n1 stays within 25 mV of its old level at tt, ss and fs, with a gate of 2 um2 in place of 56 um2.
+
+Logic lines shorted across gates
+   Each gate of the DAC's logic rows first ran its net lines 0.25 um past its outer columns, and the next gate began 1 um further on, so lines at the same height touched. LVS found n1 merged with most gate outputs. Lines now end at the gate's outer column boundaries, and gates sit 1.2 um apart.
+
+Unit array too far from its taps
+   The 53 unit rows were first one generated array with a single guard ring, and the middle rows lay 28 um from the nearest p-tap, against the 15 um of the latch-up rule (LU.2). The array is now two blocks that share one ring side, split at the centre of the reference so that both halves see the same edge.
+
+Array dummies on a shared gate
+   The dummy rows share their poly with the units, so their gates are on nunit. With source and drain on vss they were not dropped by LVS and stood as one extra device. Their diffusions are now tied to nunit, which makes every terminal one net, and LVS drops them.
+
+Second pin of a switch net left open
+   positive and negative each drive two switches in the sign and half-step group. Only the first input pin of each net was routed, and LVS found a gate alone on its net. Every pin of a net now gets its own drop to the channel.
+
+Second-stage gate on the vdd line
+   The second-stage device became 1 um wide, so its gate contact row lies 0.4 um from the row's vdd line, and the two metal3 pads merged, which shorted n1 to vdd. The device is now turned so that its vdd strip faces the rest of the row, and the vdd line starts at that strip.
+
+DAC mirror over the channel
+   The PMOS mirror of the DAC's reference was placed from the height of the tail copy beside it. The mirror is taller, so its vdd line crossed the decoder channel. Both are now placed from the taller of the two.
+
+Via3 narrower than the rule
+   Via3 cuts came out 0.315 um wide where a via's centre fell between grid points, because each edge was rounded alone. Via centres are now put on the 5 nm grid first.

@@ -366,7 +366,7 @@ set pair_bottom [expr {$nmos_top - 2 * [height $nlvt $pair_finger] - 0.8 - [heig
 set lower_channel [expr {min($pair_bottom, $nmos_top - $cc_size - 0.4) - 1.5}]
 set buses {equal0 equal1 equal2 equal3 above0 bit4 over0 over1 over2 bit2 over4 over5 over6 active}
 set index 0
-foreach net [concat {vss nbias_low n1_dac diode_dac} $buses] {
+foreach net [concat {vss nbias_low diode_dac} $buses] {
     set track($net) [expr {$lower_channel - 0.8 * $index}]
     incr index
 }
@@ -708,7 +708,6 @@ proc to_margin {net y} {
     via3 [margin $net] $y
     lappend margin_y($net) $y
 }
-set dac_right 210.0
 proc bus_x {net} {
     global buses dac_right
     return [expr {$dac_right + 0.8 * [lsearch -exact $buses $net]}]
@@ -850,6 +849,7 @@ for {set k 0} {$k < $units} {incr k 2} {
     set x [expr {$x + $slice_pitch}]
 }
 rails 8.0 $x $lower_nmos
+set dac_right [expr {$x + 0.3}]
 
 # Each unit switch to its stack's drain
 for {set k 0} {$k < $units} {incr k} {
