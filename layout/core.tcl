@@ -44,7 +44,8 @@ set dac_mirror_in 3
 
 set output build/layout/core.gds
 
-# Drawing helpers, all coordinates in microns
+# Drawing helpers, all coordinates in microns. No proc may take the name of a Magic command
+# (snap, grid, port, get, drop, wire), because the proc would replace the command.
 proc on_grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
@@ -72,7 +73,7 @@ proc vwire {layer x y1 y2 {width 0.5}} {
     rect $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
 }
 
-# Via stacks from the layer named down to metal3 or metal4
+# Vias with their metal pads
 proc via1 {x y} {
     square metal1 $x $y 0.16
     square metal2 $x $y 0.19
@@ -99,12 +100,6 @@ proc mcon {x y} {
 proc up3 {x y} {
     via1 $x $y
     via2 $x $y
-}
-
-proc up4 {x y} {
-    via1 $x $y
-    via2 $x $y
-    via3 $x $y
 }
 
 # Devices from the kit's generators, placed by the lower left corner of the guard ring
@@ -252,7 +247,7 @@ set channel_top 81.0
 set nmos_top 73.0
 
 # Mirror, two rows ABBAABBA and BAABBAAB between dummies, A the diode side
-set mirror_pitch [expr {2 * 4.33}]
+set mirror_pitch [height $plvt $mirror_finger]
 foreach {row y pattern} [list upper [expr {$mirror_base + $mirror_pitch}] {diode n1} \
                              lower $mirror_base {n1 diode}] {
     set x [device ${row}_mirror_left $plvt 0 $y w $mirror_finger l $mirror_l nf 1]
@@ -272,7 +267,6 @@ foreach {row y pattern} [list upper [expr {$mirror_base + $mirror_pitch}] {diode
     dummy ${row}_mirror_right $mirror_y($row,vdd)
     tie [left ${row}_mirror_left] $mirror_y($row,vdd)
     tie [right ${row}_mirror_right] $mirror_y($row,vdd)
-
     set mirror_y($row,gate) $gate_y
 }
 

@@ -73,7 +73,32 @@ Every figure below comes from the run `signoff run signoff/buffer.toml` of 24 De
 | Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.438 mV, unmet | schematic |
 | Trim range, 30 mismatch samples | at least 10 mV | 9.71 mV, unmet | schematic |
 
-The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The start-up bench first trims the buffer at 27 C and 1.8 V as production does, then ramps the supply at the corner and counts the time from the end of the ramp to the last exit from 1 mV of the input. During a 10 us ramp the pin overshoots to near the supply for about 1 us before it settles. The last two rows are not met. The Verilog-A model, the OpenROAD flow of the trim logic, the drawn core, the production target, the datasheet and the planted faults are not built yet. `signoff/pending` lists each of them with its reason, and CI prints that list.
+The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The start-up bench first trims the buffer at 27 C and 1.8 V as production does, then ramps the supply at the corner and counts the time from the end of the ramp to the last exit from 1 mV of the input. During a 10 us ramp the pin overshoots to near the supply for about 1 us before it settles. The last two rows are not met. The Verilog-A model, the OpenROAD flow of the trim logic, the production target, the datasheet and the planted circuit and logic faults are not built yet, and the buffer's rows do not run on the drawn core yet. `signoff/pending` lists each of them with its reason, and CI prints that list.
+
+## Drawn core
+
+The core (first, second, fourth and third stages, the trim DAC and Cc) is drawn by `layout/core.tcl`, which places the kit's device generators in batch Magic and types every route in metal1 to metal4. Every size is a variable at the top of the script. `signoff/core.toml` holds the core to zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match against `build/netlist/core.spice` (the leaf netlists below `spice/core.spice`), and one row on the extracted core. The picture is `doc/core_layout.png`.
+
+![Core layout](doc/core_layout.png)
+
+| Group | Arrangement |
+|---|---|
+| Input pair | two rows, ABBAABBA over BAABBAAB, a dummy at each end, the tail below |
+| First-stage mirror | two rows of fingers in pairs, ABBAABBA over BAABBAAB, a dummy at each end, on the pair's axis |
+| Third stage | PMOS source in two groups of 15 fingers with M5b between them, NMOS sink in two groups of 15 with its diode between them |
+| Trim DAC | 53 rows of ten L=20 devices sharing their poly, the 16 reference stacks in the middle, units switched on alternately below and above them, two dummy rows at each edge |
+| Cc | one cap_mim_m3_1 beside the fourth stage, n1 on the top plate |
+
+The array's dummy rows share the units' gate, so their diffusions are tied to nunit and LVS drops them. A planted fault (`tests/faults/cc_plates_swapped.patch`) draws Cc with its plates swapped, and LVS catches it.
+
+| Figure | Value | Source |
+|---|---|---|
+| DRC errors, KLayout deck and Magic | 0 | layout |
+| LVS | match | layout |
+| Area | 56642 um2, against a goal of 40000 um2 (unmet) | layout |
+| Follower error, 0.9 V through 10 kohm, 100 pF, untrimmed | 0.67 mV (tt), 0.89 mV (ss), 0.54 mV (ff), 0.37 mV (sf), 1.14 mV (fs), at most 3 mV | extracted |
+
+The follower row takes the operating point, because a transient from a supply ramp runs for several minutes a corner on the extracted DAC.
 
 ## Use
 
@@ -83,6 +108,8 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 |---|---|
 | `make` | netlists the schematics, builds the trim logic and runs the follower bench at the typical corner |
 | `make test` | builds everything, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the project's own tests |
+| `make layout` | draws the core with `layout/core.tcl` in batch Magic and writes `build/layout/core.gds` |
+| `make doc/core_layout.png` | redraws the committed picture of the core with `scripts/core_picture.py` |
 
 `.ci/run` installs the Debian packages that the flow uses and calls `make test`. One run of `.ci/run` in a clean clone on 8 cores, with an empty HOME, took 179 s on 24 December 2026, of which `signoff run` took 173 s.
 
