@@ -57,7 +57,7 @@ own-tests:
 	tclsh tests/run.tcl
 
 # Corner crossings, run once outside CI
-CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/buffer.toml) ff_rc_high_hot
+CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/buffer.toml) ff_rc_high_hot sf_rc_low_cold
 CROSSING_BENCHES := loop inner_loop step follower startup trim_rounding
 comma := ,
 empty :=

@@ -45,8 +45,8 @@ Unknown check in the reset test
 xschem left the subcircuit commented out
    The project's xschemrc set ``top_subckt``, which xschem 3.4.7 ignores, so every netlist came out with ``**.subckt``. The variable is ``top_is_subckt``, and the Makefile checks that each netlist has its subcircuit.
 
-Unity-gain frequency at high R and C
-   At ff with high R and C, 85 C and 1.62 V the follower's unity-gain frequency was 1.81 MHz, under the specification's 2 MHz, and tt, ff and sf with high R and C missed by up to 10% at either end of the temperature range. The frequency goes as 1/(R·Cc), and the beta multiplier gives about 20% less current at ff than at ss for the same resistor, so these corners lie below the locked ss corner. Cc could not simply shrink, because low R and C already held the phase margin near 51 degrees at sf and -40 C. Cc is now 22 x 22 um, and the inner loop is faster to pay for it: the third stage carries 30 copies of the side currents, the fourth-stage pair is W=40, and the second stage's device is W=1 L=2, whose gate loads n1 far less than W=7 L=8 did. ff with high R and C at 85 C is kept as a project corner of the sign-off configuration.
+Unity-gain frequency and phase margin at the R and C corners
+   At the crossings the first cut's unity-gain frequency was 1.81 MHz at ff with high R and C, 85 C and 1.62 V, under the specification's 2 MHz, and tt, ff and sf with high R and C missed by up to 10% at either end of the temperature range. At sf with low R and C, -40 C and 1.62 V the phase margin was 48.1 degrees, under its 50. The unity-gain frequency goes as 1/(R·Cc), and the beta multiplier gives about 20% less current at ff than at ss for the same resistor, so these corners lie below the locked ss corner. The inner loop's crossover follows R but not Cc, so low C costs phase margin. Cc is now 22 x 22 um, which lifts the unity-gain frequency, and the inner loop is faster to pay for it: the third stage carries 30 copies of the side currents, the fourth-stage pair is W=40, and the second stage's device is W=1 L=2, whose gate loads n1 far less than W=7 L=8 did. The two cases are kept as project corners of the sign-off configuration.
 
 Phase margin with the floorplan's wire loads
    The wire loads estimated from the floorplan (90 fF on n1 where 20 fF stood before) took the phase margin at sf from 53.7 to 53.0 degrees, under the 55 degrees that leave room for the drawn core. The same changes as in the previous note bring the worst locked corner to 57.1 degrees (ss) and the worst of 30 mismatch samples at ss to 56.0 degrees.
