@@ -35,7 +35,7 @@ The trim code runs from -31 to +31. trim[5] is the sign and trim[4:0] the magnit
 | first_stage | `xschem/first_stage.sch` | nfet_01v8_lvt pair in weak inversion, pfet_01v8_lvt mirror |
 | second_stage | `xschem/second_stage.sch` | pfet_01v8_lvt common source at 0.2 uA, MOS capacitor on n2 |
 | fourth_stage | `xschem/fourth_stage.sch` | nfet_01v8_lvt pair with diode-connected pfet_01v8_lvt loads |
-| third_stage | `xschem/third_stage.sch` | push-pull output, 25 copies of the fourth stage's side currents |
+| third_stage | `xschem/third_stage.sch` | push-pull output, 30 copies of the fourth stage's side currents |
 | trim_dac | `xschem/trim_dac.sch` | sign-and-magnitude current DAC into n1 or the mirror's diode node, with the half-step cell |
 | trim_switch | `xschem/trim_switch.sch` | transmission gates that open the loop in trim mode, inverter chain to decision |
 | core, buffer | `spice/core.spice`, `spice/buffer.spice` | hand-written SPICE above the leaves, with Cc and estimated wire loads |
@@ -45,29 +45,29 @@ The trim DAC's schematic is typed out by `scripts/trim_dac_schematic.py`, and a 
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/buffer.toml` of 24 December 2026 on the schematic netlists with estimated wire loads, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). Nothing is from an extracted layout yet, because the core is not drawn. The full table of that run is written to `build/signoff/buffer/spec/table.md`.
+Every figure below comes from the run `signoff run signoff/buffer.toml -j 2` of 24 December 2026 on the schematic netlists with estimated wire loads, at the locked corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C), and at two project corners from the corner crossings, ff_rc_high_hot (ff, 1.62 V, 85 C, high R and C) and sf_rc_low_cold (sf, 1.62 V, -40 C, low R and C). Nothing is from an extracted layout yet, because the core is not drawn. The full table of that run is written to `build/signoff/buffer/spec/table.md`.
 
 | Row | Limit | Worst (where) | Source |
 |---|---|---|---|
-| DC open-loop gain | at least 85 dB | 113.1 dB (ss) | schematic |
-| Unity-gain bandwidth, 100 pF | at least 2 MHz | 2.20 MHz (ss) | schematic |
-| Follower phase margin | at least 50 deg | 53.7 deg (sf) | schematic |
-| Phase margin, 30 mismatch samples at ss | at least 50 deg | 53.4 deg | schematic |
-| 0.7 to 1.1 V step, settling to 0.1% | at most 1.5 us | 1.15 us (sf) | schematic |
-| 1.1 to 0.7 V step, settling to 0.1% | at most 1.5 us | 1.07 us (ff) | schematic |
-| Post-trim offset, 30 samples, every corner | at most 1.5 mV | 0.38 mV (tt) | schematic |
-| Pre-trim offset, standard deviation at ss | reported | 0.66 mV | schematic |
-| Trim range, each sign | at least 10 mV | 10.25 mV (sf) | schematic |
+| DC open-loop gain | at least 85 dB | 103.8 dB (ff_rc_high_hot) | schematic |
+| Unity-gain bandwidth, 100 pF | at least 2 MHz | 2.09 MHz (ff_rc_high_hot) | schematic |
+| Follower phase margin | at least 50 deg | 51.3 deg (sf_rc_low_cold), 57.1 deg at the locked corners (ss) | schematic |
+| Phase margin, 30 mismatch samples at ss | at least 50 deg | 56.0 deg | schematic |
+| 0.7 to 1.1 V step, settling to 0.1% | at most 1.5 us | 1.38 us (ff_rc_high_hot) | schematic |
+| 1.1 to 0.7 V step, settling to 0.1% | at most 1.5 us | 1.27 us (ff_rc_high_hot) | schematic |
+| Post-trim offset, 30 samples, every corner | at most 1.5 mV | 0.47 mV (ff) | schematic |
+| Pre-trim offset, standard deviation at ss | reported | 0.67 mV | schematic |
+| Trim range, each sign | at least 10 mV | 10.25 mV (ff_rc_high_hot) | schematic |
 | Largest trim step | at most 0.35 mV | 0.345 mV (fs) | schematic |
 | Co-simulated search against the best code | at most 1 LSB | 0 LSB (tt, ss) | schematic and RTL |
-| Supply power at tt | at most 1.0 mW | 0.791 mW | schematic |
-| Follower error after power-up, untrimmed | at most 3 mV | 0.91 mV (fs) | schematic |
-| Start-up after 10 us and 1 ms supply ramps | at most 10 us | 5.1 us (ss) | schematic |
+| Supply power at tt | at most 1.0 mW | 0.930 mW | schematic |
+| Follower error after power-up, untrimmed | at most 3 mV | 1.18 mV (fs) | schematic |
+| Start-up after 10 us and 1 ms supply ramps | at most 10 us | 4.6 us (ss) | schematic |
 | Trim logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
-| DC gain, stretch | at least 100 dB | 115.7 dB (tt) | schematic |
-| Input noise at 10 kHz, stretch | at most 40 nV/rtHz | 36.4 nV/rtHz (tt) | schematic |
-| Inner Miller loop crossover | at least 6 MHz | 8.05 MHz (sf) | schematic |
-| Inner Miller loop phase margin | at least 45 deg | 69.4 deg (ff) | schematic |
+| DC gain, stretch | at least 100 dB | 108.7 dB (tt) | schematic |
+| Input noise at 10 kHz, stretch | at most 40 nV/rtHz | 36.5 nV/rtHz (tt) | schematic |
+| Inner Miller loop crossover | at least 6 MHz | 9.91 MHz (ff_rc_high_hot) | schematic |
+| Inner Miller loop phase margin | at least 45 deg | 66.4 deg (ff) | schematic |
 | Residuals of +1.4, -1.4 and -2.3 steps not rounded to -1, +1 and +2 | 0 | 0 (every corner) | schematic |
 | Trim steps that do not raise the offset | 0 | 0 (every process at 27 C, 1.8 V) | schematic |
 | Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.438 mV, unmet | schematic |
@@ -83,6 +83,7 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 |---|---|
 | `make` | netlists the schematics, builds the trim logic and runs the follower bench at the typical corner |
 | `make test` | builds everything, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the project's own tests |
+| `make crossings` | runs the loop, inner-loop, step, follower, start-up and rounding benches once at the corner crossings, outside CI (`doc/crossings.rst`) |
 
 `.ci/run` installs the Debian packages that the flow uses and calls `make test`. One run of `.ci/run` in a clean clone on 8 cores, with an empty HOME, took 179 s on 24 December 2026, of which `signoff run` took 173 s.
 
@@ -90,3 +91,4 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 
 - `doc/design_review.rst`: faults found in the plan and the test or run that covers each.
 - `doc/design_notes.rst`: design failures met while building the buffer, with cause and fix.
+- `doc/crossings.rst`: the corner crossings, how to run them and the figures of the latest run.
