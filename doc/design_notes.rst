@@ -56,3 +56,6 @@ Start-up slowed by the n2 capacitor
 
 Second stage device and the level of n1
    A second-stage device of W=5 L=4 lightened n1 as well, but left n1 only 0.28 V below vdd at fs and 85 C, the case of the note on offset drift at fs and 85 C. W=1 L=2 has a lower threshold that makes up for its smaller W/L, so n1 stays within 25 mV of its old level at tt, ss and fs, with a gate of 2 um2 in place of 56 um2.
+
+Schematic test left its output behind
+   The test that compares the trim DAC's schematic with its generator wrote the fresh copy to tcltest's temporary directory, which is the working directory, and never removed it, so a run from the project's root left a stray ``trim_dac.sch`` there. The test now deletes its copy in its cleanup.

@@ -14,6 +14,8 @@ test trim-dac-schematic {the committed trim DAC schematic is the script's output
     set committed [read $handle]
     close $handle
     expr {$made eq $committed}
+} -cleanup {
+    file delete $fresh
 } -result 1
 
 cleanupTests
