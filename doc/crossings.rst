@@ -15,7 +15,7 @@ which netlists the schematics and calls::
    signoff sim crossings/buffer.toml loop inner_loop step follower startup trim_rounding \
        --corner CORNERS --samples 0 -j 2 --out build/signoff/crossings
 
-with the 24 corners below. The run takes about 8 minutes on two cores. signoff prints each bench's figures and each row's verdict, and writes the table to ``build/signoff/crossings/spec/table.md``. The corners are defined in ``crossings/buffer.toml``, which includes ``signoff/buffer.toml``, so that CI never runs them. Two of them are project corners of ``signoff/buffer.toml`` itself (see below).
+with the 24 corners below. The run takes about 7.5 minutes on two cores. signoff prints each bench's figures and each row's verdict, and writes the table to ``build/signoff/crossings/spec/table.md``. The corners are defined in ``crossings/buffer.toml``, which includes ``signoff/buffer.toml``, so that CI never runs them. Two of them are project corners of ``signoff/buffer.toml`` itself (see below).
 
 .. list-table:: Benches run at each crossing
    :header-rows: 1

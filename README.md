@@ -85,7 +85,7 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 | `make test` | builds everything, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the project's own tests |
 | `make crossings` | runs the loop, inner-loop, step, follower, start-up and rounding benches once at the corner crossings, outside CI (`doc/crossings.rst`) |
 
-`.ci/run` installs the Debian packages that the flow uses and calls `make test`. One run of `.ci/run` in a clean clone on 8 cores, with an empty HOME, took 179 s on 24 December 2026, of which `signoff run` took 173 s.
+`.ci/run` installs the Debian packages that the flow uses and calls `make test`. One run of `.ci/run` in a clean clone on 8 cores, with an empty HOME, took 179 s on 24 December 2026, of which `signoff run` took 173 s. That was before the two project corners were added. With them, `signoff run signoff/buffer.toml -j 2` took 11 minutes on two cores, and the time of `.ci/run` on 8 cores has not been measured again.
 
 ## Documents
 
