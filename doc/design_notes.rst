@@ -95,3 +95,6 @@ Via3 narrower than the rule
 
 Schematic test left its output behind
    The test that compares the trim DAC's schematic with its generator wrote the fresh copy to tcltest's temporary directory, which is the working directory, and never removed it, so a run from the project's root left a stray ``trim_dac.sch`` there. The test now deletes its copy in its cleanup.
+
+Core follower row too slow on the extraction
+   The core's follower row first ramped the supply over 10 us and ran a 60 us transient, as the buffer's follower bench does. On the extracted core with the thermometer DAC one corner ran for more than six minutes, against the CI budget. The row now takes the operating point, which gave 0.674 mV at tt against 0.666 mV from the transient of the core without its DAC.

@@ -37,7 +37,7 @@ set copy_w 20
 set copy_l 20
 set copy_stack 4
 set dac_mirror_w 8
-set dac_mirror_out_w 7.4
+set dac_mirror_out_w 7.36
 set dac_mirror_l 20
 set dac_mirror_stack 6
 set dac_mirror_in 3

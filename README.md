@@ -95,7 +95,7 @@ The array's dummy rows share the units' gate, so their diffusions are tied to nu
 |---|---|---|
 | DRC errors, KLayout deck and Magic | 0 | layout |
 | LVS | match | layout |
-| Area | 56642 um2, against a goal of 40000 um2 (unmet) | layout |
+| Area | 56633 um2, against a goal of 40000 um2 (unmet) | layout |
 | Follower error, 0.9 V through 10 kohm, 100 pF, untrimmed | 0.67 mV (tt), 0.89 mV (ss), 0.54 mV (ff), 0.37 mV (sf), 1.14 mV (fs), at most 3 mV | extracted |
 
 The follower row takes the operating point, because a transient from a supply ramp runs for several minutes a corner on the extracted DAC.
