@@ -32,6 +32,7 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/core.log"; exit 1; }
 
