@@ -1,6 +1,6 @@
 # Amplifier core layout
 
-# Sizes from the leaf schematics
+# Take sizes from the leaf schematics
 set pair_l 2
 set pair_finger 7.5
 set tail_l 20
@@ -44,8 +44,8 @@ set dac_mirror_in 3
 
 set output build/layout/core.gds
 
-# Drawing helpers, all coordinates in microns. No proc may take the name of a Magic command
-# (snap, grid, port, get, drop, wire), because the proc would replace the command.
+# Draw shapes, in microns
+# Keep proc names off Magic's own commands (snap, grid, port, get, drop, wire), because a proc replaces the command.
 proc on_grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
@@ -73,7 +73,7 @@ proc vwire {layer x y1 y2 {width 0.5}} {
     rect $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
 }
 
-# Vias with their metal pads
+# Draw vias with their pads
 proc via1 {x y} {
     square metal1 $x $y 0.16
     square metal2 $x $y 0.19
@@ -102,7 +102,7 @@ proc up3 {x y} {
     via2 $x $y
 }
 
-# Devices from the kit's generators, placed by the lower left corner of the guard ring
+# Place a kit device by its guard ring's corner
 proc device {name type x y args} {
     global devices
     box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
@@ -126,19 +126,19 @@ proc param {name key} {
     return [dict get $devices $name $key]
 }
 
-# Source or drain strip k, counted from the left
+# Find strip k from the left
 proc strip {name k} {
     set pitch [expr {[param $name l] + 0.29}]
     return [expr {[param $name x] + ($k - [param $name nf] / 2.0) * $pitch}]
 }
 
-# Gate of finger k, counted from the left
+# Find gate k from the left
 proc finger {name k} {
     set pitch [expr {[param $name l] + 0.29}]
     return [expr {[param $name x] + ($k - ([param $name nf] - 1) / 2.0) * $pitch}]
 }
 
-# Gate contact row above (n) or below (s) the device
+# Find the gate contact row, n or s
 proc pad {name side} {
     set offset [expr {[param $name hh] - 0.51}]
     if {$side eq "n"} {
@@ -163,7 +163,7 @@ proc bottom {name} {
     return [expr {[param $name y] - [param $name hh]}]
 }
 
-# Strips joined to a metal3 line at height y
+# Join strips on a metal3 line
 proc strips {name list y} {
     set xs {}
     foreach k $list {
@@ -174,7 +174,7 @@ proc strips {name list y} {
     hwire metal3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
-# Gates joined to a metal3 line along their contact row
+# Join gates along their contact row
 proc gates {name list side} {
     set y [pad $name $side]
     set xs {}
@@ -187,7 +187,7 @@ proc gates {name list side} {
     return $y
 }
 
-# Height of a guarded device of finger width w
+# Give a guarded device's height
 proc height {type w} {
     if {[string match *pfet* $type]} {
         return [expr {$w + 1.66}]
@@ -219,13 +219,13 @@ proc odds {count} {
     return $list
 }
 
-# Guard ring tied to the metal3 line crossing it
+# Tie a guard ring to its line
 proc tie {x y} {
     mcon $x $y
     up3 $x $y
 }
 
-# Dummy finger with gate, source and drain on the rail line at height y
+# Tie a dummy finger to its rail
 proc dummy {name y} {
     set y2 [expr {[pad $name n] + 0.115}]
     rect metal1 [expr {[strip $name 0] - 0.115}] [expr {$y - 0.16}] [expr {[strip $name 1] + 0.115}] $y2
@@ -241,12 +241,12 @@ set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
 
-# Heights of rows and channel tracks
+# Set row heights
 set mirror_base 91.34
 set channel_top 81.0
 set nmos_top 73.0
 
-# Mirror, two rows ABBAABBA and BAABBAAB between dummies, A the diode side
+# Draw the mirror, ABBAABBA over BAABBAAB, A on the diode
 set mirror_pitch [height $plvt $mirror_finger]
 foreach {row y pattern} [list upper [expr {$mirror_base + $mirror_pitch}] {diode n1} \
                              lower $mirror_base {n1 diode}] {
@@ -270,12 +270,12 @@ foreach {row y pattern} [list upper [expr {$mirror_base + $mirror_pitch}] {diode
     set mirror_y($row,gate) $gate_y
 }
 
-# Channel tracks between the PMOS rows and the NMOS band
+# Set the upper channel's tracks
 foreach {net offset} {n1 0 out 1 drive 2 drive_b 3 n2 4 sink_gate 5 nbias 6} {
     set track($net) [expr {$channel_top - $offset}]
 }
 
-# Vertical metal4 link from one metal3 line to others
+# Link metal3 lines in metal4
 proc link {x args} {
     foreach y $args {
         via3 $x $y
@@ -283,21 +283,21 @@ proc link {x args} {
     vwire metal4 $x [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args] 0.3
 }
 
-# Link a line to a channel track, whose length is drawn at the end
+# Link a line to its track
 proc to_track {net x y} {
     global track track_x
     link $x $y $track($net)
     lappend track_x($net) $x
 }
 
-# Join the mirror rows and their diode-connected gates
+# Join the mirror rows
 foreach x [list [expr {[strip upper_mirror 2] + 6}] [expr {[strip upper_mirror 6] - 10}]] {
     link $x $mirror_y(lower,diode) $mirror_y(lower,gate) $mirror_y(upper,diode) $mirror_y(upper,gate)
     link [expr {$x + 2}] $mirror_y(lower,n1) $mirror_y(upper,n1)
     link [expr {$x + 4}] $mirror_y(lower,vdd) $mirror_y(upper,vdd)
 }
 
-# Second stage, fourth-stage loads, sink copy and third-stage source with its reference in the middle
+# Place the PMOS row, M5b amid the source
 set row_y [expr {$mirror_base - $mirror_pitch - 0.8}]
 set second_y [expr {$row_y + ([height $plvt $load_w] - [height $plvt $second_w]) / 2.0}]
 set x [device second $plvt 0 $second_y w $second_w l $second_l nf 1]
@@ -321,7 +321,7 @@ hwire metal3 $prow_vdd [strip second 1] [right source_right]
 tie [right second] $prow_vdd
 link 36 $prow_vdd $mirror_y(lower,vdd)
 
-# Diode-connected loads tied gate to drain in metal1
+# Tie diode loads in metal1
 proc diode {name} {
     set x1 [finger $name 0]
     set x2 [expr {[strip $name 1] + 0.115}]
@@ -330,13 +330,13 @@ proc diode {name} {
 diode load_b
 diode load
 
-# Second stage: n1 in, n2 out
+# Wire the second stage
 set y [gates second 0 s]
 to_track n1 [finger second 0] $y
 strips second 0 [expr {$cy + 0.4}]
 to_track n2 [strip second 0] [expr {$cy + 0.4}]
 
-# Fourth-stage loads, copy and third-stage source
+# Wire loads, copy and source
 set y [gates load_b 0 n]
 gates copy 0 n
 hwire metal3 $y [finger load_b 0] [finger copy 0]
@@ -355,7 +355,7 @@ set out_x [expr {[strip source_right 1] + 0.8}]
 to_track out $out_x $prow_drain
 
 
-# Lower channel under the NMOS band, DAC buses below its first tracks
+# Set the lower channel's tracks
 set pair_bottom [expr {$nmos_top - 2 * [height $nlvt $pair_finger] - 0.8 - [height $nfet $tail_w]}]
 set lower_channel [expr {min($pair_bottom, $nmos_top - $cc_size - 0.4) - 1.5}]
 set buses {equal0 equal1 equal2 equal3 above0 bit4 over0 over1 over2 bit2 over4 over5 over6 active}
@@ -365,14 +365,14 @@ foreach net [concat {vss nbias_low diode_dac} $buses] {
     incr index
 }
 
-# Metal2 strap from a strip at y1 to a metal3 line at y2
+# Strap a strip to a line
 proc strap {x y1 y2} {
     via1 $x $y1
     vwire metal2 $x $y1 $y2 0.3
     via2 $x $y2
 }
 
-# Third-stage sink with its diode in the middle, source strips strapped down to vss
+# Draw the sink, its diode amid it
 set row_y [expr {$nmos_top - [height $nfet $sink_finger]}]
 set x [device sink_left $nfet 2 $row_y w $sink_finger l $sink_l nf [expr {$sink_nf / 2}]]
 set x [device sink_diode $nfet $x $row_y w $sink_finger l $sink_l nf 1]
@@ -397,7 +397,7 @@ gates sink_right [range [expr {$sink_nf - $sink_nf / 2}]] n
 hwire metal3 $y [finger sink_left 0] [finger sink_right 0]
 to_track sink_gate [finger sink_left 0] $y
 
-# Second-stage current source beside the sink
+# Draw the second-stage load
 set x [expr {[right sink_right] + 1.5}]
 device second_load $nfet $x $row_y w $second_load_w l $second_load_l nf 1
 set cy [param second_load y]
@@ -416,7 +416,7 @@ link $x $track(nbias) $track(nbias_low)
 lappend track_x(nbias) $x
 lappend track_x(nbias_low) $x
 
-# Input pair, two rows ABBAABBA and BAABBAAB between dummies, A the inp side
+# Draw the pair, ABBAABBA over BAABBAAB, A on inp
 set axis [param upper_mirror x]
 set pair_dummy_width [expr {2 * ($pair_l + 0.29) / 2.0 + 1.14}]
 set pair_width [expr {8 * ($pair_l + 0.29) + 1.14 + 2 * $pair_dummy_width}]
@@ -445,7 +445,7 @@ set pair_y(upper,inn) [gates upper_pair {1 2 5 6} s]
 set pair_y(lower,inp) [gates lower_pair {1 2 5 6} n]
 set pair_y(lower,inn) [gates lower_pair {0 3 4 7} s]
 
-# Tail below the pair
+# Draw the tail below
 set y [expr {[bottom lower_pair] - 0.8 - [height $nfet $tail_w]}]
 device tail $nfet [expr {$axis - $tail_l / 2.0 - 0.145 - 0.57}] $y w $tail_w l $tail_l nf 1
 set cy [param tail y]
@@ -461,7 +461,7 @@ set y [gates tail 0 s]
 link [finger tail 0] $y $track(nbias_low)
 lappend track_x(nbias_low) [finger tail 0]
 
-# Pair columns
+# Join the pair rows
 link [expr {$axis - 4}] $mirror_y(lower,n1) $track(n1) $pair_y(upper,n1) $pair_y(lower,n1)
 lappend track_x(n1) [expr {$axis - 4}]
 link [expr {$axis - 2}] $mirror_y(lower,diode) $pair_y(upper,diode) $pair_y(lower,diode)
@@ -471,7 +471,7 @@ link [expr {$axis + 4}] $pair_y(upper,inn) $pair_y(lower,inn)
 link $vss_x $pair_y(upper,vss) $pair_y(lower,vss) $tail_vss $track(vss)
 lappend track_x(vss) $vss_x
 
-# Fourth stage, its tail and the n2 capacitor in one row
+# Draw the fourth-stage row
 set y [expr {$nmos_top - [height $nlvt $fourth_finger]}]
 set x [expr {$axis + $pair_width / 2 + 4}]
 set x [device fourth_a $nlvt $x $y w $fourth_finger l $fourth_l nf $fourth_nf]
@@ -506,7 +506,7 @@ lappend track_x(vss) [strip fourth_tail 0]
 set y [gates n2_cap 0 n]
 to_track n2 [finger n2_cap 0] $y
 
-# Cc beside the stages, n1 on the top plate
+# Place Cc, n1 on top
 set cc_x [expr {[right n2_cap] + 4}]
 set cc_y [expr {$nmos_top - $cc_size - 0.4}]
 box [on_grid $cc_x]um [on_grid $cc_y]um [on_grid $cc_x]um [on_grid $cc_y]um
@@ -521,8 +521,8 @@ via3 $bottom_plate_x $track(out)
 vwire metal4 $bottom_plate_x $plate_top $track(out) 0.48
 lappend track_x(out) $bottom_plate_x
 
-# Logic rows of minimum devices, NMOS below PMOS, every gate a list of columns
-# {pmos_left pmos_right nmos_left nmos_right input}, "-" where a column has no device
+# Draw a logic gate as columns {pmos_left pmos_right nmos_left nmos_right input}
+# The offsets below hold for the generator's W=0.42 and 0.84, L=0.15 devices only. "-" leaves a device out.
 set logic_pitch 1.58
 set logic_gap 1.4
 
@@ -535,7 +535,7 @@ proc logic_gate {name x y columns} {
     set pmos_top [expr {$pmos_y + 2.15}]
     dict set logic $name [dict create x $x count $count nmos_y $nmos_y pmos_y $pmos_y]
 
-    # Line of each net, per side, in order of use
+    # Assign lines per side
     set lines(p) [list vdd]
     set lines(n) [list vss]
     foreach column $columns {
@@ -565,7 +565,7 @@ proc logic_gate {name x y columns} {
         }
     }
 
-    # Devices, strips run out to their lines, gates joined between the rows
+    # Place devices and run strips out
     set i 0
     foreach column $columns {
         lassign $column pl pr nl nr input
@@ -602,13 +602,13 @@ proc logic_gate {name x y columns} {
         incr i
     }
 
-    # Rings tied to the rails
+    # Tie the rings
     tie $x $nmos_y
     if {[lindex $columns 0 0] ne "-"} {
         tie $x $pmos_top
     }
 
-    # Nets on both sides joined at the column boundaries, right to left, inputs to their line
+    # Join sides at the boundaries
     set boundary $count
     foreach net [lrange $lines(n) 1 end] {
         set bx [expr {$x + $logic_pitch * $boundary}]
@@ -647,7 +647,7 @@ proc logic_gate {name x y columns} {
     return [expr {$x + $count * $logic_pitch + 1.2}]
 }
 
-# Metal4 from a gate's net to a track at height y
+# Reach a track from a gate
 proc reach {name net y} {
     global logic
     set xs {}
@@ -658,7 +658,7 @@ proc reach {name net y} {
     return $xs
 }
 
-# Gates as columns
+# Describe gates as columns
 proc inverter {a y} {
     return [list [list vdd $y vss $y $a]]
 }
@@ -691,7 +691,7 @@ proc oai21 {a b c y tag} {
     return [list [list vdd ${tag}_p $y ${tag}_n $a] [list ${tag}_p $y $y ${tag}_n $b] [list vdd $y ${tag}_n vss $c]]
 }
 
-# Trim DAC: unit array between two rows of unit slices, decoder and reference below
+# Set the DAC's margins
 set margin_x {vss -1.0 vdd -2.0 nbias -3.0 nunit -4.0 gh -5.0 n1 -6.0 diode -7.0}
 proc margin {net} {
     global margin_x
@@ -707,7 +707,7 @@ proc bus_x {net} {
     return [expr {$dac_right + 0.8 * [lsearch -exact $buses $net]}]
 }
 
-# Rails of a logic row out to the margin
+# Run a row's rails out
 proc rails {x1 x2 nmos_y} {
     global logic_gap
     set pmos_y [expr {$nmos_y + 1.68 + $logic_gap}]
@@ -719,7 +719,7 @@ proc rails {x1 x2 nmos_y} {
     rect nwell [expr {$x1 - 0.265}] [expr {$pmos_y - 0.265}] [expr {$x2 + 0.265}] [expr {$pmos_top + 0.265}]
 }
 
-# Unit slice k: AOI21 and inverter, then the unit switch and its dump switch
+# Draw unit slice k
 proc slice {k x y} {
     set row [expr {$k / 8}]
     set column [expr {$k % 8}]
@@ -733,7 +733,8 @@ proc slice {k x y} {
     return [logic_gate slice$k $x $y $columns]
 }
 
-# Unit array rows, bottom to top: two dummies, 16 units, the reference, 15 units, the half cell, two dummies
+# Order the array rows
+# From the bottom: two dummies, 16 units, the reference, 15 units, the half cell, two dummies. Units go alternately below and above the reference.
 set array_rows [expr {2 + $units + $reference_stacks + 2 + 2}]
 set row_of_half1 [expr {4 + $units + $reference_stacks - 2}]
 set row_of_half0 [expr {$row_of_half1 + 1}]
@@ -746,7 +747,7 @@ proc unit_row {k} {
     return [expr {$first_reference + $reference_stacks + ($k - 1) / 2}]
 }
 
-# Upper slice row, odd units
+# Draw the odd slices
 set slice_pitch [expr {6 * $logic_pitch + 1.2}]
 set upper_nmos [expr {$track(active) - 1.0 - 7.9}]
 set x 8.0
@@ -756,7 +757,8 @@ for {set k 1} {$k < $units} {incr k 2} {
 }
 rails 8.0 $x $upper_nmos
 
-# Unit array in two blocks, so that every row lies within 15 um of a tap, gates on nunit through the shared poly
+# Draw the unit array
+# Two blocks keep every row within 15 um of a tap (LU.2). Each block's rows share their poly.
 set array_top [expr {$upper_nmos - 4.8 - 1.5}]
 set lower_rows [expr {$first_reference + $reference_stacks / 2}]
 set upper_rows [expr {$array_rows - $lower_rows}]
@@ -789,7 +791,8 @@ foreach y [list [pad_y 0] [pad_y [expr {$lower_rows - 1}]] [pad_y $lower_rows] [
     rect metal1 [expr {$first_strip + 0.165}] [expr {$y - 0.115}] [expr {$last_strip - 0.165}] [expr {$y + 0.115}]
 }
 
-# Dummy rows shorted to nunit, the gate that they share with the units, then every source end on vss
+# Tie the dummies and sources
+# The dummy rows share the units' gate, so all their terminals go to nunit, and LVS drops them.
 set stub [expr {$first_strip + 1.0}]
 foreach r [list 0 1 [expr {$array_rows - 2}] [expr {$array_rows - 1}]] {
     rect metal1 [expr {$first_strip - 0.115}] [expr {[row_y $r] - 0.115}] [expr {$last_strip + 0.115}] [expr {[row_y $r] + 0.115}]
@@ -806,7 +809,7 @@ via2 $last_strip [row_y 0]
 hwire metal3 [row_y 0] [margin vss] $last_strip 0.3
 to_margin vss [row_y 0]
 
-# Reference stacks diode connected on nunit
+# Tie the reference
 set last_reference [expr {$first_reference + $reference_stacks - 1}]
 for {set r $first_reference} {$r <= $last_reference} {incr r} {
     via1 $first_strip [row_y $r]
@@ -821,7 +824,7 @@ via2 $first_strip [row_y $gate_row]
 hwire metal3 [row_y $gate_row] [margin nunit] $first_strip 0.3
 to_margin nunit [row_y $gate_row]
 
-# Half cell, two stacks in series
+# Chain the half cell
 set half0 [row_y $row_of_half0]
 set half1 [row_y $row_of_half1]
 up3 $last_strip $half0
@@ -834,7 +837,7 @@ up3 $first_strip $half0
 hwire metal3 $half0 [margin gh] $first_strip 0.3
 to_margin gh $half0
 
-# Lower slice row, even units
+# Draw the even slices
 set lower_pmos_top [expr {$array_bottom - 1.5 - 2.4 - 0.25}]
 set lower_nmos [expr {$lower_pmos_top - 2.15 - 1.68 - $logic_gap}]
 set x [expr {8.0 + $slice_pitch / 2.0}]
@@ -845,7 +848,7 @@ for {set k 0} {$k < $units} {incr k 2} {
 rails 8.0 $x $lower_nmos
 set dac_right [expr {$x + 0.3}]
 
-# Each unit switch to its stack's drain
+# Wire switches to stacks
 for {set k 0} {$k < $units} {incr k} {
     set y [row_y [unit_row $k]]
     set x [lindex [reach slice$k g$k $y] 0]
@@ -853,7 +856,7 @@ for {set k 0} {$k < $units} {incr k} {
     up3 $first_strip $y
 }
 
-# Channel below the lower slices
+# Set the middle channel
 set channel_top [expr {$lower_nmos - 4.8 - 1.2}]
 set index 0
 foreach net $buses {
@@ -861,7 +864,7 @@ foreach net $buses {
     incr index
 }
 
-# Slices to the buses above and below
+# Wire slices to buses
 for {set k 0} {$k < $units} {incr k} {
     set row [expr {$k / 8}]
     set column [expr {$k % 8}]
@@ -878,7 +881,7 @@ for {set k 0} {$k < $units} {incr k} {
     }
 }
 
-# Buses joined along the right-hand side
+# Join buses on the right
 foreach net $buses {
     lappend track_x($net) [bus_x $net]
     lappend low_x($net) [bus_x $net]
@@ -889,7 +892,7 @@ foreach net [array names low_x] {
     hwire metal3 $low($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
-# Decoder row under the channel: input buffers, row and column decode, sign and half-step switches
+# Draw the decoder row
 set decoder_nmos [expr {$low(active) - 0.8 - 2.4 - 2.15 - 1.68 - $logic_gap - 1.0}]
 set decoder {
     buffer0 {inverter trim0 bit0_b} {inverter bit0_b bit0}
@@ -928,7 +931,7 @@ set x [logic_gate sign $x $decoder_nmos $sign_columns]
 lappend decoder_names sign
 rails 8.0 $x $decoder_nmos
 
-# Decoder channel below the row, buses joined on the right-hand side
+# Wire the decoder channel
 set decoder_channel [expr {$decoder_nmos - 4.8 - 1.2}]
 set index 0
 foreach net [concat $buses {bit0 bit1 bit3 bit3_b bit4_b positive negative mode mode_b n1 diode gh}] {
@@ -957,13 +960,13 @@ foreach net [array names deep_x] {
     hwire metal3 $deep($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
-# Trim inputs labelled on their pins
+# Collect the trim pins
 foreach net {trim0 trim1 trim2 trim3 trim4 trim5 trim_mode} name {buffer0 buffer1 buffer2 buffer3 buffer4 buffer5 buffer6} {
     lassign [dict get $logic $name attach $net] x y
     lappend trim_pins $net $x $y
 }
 
-# Unit reference: copy of the first-stage tail, the PMOS mirror's input stacks and its output stack above them
+# Place the copy and mirror
 set mirror_height [expr {($dac_mirror_w + 0.64) * $dac_mirror_in + 1.02 + [height sky130_fd_pr__pfet_01v8 $dac_mirror_out_w]}]
 set stack_y [expr {$deep(gh) - 1.5 - max([height $nfet $copy_w], $mirror_height)}]
 set x [device tail_copy $nfet 1.0 $stack_y w $copy_w l $copy_l nf $copy_stack]
@@ -979,7 +982,7 @@ for {set r 0} {$r < $dac_mirror_in} {incr r} {
 }
 set output_y [param dac_output y]
 
-# pref: copy drain, every input stack's drain and every mirror gate
+# Wire pref
 set pref_y [lindex $rows 0]
 up3 [strip tail_copy 0] $pref_y
 hwire metal3 $pref_y [strip tail_copy 0] $near
@@ -997,7 +1000,7 @@ foreach {name y} [list dac_mirror [expr {[bottom dac_mirror] + 0.51}] dac_output
 }
 link $turn {*}$pref_points
 
-# nunit from the output stack, vdd at the far end
+# Wire nunit and vdd
 up3 $near $output_y
 hwire metal3 $output_y [margin nunit] $near 0.3
 to_margin nunit $output_y
@@ -1010,7 +1013,7 @@ tie $far $mirror_top
 hwire metal3 $mirror_top [margin vdd] $far
 to_margin vdd $mirror_top
 
-# Copy: gate on nbias, source end on vss
+# Wire the copy
 set copy_pad [pad tail_copy s]
 rect metal1 [expr {[strip tail_copy 0] + 0.165}] [expr {$copy_pad - 0.115}] [expr {[strip tail_copy $copy_stack] - 0.165}] [expr {$copy_pad + 0.115}]
 up3 [expr {[strip tail_copy 0] + 1.0}] $copy_pad
@@ -1022,7 +1025,7 @@ hwire metal3 $copy_vss [margin vss] [strip tail_copy $copy_stack]
 tie [left tail_copy] $copy_vss
 to_margin vss $copy_vss
 
-# Amplifier nets out to the margin
+# Run stage nets out
 to_margin n1 $track(n1)
 lappend track_x(n1) [margin n1]
 to_margin vss $track(vss)
@@ -1035,19 +1038,19 @@ link [expr {$axis - 2}] $pair_y(lower,diode) $track(diode_dac)
 lappend track_x(diode_dac) [expr {$axis - 2}] [margin diode]
 to_margin diode $track(diode_dac)
 
-# Margin columns
+# Draw the margin columns
 foreach net [array names margin_y] {
     set ys $margin_y($net)
     vwire metal4 [margin $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.5
 }
 
-# Channel tracks
+# Draw the channel tracks
 foreach net [array names track_x] {
     set xs $track_x($net)
     hwire metal3 $track($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
-# Ports on metal3
+# Label the ports
 proc pin {name x y} {
     box [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
     label $name c metal3
