@@ -44,3 +44,57 @@ Unknown check in the reset test
 
 xschem left the subcircuit commented out
    The project's xschemrc set ``top_subckt``, which xschem 3.4.7 ignores, so every netlist came out with ``**.subckt``. The variable is ``top_is_subckt``, and the Makefile checks that each netlist has its subcircuit.
+
+Mirror gates shorted to n1 in the layout
+   In the first drawing, each mirror row joined its gate contacts to its diode line by a metal3 jumper. In the lower row the diode line lies below the n1 line, so the jumper crossed n1 and LVS found n1 and diode as one net. The gate and diode lines of both rows are now joined by metal4 links, which cross the n1 line without contact.
+
+Mirror rows joined outside their inner lines
+   The metal4 links between the two mirror rows were first placed near the left dummies. The lines of the inner strips (2 and 6) end well inside the row, so the upper row's n1 line stayed open. The links now sit between strips 2 and 6, where every line of both rows passes.
+
+Guard rings shared between unlike rows
+   A PMOS row placed edge to edge with the mirror shared its guard ring side, but the devices above and below it end at different places. Magic refuses tap contacts that partly overlap between subcells, so the row now sits 0.8 um away, and a drawn n-well fills the gap to avoid the n-well spacing rule.
+
+Sink row lines too close
+   The sink devices are 1 um wide, so an out line at the middle of the strips left 0.28 um to the gate line at the contact row. The out line now runs 0.1 um below the middle.
+
+Unity-gain frequency at high R and C
+   At ff with high R and C, 85 C and 1.62 V the follower's unity-gain frequency was 1.81 MHz, under the specification's 2 MHz, and tt, ff and sf with high R and C missed by up to 10% at either end of the temperature range. The frequency goes as 1/(R·Cc), and the beta multiplier gives about 20% less current at ff than at ss for the same resistor, so these corners lie below the locked ss corner. Cc could not simply shrink, because low R and C already held the phase margin near 51 degrees at sf and -40 C. Cc is now 22 x 22 um, and the inner loop is faster to pay for it: the third stage carries 30 copies of the side currents, the fourth-stage pair is W=40, and the second stage's device is W=1 L=2, whose gate loads n1 far less than W=7 L=8 did. ff with high R and C at 85 C is kept as a project corner of the sign-off configuration.
+
+Unity-gain frequency and phase margin at the R and C corners
+   At the crossings the first cut's unity-gain frequency was 1.81 MHz at ff with high R and C, 85 C and 1.62 V, under the specification's 2 MHz, and tt, ff and sf with high R and C missed by up to 10% at either end of the temperature range. At sf with low R and C, -40 C and 1.62 V the phase margin was 48.1 degrees, under its 50. The unity-gain frequency goes as 1/(R·Cc), and the beta multiplier gives about 20% less current at ff than at ss for the same resistor, so these corners lie below the locked ss corner. The inner loop's crossover follows R but not Cc, so low C costs phase margin. Cc is now 22 x 22 um, which lifts the unity-gain frequency, and the inner loop is faster to pay for it: the third stage carries 30 copies of the side currents, the fourth-stage pair is W=40, and the second stage's device is W=1 L=2, whose gate loads n1 far less than W=7 L=8 did. The two cases are kept as project corners of the sign-off configuration.
+
+Phase margin with the floorplan's wire loads
+   The wire loads estimated from the floorplan (90 fF on n1 where 20 fF stood before) took the phase margin at sf from 53.7 to 53.0 degrees, under the 55 degrees that leave room for the drawn core. The same changes as in the previous note bring the worst locked corner to 57.1 degrees (ss) and the worst of 30 mismatch samples at ss to 56.0 degrees.
+
+Start-up slowed by the n2 capacitor
+   A MOS capacitor of 30 x 10 um on n2 bought about a degree of phase margin, but stretched the start-up to 7.9 us at ss and 9.6 us at sf with high R and C at -40 C, close to the 10 us limit. After the supply ramp the second stage's 0.2 uA must slew n2 across that capacitor. The capacitor stays at 10 x 10 um, and Cc's size is the trade instead.
+
+Second stage device and the level of n1
+   A second-stage device of W=5 L=4 lightened n1 as well, but left n1 only 0.28 V below vdd at fs and 85 C, the case of the note on offset drift at fs and 85 C. W=1 L=2 has a lower threshold that makes up for its smaller W/L, so n1 stays within 25 mV of its old level at tt, ss and fs, with a gate of 2 um2 in place of 56 um2.
+
+Logic lines shorted across gates
+   Each gate of the DAC's logic rows first ran its net lines 0.25 um past its outer columns, and the next gate began 1 um further on, so lines at the same height touched. LVS found n1 merged with most gate outputs. Lines now end at the gate's outer column boundaries, and gates sit 1.2 um apart.
+
+Unit array too far from its taps
+   The 53 unit rows were first one generated array with a single guard ring, and the middle rows lay 28 um from the nearest p-tap, against the 15 um of the latch-up rule (LU.2). The array is now two blocks that share one ring side, split at the centre of the reference so that both halves see the same edge.
+
+Array dummies on a shared gate
+   The dummy rows share their poly with the units, so their gates are on nunit. With source and drain on vss they were not dropped by LVS and stood as one extra device. Their diffusions are now tied to nunit, which makes every terminal one net, and LVS drops them.
+
+Second pin of a switch net left open
+   positive and negative each drive two switches in the sign and half-step group. Only the first input pin of each net was routed, and LVS found a gate alone on its net. Every pin of a net now gets its own drop to the channel.
+
+Second-stage gate on the vdd line
+   The second-stage device became 1 um wide, so its gate contact row lies 0.4 um from the row's vdd line, and the two metal3 pads merged, which shorted n1 to vdd. The device is now turned so that its vdd strip faces the rest of the row, and the vdd line starts at that strip.
+
+DAC mirror over the channel
+   The PMOS mirror of the DAC's reference was placed from the height of the tail copy beside it. The mirror is taller, so its vdd line crossed the decoder channel. Both are now placed from the taller of the two.
+
+Via3 narrower than the rule
+   Via3 cuts came out 0.315 um wide where a via's centre fell between grid points, because each edge was rounded alone. Via centres are now put on the 5 nm grid first.
+
+Schematic test left its output behind
+   The test that compares the trim DAC's schematic with its generator wrote the fresh copy to tcltest's temporary directory, which is the working directory, and never removed it, so a run from the project's root left a stray ``trim_dac.sch`` there. The test now deletes its copy in its cleanup.
+
+Core follower row too slow on the extraction
+   The core's follower row first ramped the supply over 10 us and ran a 60 us transient, as the buffer's follower bench does. On the extracted core with the thermometer DAC one corner ran for more than six minutes, against the CI budget. The row now takes the operating point, which gave 0.674 mV at tt against 0.666 mV from the transient of the core without its DAC.
