@@ -9,7 +9,7 @@ rsource src in 10k
 
 * Follower with the injection at the feedback input
 xbias vdd 0 nbias pbias bias
-xcore vdd 0 inp loop_f out 0 0 0 0 0 0 0 nbias core_estimated
+xcore vdd 0 inp loop_f out 0 0 0 0 0 0 0 nbias core
 xswitch vdd 0 0 in out inp loop_r decision trim_switch
 vloop loop_f loop_r dc 0 ac {loop_v}
 iloop 0 loop_f dc 0 ac {loop_i}

@@ -16,7 +16,7 @@ vtrim0 trim0 0 0
 
 * Follower with a known offset added at the non-inverting input
 xbias vdd 0 nbias pbias bias
-xcore vdd 0 core_inp inn out trim5 trim4 trim3 trim2 trim1 trim0 trim_mode nbias core_estimated
+xcore vdd 0 core_inp inn out trim5 trim4 trim3 trim2 trim1 trim0 trim_mode nbias core
 xswitch vdd 0 trim_mode in out switch_inp inn decision trim_switch
 vshift core_inp switch_inp 0
 cload out 0 100p
