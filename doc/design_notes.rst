@@ -44,3 +44,15 @@ Unknown check in the reset test
 
 xschem left the subcircuit commented out
    The project's xschemrc set ``top_subckt``, which xschem 3.4.7 ignores, so every netlist came out with ``**.subckt``. The variable is ``top_is_subckt``, and the Makefile checks that each netlist has its subcircuit.
+
+Tail current of the longer tail device
+   When the first-stage tail was made W=25 and L=20, keeping the old W/L of 1.25 for its gm/Id, it carried 3.93 uA instead of 3.2 uA, because the bias block's W=1 L=4 reference carries less current per square than a wide and long device. The tail is now W=20 and L=20, which gives 3.14 uA at tt and gm/Id near 11.9.
+
+Thermometer steps not equal at nominal
+   With 31 equal units the steps at tt still ran from 0.330 to 0.343 mV. They grow by about 1.6% towards full scale, because the pair's differential current follows the hyperbolic tangent of its input, and the positive steps are about 2.7% larger than the negative ones, because the negative codes pass the first-stage mirror. Centring the mean step on 0.334 mV left the largest step, at +31, too close to 0.35 mV. The mirror output of the DAC (W=7.36) now centres the largest step and the negative range in their window instead.
+
+Schematic test left a file at the root
+   The test of the generated DAC schematic wrote its fresh copy as trim_dac.sch in tcltest's temporary directory, which is the working directory, and never removed it. The test now names its copy trim_dac_fresh.sch and deletes it, and the generator refuses a flag or a name without .sch.
+
+Operating points of the larger DAC
+   With the thermometer DAC the buffer netlist has 976 transistors and capacitors in place of 160. Every operating point of the closed-loop buffer still needs dynamic gmin stepping, near 1000 Newton iterations, so one takes about 2.6 s instead of 0.25 s, and a run of the trim_dac bench takes near 170 s. Direct Newton also failed with itl1 raised to 400, with KLU, with rshunt, and from the neighbouring code in a DC sweep. Source stepping alone converged in about half the time but found an offset 2 uV away, so it is not used. Not fixed.

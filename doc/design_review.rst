@@ -60,8 +60,8 @@ The plan of the buffer was reviewed by working concrete cases through it, and th
    * - 10
      - A binary DAC can't hold the 0.35 mV step under mismatch, because the carry from 15 to 16 swaps 15 units for 16 others.
      - serious
-     - Not fixed. Thermometer-coded units of about 130 um² each are the likely fix.
-     - Rows trim_step_mismatch and trim_range_mismatch, both unmet and listed in ``signoff/pending``.
+     - 31 thermometer-coded units, each ten W=0.5 L=20 devices in series, so that every step adds exactly one unit.
+     - Rows trim_step_mismatch and trim_range_mismatch over 30 samples at tt.
    * - 11
      - The fourth stage's input capacitance does not load n2, because the pair's tail node follows its gates. The second stage then reached the inner loop's crossover and the follower oscillated near 3 MHz, while the loop gain at the feedback input still showed 67 degrees.
      - serious
@@ -77,3 +77,18 @@ The plan of the buffer was reviewed by working concrete cases through it, and th
      - serious
      - Mirror of W/L 2.8 at low overdrive, second-stage device of L=8.
      - Row offset_trimmed at fs.
+   * - 14
+     - Units of 3% gave only 0.54% of scale error, yet the first binary DAC's range missed in 5 of 30 samples, a range sigma near 2.7%. The rest came from the chain between the tail and the unit reference, and the tail of 20 um² alone gave 1.3%.
+     - serious
+     - The tail, its copy, the PMOS mirror and the unit reference are sized together from a table of each device's share of the step's sigma (Trim DAC, section Scale error).
+     - Rows trim_step_mismatch and trim_range_mismatch over 30 samples at tt.
+   * - 15
+     - An nfet_01v8 of W=0.42 and L=20 fails the kit's parameter check at ss, and ten in series at that width do not give the W/L that a 0.334 mV step needs.
+     - serious
+     - Units of W=0.5, ten devices of L=20 in series, with the step set from simulation.
+     - Rows trim_step and trim_range at every corner.
+   * - 16
+     - The first half-step cell, two single devices in series, sank about five new units, so the search would leave 4 to 5 steps.
+     - serious
+     - The half-step cell is two unit stacks in series, which sink half a unit.
+     - Row trim_rounding at residuals of 1.4, 2.3, 2.4 and 2.6 steps of both signs.

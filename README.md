@@ -45,7 +45,7 @@ The trim DAC's schematic is typed out by `scripts/trim_dac_schematic.tcl` (`tcls
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/buffer.toml` of 24 December 2026 on the schematic netlists with estimated wire loads, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). Nothing is from an extracted layout yet, because the core is not drawn. The full table of that run is written to `build/signoff/buffer/spec/table.md`.
+Every figure below comes from the run `signoff run signoff/buffer.toml` of 24 December 2026 on the schematic netlists with estimated wire loads, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). Nothing is from an extracted layout yet, because the core is not drawn. The full table of that run is written to `build/signoff/buffer/spec/table.md`. The trim rows (range, largest step, rounding, monotonicity and the two mismatch rows) were run again with `signoff sim` after the thermometer DAC replaced the binary one and the tail was resized, as the Results section of the DAC's notes records. The other rows come from the binary DAC and have not been run again yet.
 
 | Row | Limit | Worst (where) | Source |
 |---|---|---|---|
@@ -57,8 +57,8 @@ Every figure below comes from the run `signoff run signoff/buffer.toml` of 24 De
 | 1.1 to 0.7 V step, settling to 0.1% | at most 1.5 us | 1.07 us (ff) | schematic |
 | Post-trim offset, 30 samples, every corner | at most 1.5 mV | 0.38 mV (tt) | schematic |
 | Pre-trim offset, standard deviation at ss | reported | 0.66 mV | schematic |
-| Trim range, each sign | at least 10 mV | 10.25 mV (sf) | schematic |
-| Largest trim step | at most 0.35 mV | 0.345 mV (fs) | schematic |
+| Trim range, each sign | at least 10 mV | 10.17 mV (sf) | schematic |
+| Largest trim step | at most 0.35 mV | 0.3447 mV (fs) | schematic |
 | Co-simulated search against the best code | at most 1 LSB | 0 LSB (tt, ss) | schematic and RTL |
 | Supply power at tt | at most 1.0 mW | 0.791 mW | schematic |
 | Follower error after power-up, untrimmed | at most 3 mV | 0.91 mV (fs) | schematic |
@@ -68,12 +68,12 @@ Every figure below comes from the run `signoff run signoff/buffer.toml` of 24 De
 | Input noise at 10 kHz, stretch | at most 40 nV/rtHz | 36.4 nV/rtHz (tt) | schematic |
 | Inner Miller loop crossover | at least 6 MHz | 8.05 MHz (sf) | schematic |
 | Inner Miller loop phase margin | at least 45 deg | 69.4 deg (ff) | schematic |
-| Residuals of +1.4, -1.4 and -2.3 steps not rounded to -1, +1 and +2 | 0 | 0 (every corner) | schematic |
+| Residuals of +1.4, -1.4, -2.3, +2.4, +2.6, -2.4 and -2.6 steps not rounded | 0 | 0 (every corner) | schematic |
 | Trim steps that do not raise the offset | 0 | 0 (every process at 27 C, 1.8 V) | schematic |
-| Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.438 mV, unmet | schematic |
-| Trim range, 30 mismatch samples | at least 10 mV | 9.71 mV, unmet | schematic |
+| Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.3449 mV (tt) | schematic |
+| Trim range, 30 mismatch samples | at least 10 mV | 10.18 mV (tt) | schematic |
 
-The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The start-up bench first trims the buffer at 27 C and 1.8 V as production does, then ramps the supply at the corner and counts the time from the end of the ramp to the last exit from 1 mV of the input. During a 10 us ramp the pin overshoots to near the supply for about 1 us before it settles. The last two rows are not met. The Verilog-A model, the OpenROAD flow of the trim logic, the drawn core, the production target, the datasheet and the planted faults are not built yet. `signoff/pending` lists each of them with its reason, and CI prints that list.
+The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The start-up bench first trims the buffer at 27 C and 1.8 V as production does, then ramps the supply at the corner and counts the time from the end of the ramp to the last exit from 1 mV of the input. During a 10 us ramp the pin overshoots to near the supply for about 1 us before it settles. The Verilog-A model, the OpenROAD flow of the trim logic, the drawn core, the production target, the datasheet and the planted faults are not built yet. `signoff/pending` lists each of them with its reason, and CI prints that list.
 
 ## Use
 
@@ -90,3 +90,4 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 
 - `doc/design_review.rst`: faults found in the plan and the test or run that covers each.
 - `doc/design_notes.rst`: design failures met while building the buffer, with cause and fix.
+- `doc/trim_dac.rst`: the trim DAC, its mismatch budget and its results.
