@@ -104,7 +104,7 @@ Column 7 is never above its column, so units 7, 15 and 23 follow the row alone, 
 Scale error
 -----------
 
-The range must reach 10 mV with 31 steps, and no step may exceed 0.35 mV, for every sample of a 30-sample mismatch run. Every device in the chain moves all steps together. The table gives each device's share of the step's sigma, from the kit's threshold mismatch (sw_mm_vth0 over the square root of the area, with the kit's narrow- and short-channel factors) times the device's gm/Id at tt, 27 C and 1.8 V. A series stack counts as one device of its total area. For stacks, gm/Id is that of the whole stack, from two operating points 1% apart in current.
+The range must reach 10 mV with 31 steps, and no step may exceed 0.35 mV, for every sample of a 30-sample mismatch run. Every device in the chain moves all steps together. The table gives each device's share of the step's sigma, from the kit's threshold mismatch (sw_mm_vth0 over the square root of the area, with the kit's narrow- and short-channel factors) times the device's gm/Id at tt, 27 C and 1.8 V. A series stack counts as one device of its total area. For stacks, gm/Id is that of the whole stack, from two operating points 1% apart in current, taken at a unit current of 12.8 nA, 6% under the final one.
 
 .. list-table::
    :header-rows: 1
