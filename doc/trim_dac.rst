@@ -250,4 +250,4 @@ CPU time
 
 The DAC has 926 devices, and the buffer's netlist 976 in place of 160. Every closed-loop operating point needs gmin stepping, as it did before, and now takes about 2.6 s, so a run of trim_dac takes near 170 s and the 31 runs at tt took 54 minutes of wall time with two cores. A run of trim_rounding at tt took 53 s.
 
-One run of trim_offset at tt without mismatch (``signoff sim signoff/buffer.toml trim_offset --corner tt --samples 0 -j 1``) took 33 s and gave an offset of 0.10 mV after trim, from 0.63 mV before, with code -2. The 150 runs of the row offset_trimmed (five corners, 30 samples) would then take near 83 CPU-minutes, about 41 minutes with two cores and 10 minutes on eight. That run, the trim_search bench and the other rows' benches were not run with this DAC, so their times are not measured yet.
+One run of trim_offset at tt without mismatch (``signoff sim signoff/buffer.toml trim_offset --corner tt --samples 0 -j 1``) took 33 s and gave an offset of 0.10 mV after trim, from 0.63 mV before, with code -2. The 150 runs of the row offset_trimmed (five corners, 30 samples) would then take near 83 CPU-minutes, about 41 minutes with two cores and 10 minutes on eight. The follower and step benches at tt (``signoff sim signoff/buffer.toml follower step --corner tt --samples 0 -j 2``) took 613 s of wall time together, and met their rows (follower error 0.67 mV, settling 1.10 us rising and 0.99 us falling). The full offset_trimmed run, the trim_search bench and the other rows' benches were not run with this DAC, so their times are not measured yet.
