@@ -78,13 +78,13 @@ own-tests:
 	tclsh tests/run.tcl
 
 # Corner crossings, run once outside CI
-CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/buffer.toml) ff_rc_high_hot sf_rc_low_cold
+CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/buffer.toml)
 CROSSING_BENCHES := loop inner_loop step follower startup trim_rounding
 comma := ,
 empty :=
 space := $(empty) $(empty)
 
-crossings: netlists
+crossings: netlists build/netlist/core.spice layout logic
 	@echo "== crossings: $(CROSSING_BENCHES) at $(words $(CROSSING_CORNERS)) corners"
 	signoff sim crossings/buffer.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(strip $(CROSSING_CORNERS))) --samples 0 -j 2 --out build/signoff/crossings
 

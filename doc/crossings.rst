@@ -15,7 +15,7 @@ which netlists the schematics and calls::
    signoff sim crossings/buffer.toml loop inner_loop step follower startup trim_rounding \
        --corner CORNERS --samples 0 -j 2 --out build/signoff/crossings
 
-with the 24 corners below. The run takes about 7.5 minutes on two cores. signoff prints each bench's figures and each row's verdict, and writes the table to ``build/signoff/crossings/spec/table.md``. The corners are defined in ``crossings/buffer.toml``, which includes ``signoff/buffer.toml``, so that CI never runs them. Two of them are project corners of ``signoff/buffer.toml`` itself (see below).
+with the 24 corners below. The run took about 7.5 minutes on two cores on the schematics of the first cut. On the extracted core with the thermometer DAC, whose operating points are ten times slower, expect several hours. signoff prints each bench's figures and each row's verdict, and writes the table to ``build/signoff/crossings/spec/table.md``. The corners are defined in ``crossings/buffer.toml``, which includes ``signoff/buffer.toml``, so that CI never runs them. Three of them are also held in ``signoff/buffer_rc.toml`` (see below).
 
 .. list-table:: Benches run at each crossing
    :header-rows: 1
@@ -93,7 +93,7 @@ The R and C crossings run at 1.62 V, because the low supply is the worse one for
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on 24 December 2026, on the schematic netlists with the estimated wire loads of the core. Nothing is from an extracted layout. Follower and start-up give the worst of their inputs and ramps.
+Every figure below comes from one run of ``make crossings`` on 24 December 2026, on the schematic netlists with the estimated wire loads of the core and with the binary trim DAC of the first cut. Nothing in this table is from an extracted layout. Follower and start-up give the worst of their inputs and ramps.
 
 .. list-table::
    :header-rows: 1
@@ -415,4 +415,120 @@ The loop and step benches, run at the same corners on the first cut (Cc of 24 x 
      - 48.1 deg
      - 51.3 deg
 
-The design notes give the cause and the mend. The worst case of each row is kept in ``signoff/buffer.toml`` as a project corner, ff_rc_high_hot for the bandwidth and sf_rc_low_cold for the phase margin, so CI runs every row without its own corner list there as well. Neither case can be reached with ``at`` at a locked corner, because the locked corners fix R and C by process.
+The design notes give the cause and the mend. The worst case of each row is kept as a corner of ``signoff/buffer_rc.toml``, ff_rc_high_hot for the bandwidth and sf_rc_low_cold for the phase margin, where CI runs the loop, step and inner-loop rows. Neither case can be reached with ``at`` at a locked corner, because the locked corners fix R and C by process.
+
+Loop on the extracted core
+--------------------------
+
+After the core was drawn and the thermometer DAC was in place, the loop bench ran again at the 24 crossings on the extracted core::
+
+   signoff sim crossings/buffer.toml loop --corner CORNERS --samples 0 -j 2
+
+on 25 December 2026. The other benches were not run again at the crossings, because each takes minutes a corner on the extracted DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner
+     - Gain (dB)
+     - Unity-gain frequency (MHz)
+     - Phase margin (deg)
+   * - ss_hot
+     - 107.7
+     - 2.75
+     - 58.9
+   * - ff_hot_low
+     - 104.0
+     - 2.29
+     - 61.5
+   * - ff_cold_low
+     - 107.1
+     - 2.48
+     - 58.6
+   * - ff_cold_high
+     - 109.3
+     - 2.60
+     - 60.8
+   * - tt_rc_high_cold
+     - 106.9
+     - 2.26
+     - 58.2
+   * - tt_rc_high_hot
+     - 106.5
+     - 2.05
+     - 61.5
+   * - tt_rc_low_cold
+     - 107.4
+     - 3.44
+     - 55.0
+   * - tt_rc_low_hot
+     - 107.0
+     - 3.15
+     - 58.4
+   * - ss_rc_high_cold
+     - 106.7
+     - 2.50
+     - 56.3
+   * - ss_rc_high_hot
+     - 107.5
+     - 2.25
+     - 60.3
+   * - ss_rc_low_cold
+     - 107.3
+     - 3.78
+     - 52.5
+   * - ss_rc_low_hot
+     - 108.0
+     - 3.44
+     - 56.8
+   * - ff_rc_high_cold
+     - 106.9
+     - 2.04
+     - 59.8
+   * - ff_rc_low_cold
+     - 107.4
+     - 3.12
+     - 56.9
+   * - ff_rc_low_hot
+     - 104.4
+     - 2.89
+     - 59.8
+   * - sf_rc_high_cold
+     - 105.9
+     - 2.10
+     - 53.5
+   * - sf_rc_high_hot
+     - 106.9
+     - 1.93
+     - 59.9
+   * - sf_rc_low_hot
+     - 107.5
+     - 2.94
+     - 56.9
+   * - fs_rc_high_cold
+     - 107.4
+     - 2.39
+     - 60.4
+   * - fs_rc_high_hot
+     - 99.3
+     - 2.14
+     - 62.8
+   * - fs_rc_low_cold
+     - 107.9
+     - 3.63
+     - 57.1
+   * - fs_rc_low_hot
+     - 100.5
+     - 3.29
+     - 59.4
+   * - ff_rc_high_hot
+     - 103.7
+     - 1.87
+     - 62.7
+   * - sf_rc_low_cold
+     - 106.5
+     - 3.16
+     - 49.5
+
+Three cases miss on the extraction: the unity-gain frequency at ff_rc_high_hot (1.87 MHz) and at sf_rc_high_hot (1.93 MHz), and the phase margin at sf_rc_low_cold (49.5 degrees). The stretch gain at fs_rc_high_hot is 99.3 dB. These three corners are held in ``signoff/buffer_rc.toml``, which CI runs, and the misses stand in ``signoff/pending``.

@@ -15,7 +15,7 @@ The plan of the buffer was reviewed by working concrete cases through it, and th
    * - 1
      - The third stage mirrored one diode load, so the inner Miller loop crossed at 1.0 to 1.4 times the outer unity-gain frequency and loop models gave 18 to 32 degrees of margin.
      - serious
-     - Push-pull output fed from both fourth-stage outputs, with 25 copies of each side current.
+     - Push-pull output fed from both fourth-stage outputs, with 25 copies of each side current in the first cut, 30 since the margin was raised for the layout.
      - Rows phase_margin, phase_margin_mismatch, settle_rise and settle_fall; bench inner_loop with rows inner_loop_crossover and inner_loop_margin.
    * - 2
      - The DAC decoded a sign bit while the logic used two's complement, so code -1 gave -31 steps.
@@ -70,7 +70,7 @@ The plan of the buffer was reviewed by working concrete cases through it, and th
    * - 12
      - Above the mirror's pole only half of the pair's current reaches n1, so the unity-gain frequency was half of gm1/Cc.
      - serious
-     - Cc of 1.2 pF, with the mirror's pole near a tenth of the unity-gain frequency.
+     - Cc of 1.2 pF in the first cut, 1.0 pF since the margin was raised for the layout, with the mirror's pole near a tenth of the unity-gain frequency.
      - Row ugb at every corner.
    * - 13
      - With the second stage at 0.2 uA, n1 sat only 0.26 V below vdd at fs and 85 C, and the mirror's output left saturation. The offset then moved by 2 mV between 27 and 85 C.
@@ -92,3 +92,13 @@ The plan of the buffer was reviewed by working concrete cases through it, and th
      - serious
      - The half-step cell is two unit stacks in series, which sink half a unit.
      - Row trim_rounding at residuals of 1.4, 2.3, 2.4 and 2.6 steps of both signs.
+   * - 17
+     - A model with a dominant pole and one more pole or zero can't match both the crossover and the margin. Without the first-stage mirror's doublet its crossover is gm1/Cc, twice the transistors', and without the fourth and third stages' pole pair its margin is near 84 degrees against 54.
+     - serious
+     - The model carries the dominant pole, the mirror's pole and zero and a nondominant pole pair, each taken from a block bench.
+     - Not built yet. Row model_ugb, with the model's phase margin printed beside it, stands in ``signoff/pending``.
+   * - 18
+     - With CORNERS set to slow and fast, the stock sky130hd flow reads SLOW_LIB_FILES and FAST_LIB_FILES, which the platform leaves unset, so the flow stops at its first Liberty read.
+     - serious
+     - The flow script exports both lists from the kit's sky130_fd_sc_hd libraries (ss_n40C_1v60, ff_n40C_1v95) and keeps the platform stock.
+     - Not built yet. Rows flow_setup, flow_hold and flow_route stand in ``signoff/pending``.
