@@ -163,27 +163,23 @@ proc bottom {name} {
     return [expr {[param $name y] - [param $name hh]}]
 }
 
-# Join strips on a metal3 line
-proc strips {name list y} {
-    set xs {}
-    foreach k $list {
-        set x [strip $name $k]
+# Join points on a metal3 line
+proc join3 {xs y} {
+    foreach x $xs {
         up3 $x $y
-        lappend xs $x
     }
     hwire metal3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# Join strips on a metal3 line
+proc strips {name list y} {
+    join3 [lmap k $list {strip $name $k}] $y
 }
 
 # Join gates along their contact row
 proc gates {name list side} {
     set y [pad $name $side]
-    set xs {}
-    foreach k $list {
-        set x [finger $name $k]
-        up3 $x $y
-        lappend xs $x
-    }
-    hwire metal3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    join3 [lmap k $list {finger $name $k}] $y
     return $y
 }
 

@@ -38,7 +38,9 @@ The trim code runs from -31 to +31. trim[5] is the sign and trim[4:0] the magnit
 | third_stage | `xschem/third_stage.sch` | push-pull output, 30 copies of the fourth stage's side currents |
 | trim_dac | `xschem/trim_dac.sch` | sign-and-magnitude current DAC of 31 thermometer-coded unit sinks into n1 or the mirror's diode node, with the half-step cell |
 | trim_switch | `xschem/trim_switch.sch` | transmission gates that open the loop in trim mode, inverter chain to decision |
-| core, buffer | `spice/core.spice`, `spice/buffer.spice` | hand-written SPICE above the leaves, with Cc and estimated wire loads |
+| core | `spice/core.spice`, `layout/core.tcl` | hand-written SPICE above the stages and the trim DAC, with Cc; drawn in Magic, and simulated from its extraction |
+| core_open | `spice/core_open.spice` | the core's schematic with Cc broken at n1 and estimated wire loads, for the benches that stay on the schematic |
+| buffer | `spice/buffer.spice` | bias, core and trim switch |
 | trim_search | `rtl/trim_search.sv` | successive-approximation search of the trim code |
 
 The trim DAC's schematic is typed out by `scripts/trim_dac_schematic.tcl` (`tclsh scripts/trim_dac_schematic.tcl xschem/trim_dac.sch`), and a test checks that the committed schematic is the script's output. The other leaf schematics are edited as schematics.
@@ -119,3 +121,4 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 - `doc/design_review.rst`: faults found in the plan and the test or run that covers each.
 - `doc/design_notes.rst`: design failures met while building the buffer, with cause and fix.
 - `doc/crossings.rst`: the corner crossings, how to run them and the figures of the latest run.
+- `doc/trim_dac.rst`: the trim DAC, its current chain and the share of each device in the step's spread.
