@@ -1,6 +1,11 @@
 * Follower after power-up
 .include ../spice/buffer.spice
 
+* Shunt capacitance on every node
+* The extraction leaves nodes of a few attofarads, on which the time step collapses while the supply ramps at 27 and 85 C.
+* 1 fF a node lets the ramp run and lies far below the load of every node that sets these figures; 10 fF stalled it at tt.
+.option cshunt=1e-15
+
 * Supply ramp, three inputs
 vdd vdd 0 pwl(0 0 10u {vdd})
 vlow src_low 0 0.7

@@ -1,6 +1,11 @@
 * Start-up from supply ramps
 .include ../spice/buffer.spice
 
+* Shunt capacitance on every node
+* The extraction leaves nodes of a few attofarads, on which the time step collapses while the supply ramps at 27 and 85 C.
+* 10 fF a node lets the ramp run and lies far below the load of every node that sets these figures; 1 fF was too little at tt.
+.option cshunt=1e-14
+
 * Ramps of 10 us and 1 ms, and the corner's supply as a level
 vfast vdd_fast 0 pwl(0 0 10u {vdd})
 vslow vdd_slow 0 pwl(0 0 1m {vdd})

@@ -102,3 +102,8 @@ The plan of the buffer was reviewed by working concrete cases through it, and th
      - serious
      - The flow script exports both lists from the kit's sky130_fd_sc_hd libraries (ss_n40C_1v60, ff_n40C_1v95) and keeps the platform stock.
      - Not built yet. Rows flow_setup, flow_hold and flow_route stand in ``signoff/pending``.
+
+CPU time of the larger DAC
+--------------------------
+
+The review could not show the CPU time of the thermometer DAC's netlist, which is about six times the first cut's, so it was measured in the first ``.ci/run`` of a clean clone on 25 December 2026, on 8 cores with the core extracted. The trim_offset bench, 5 corners of 30 samples, took 150 runs and 188 CPU-minutes, about 75 s a run. The trim_dac bench took 35 runs and 297 CPU-minutes, about 8.5 minutes a run on the extraction against about 170 s on the schematic. The co-simulated search at tt and ss ran beside them within its 40-minute limit. The sign-off of the buffer took 94 minutes and the whole CI run 99 minutes, against the 25 minutes set for the whole ``signoff run``, so the budget is not met and stands as cpu_budget in ``signoff/pending``. In that run the follower and start-up benches also ran into their 30-minute limit at tt and ff, which the design notes describe.

@@ -54,7 +54,7 @@ The step is 2·(I_unit/I_tail)·n·kT/q, because the input pair is in weak inver
 
 The unit current is near 13.7 nA with a tail of 3.14 uA at tt, a ratio of about 1/230. A stack is named by its prefix and each device by its place from the drain, so MU5_0 is the drain device of unit 5 and MU5_9 its source device. The half-step cell is two unit stacks in series (MH0 above MH1). In trim mode it sinks half a unit from the node opposite to the one that trim[5] selects, and reverses with trim[5], also at code +0.
 
-The tail keeps its gm/Id near 11.9 at tt. With 0.7 V at the input, 1.62 V and -40 C, an operating point of the follower put 0.21 V across the tail at ss and 0.25 V at sf. At ss the copy's drain then sits near 0.19 V, and the copy carries about 4% less against the tail than at tt. The row offset_trimmed, which sweeps that condition after a trim at 27 C, has not been run with this DAC.
+The tail keeps its gm/Id near 11.9 at tt. With 0.7 V at the input, 1.62 V and -40 C, an operating point of the follower put 0.21 V across the tail at ss and 0.25 V at sf. At ss the copy's drain then sits near 0.19 V, and the copy carries about 4% less against the tail than at tt. The row offset_trimmed, which sweeps that condition after a trim at 27 C, gave at most 0.557 mV over the 30 samples at ss on the extracted core, in the clean-clone CI run of 25 December 2026.
 
 The units switch through minimum nfet_01v8 devices (MS0 to MS30 to the sign switches, MD0 to MD30 to vdd). Each unit's drain then sits at a switch source, which holds it near the same voltage in both states.
 

@@ -47,35 +47,35 @@ The trim DAC's schematic is typed out by `scripts/trim_dac_schematic.tcl` (`tcls
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/buffer.toml -j 2` of 24 December 2026 on the schematic netlists with estimated wire loads, at the locked corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C), and at two project corners from the corner crossings, ff_rc_high_hot (ff, 1.62 V, 85 C, high R and C) and sf_rc_low_cold (sf, 1.62 V, -40 C, low R and C). Nothing is from an extracted layout yet, because the core is not drawn. The full table of that run is written to `build/signoff/buffer/spec/table.md`.
+The figures below come from the runs of `.ci/run` in a clean clone on 25 December 2026, which run `signoff run` on each configuration in `signoff/`. The follower and start-up rows come from the second run, after the first had stalled on them at tt and ff, and every other row from the first. The core is simulated from its extraction (Source "extracted"), while the bias block and the trim switch, which are not drawn, stay on their schematics. The sign-off command therefore marks every row "on the schematic". The locked corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). ff_rc_high_hot (ff, 1.62 V, 85 C, high R and C), sf_rc_high_hot and sf_rc_low_cold (sf, 1.62 V, -40 C, low R and C) are project corners from the corner crossings, in `signoff/buffer_rc.toml`. The full tables of the run are written to `build/signoff/buffer/spec/table.md` and `build/signoff/buffer_rc/spec/table.md`.
 
 | Row | Limit | Worst (where) | Source |
 |---|---|---|---|
-| DC open-loop gain | at least 85 dB | 103.8 dB (ff_rc_high_hot) | schematic |
-| Unity-gain bandwidth, 100 pF | at least 2 MHz | 2.09 MHz (ff_rc_high_hot) | schematic |
-| Follower phase margin | at least 50 deg | 51.3 deg (sf_rc_low_cold), 57.1 deg at the locked corners (ss) | schematic |
-| Phase margin, 30 mismatch samples at ss | at least 50 deg | 56.0 deg | schematic |
-| 0.7 to 1.1 V step, settling to 0.1% | at most 1.5 us | 1.38 us (ff_rc_high_hot) | schematic |
-| 1.1 to 0.7 V step, settling to 0.1% | at most 1.5 us | 1.27 us (ff_rc_high_hot) | schematic |
-| Post-trim offset, 30 samples, every corner | at most 1.5 mV | 0.47 mV (ff) | schematic |
-| Pre-trim offset, standard deviation at ss | reported | 0.67 mV | schematic |
-| Trim range, each sign | at least 10 mV | 10.25 mV (ff_rc_high_hot) | schematic |
-| Largest trim step | at most 0.35 mV | 0.345 mV (fs) | schematic |
-| Co-simulated search against the best code | at most 1 LSB | 0 LSB (tt, ss) | schematic and RTL |
-| Supply power at tt | at most 1.0 mW | 0.930 mW | schematic |
-| Follower error after power-up, untrimmed | at most 3 mV | 1.18 mV (fs) | schematic |
-| Start-up after 10 us and 1 ms supply ramps | at most 10 us | 4.6 us (ss) | schematic |
+| DC open-loop gain | at least 85 dB | 106.0 dB (ff), 103.7 dB (ff_rc_high_hot) | extracted |
+| Unity-gain bandwidth, 100 pF | at least 2 MHz | 2.35 MHz (sf); 1.87 MHz at ff_rc_high_hot, unmet | extracted |
+| Follower phase margin | at least 50 deg | 56.3 deg (ss); 49.5 deg at sf_rc_low_cold, unmet | extracted |
+| Phase margin, 30 mismatch samples at ss | at least 50 deg | 54.9 deg | extracted |
+| 0.7 to 1.1 V step, settling to 0.1% | at most 1.5 us | 1.15 us (ff), 1.45 us (ff_rc_high_hot) | extracted |
+| 1.1 to 0.7 V step, settling to 0.1% | at most 1.5 us | 1.08 us (ff), 1.32 us (ff_rc_high_hot) | extracted |
+| Post-trim offset, 30 samples, every corner | at most 1.5 mV | 0.557 mV (ss) | extracted |
+| Pre-trim offset, standard deviation at ss | reported | 0.709 mV | extracted |
+| Trim range, each sign | at least 10 mV | 10.17 mV (sf) | extracted |
+| Largest trim step | at most 0.35 mV | 0.345 mV (fs) | extracted |
+| Co-simulated search against the best code | at most 1 LSB | 0 LSB (tt, ss) | extracted and RTL |
+| Supply power at tt | at most 1.0 mW | 0.929 mW | schematic |
+| Follower error after power-up, untrimmed | at most 3 mV | 1.21 mV (fs) | extracted |
+| Start-up after 10 us and 1 ms supply ramps | at most 10 us | 90.8 us (fs) and 12.7 us (ss), unmet; 7.29 us (tt) | extracted |
 | Trim logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
-| DC gain, stretch | at least 100 dB | 108.7 dB (tt) | schematic |
-| Input noise at 10 kHz, stretch | at most 40 nV/rtHz | 36.5 nV/rtHz (tt) | schematic |
-| Inner Miller loop crossover | at least 6 MHz | 9.91 MHz (ff_rc_high_hot) | schematic |
-| Inner Miller loop phase margin | at least 45 deg | 66.4 deg (ff) | schematic |
-| Residuals of +1.4, -1.4 and -2.3 steps not rounded to -1, +1 and +2 | 0 | 0 (every corner) | schematic |
-| Trim steps that do not raise the offset | 0 | 0 (every process at 27 C, 1.8 V) | schematic |
-| Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.438 mV, unmet | schematic |
-| Trim range, 30 mismatch samples | at least 10 mV | 9.71 mV, unmet | schematic |
+| DC gain, stretch | at least 100 dB | 108.7 dB (tt) | extracted |
+| Input noise at 10 kHz, stretch | at most 40 nV/rtHz | 37.0 nV/rtHz (tt) | extracted |
+| Inner Miller loop crossover | at least 6 MHz | 10.5 MHz (sf), 9.56 MHz (sf_rc_high_hot) | schematic |
+| Inner Miller loop phase margin | at least 45 deg | 66.8 deg (ff) | schematic |
+| Residuals of +1.4, -1.4, -2.3, +2.4, -2.4, +2.6 and -2.6 steps not rounded to the nearest code | 0 | 0 (every corner) | extracted |
+| Trim steps that do not raise the offset | 0 | 0 (every process at 27 C, 1.8 V) | extracted |
+| Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.346 mV (tt) | extracted |
+| Trim range, 30 mismatch samples | at least 10 mV | 10.16 mV (tt) | extracted |
 
-The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The start-up bench first trims the buffer at 27 C and 1.8 V as production does, then ramps the supply at the corner and counts the time from the end of the ramp to the last exit from 1 mV of the input. During a 10 us ramp the pin overshoots to near the supply for about 1 us before it settles. The last two rows are not met. The Verilog-A model, the OpenROAD flow of the trim logic, the production target, the datasheet and the planted circuit and logic faults are not built yet, and the buffer's rows do not run on the drawn core yet. `signoff/pending` lists each of them with its reason, and CI prints that list.
+The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The inner loop is measured with Cc broken at n1, which the drawn core cannot offer, so those two rows stay on the schematic with estimated wire loads, and supply power is taken from the schematic as the specification sets it. The start-up bench first trims the buffer at 27 C and 1.8 V as production does, then ramps the supply at the corner and counts the time from the end of the ramp to the last exit from 1 mV of the input. The start-up row misses in the cold at ss and fs, because the trim DAC's reference settles about 100 us after the ramp (design notes). The unity-gain bandwidth and the phase margin miss at the crossings of the passives (`doc/crossings.rst`). The Verilog-A model, the OpenROAD flow of the trim logic, the production target, the datasheet and the planted circuit and logic faults are not built yet. `signoff/pending` lists each open item with its reason, and CI prints that list.
 
 ## Drawn core
 
@@ -114,7 +114,7 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 | `make doc/core_layout.png` | redraws the committed picture of the core with `scripts/core_picture.py` |
 | `make crossings` | runs the loop, inner-loop, step, follower, start-up and rounding benches once at the corner crossings, outside CI (`doc/crossings.rst`) |
 
-`.ci/run` installs the Debian packages that the flow uses and calls `make test`. One run of `.ci/run` in a clean clone on 8 cores, with an empty HOME, took 179 s on 24 December 2026, of which `signoff run` took 173 s. That was before the two project corners were added. With them, `signoff run signoff/buffer.toml -j 2` took 11 minutes on two cores, and the time of `.ci/run` on 8 cores has not been measured again.
+`.ci/run` installs the Debian packages that the flow uses and calls `make test`. The first run of `.ci/run` in a clean clone on 8 cores, with an empty HOME, on 25 December 2026 took 99 minutes, and the follower and start-up benches ran into their 30-minute limit at tt and ff in it (design notes). The whole `signoff run` is meant to stay under 25 minutes on 8 cores and does not, which `signoff/pending` lists as cpu_budget.
 
 ## Documents
 
