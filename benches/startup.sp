@@ -1,11 +1,6 @@
 * Start-up from supply ramps
 .include ../spice/buffer.spice
 
-* Shunt capacitance on every node
-* The extraction leaves nodes of a few attofarads, on which the time step collapses while the supply ramps at 27 and 85 C.
-* 10 fF a node lets the ramp run and lies far below the load of every node that sets these figures; 1 fF was too little at tt.
-.option cshunt=1e-14
-
 * Ramps of 10 us and 1 ms, and the corner's supply as a level
 vfast vdd_fast 0 pwl(0 0 10u {vdd})
 vslow vdd_slow 0 pwl(0 0 1m {vdd})
@@ -43,6 +38,12 @@ xfast vdd_fast 0 in_fast out_fast fast5 fast4 fast3 fast2 fast1 fast0 mode_fast 
 xslow vdd_slow 0 in_slow out_slow slow5 slow4 slow3 slow2 slow1 slow0 mode_slow decision_slow buffer
 cload_fast out_fast 0 100p
 cload_slow out_slow 0 100p
+
+* Shunt capacitance on every node
+* The extraction leaves nodes of a few attofarads, on which the time step collapses while the supply ramps at 27 and 85 C.
+* 10 fF a node lets the ramp run and lies far below the load of every node that sets these figures; 1 fF was too little at tt.
+* Keep this line after the circuit: placed above it, the ff and sf ramps still ran for more than 20 minutes.
+.option cshunt=1e-14
 
 * Trim at 27 C and 1.8 V, as in production, with both supplies held
 .control
