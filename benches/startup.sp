@@ -41,9 +41,8 @@ cload_slow out_slow 0 100p
 
 * Shunt capacitance on every node
 * The extraction leaves nodes of a few attofarads, on which the time step collapses while the supply ramps at 27 and 85 C.
-* 10 fF a node lets the ramp run and lies far below the load of every node that sets these figures; 1 fF was too little at tt.
-* Keep this line after the circuit: placed above it, the ff and sf ramps still ran for more than 20 minutes.
-.option cshunt=1e-14
+* 1 fF a node lets every corner finish; with 10 fF the ramps at ff and sf ran for more than 27 minutes.
+.option cshunt=1e-15
 
 * Trim at 27 C and 1.8 V, as in production, with both supplies held
 .control

@@ -112,7 +112,7 @@ Crossings of the passives missed on the extraction
    The sizes chosen for margin met every row at ff_rc_high_hot and sf_rc_low_cold on the schematic with the estimated wire loads (2.09 MHz and 51.3 degrees). On the extracted core the loop bench gave 1.87 MHz and 49.5 degrees there, while every locked corner kept at least 2.35 MHz and 56.3 degrees. The two corners were moved from ``signoff/buffer.toml`` into ``signoff/buffer_rc.toml``, so that their misses can be listed without hiding the locked rows, and both stand in ``signoff/pending``. Not fixed.
 
 Power-up benches stalled on the extraction
-   In the first clean-clone CI run on the extracted core, the follower and start-up benches ran into their 30-minute limit at tt and ff, while ss and fs took 5 to 10 minutes. The extraction leaves many nodes of a few attofarads, most of them inside the DAC's stacks. While the supply ramps through the range where every device is off, ngspice took 1523 steps of about 1 ns, with near 27 Newton iterations each, for the first 1.5 us of one buffer at tt, against 84 steps on the schematic. Without the capacitors under 0.1 fF it took 96 steps. Both power-up benches now set cshunt, which puts a capacitor from every node to ground: 1 fF in the follower bench, which then finished at every corner, and 10 fF in the start-up bench, which 1 fF did not carry past the first 250 ns at tt. With 10 fF the follower bench stalled at its second time point at tt, so the two values differ. At ss, sf and fs, where the follower bench also ran without it, its errors moved by less than 1 uV. The place of the option line mattered in the start-up bench. Above the circuit, its ramps at ff and sf were still short of 40 us after 23 minutes, while below the circuit, just before the first control block, every corner finished within about 10 minutes. The small-signal and step benches start from an operating point at full supply and do not need it.
+   In the first clean-clone CI run on the extracted core, the follower and start-up benches ran into their 30-minute limit at tt and ff, while ss and fs took 5 to 10 minutes. The extraction leaves many nodes of a few attofarads, most of them inside the DAC's stacks. While the supply ramps through the range where every device is off, ngspice took 1523 steps of about 1 ns, with near 27 Newton iterations each, for the first 1.5 us of one buffer at tt, against 84 steps on the schematic. Without the capacitors under 0.1 fF it took 96 steps. Both power-up benches now set cshunt to 1 fF, which puts that capacitor from every node to ground. Both then finished at every corner in the sign-off command's runs, the start-up bench within about 11 minutes. The follower's errors moved by less than 1 uV at ss, sf and fs, and the start-up time by less than 0.1 us at ss and fs, where the benches had also run without it. With 10 fF the start-up ramps at ff and sf still ran for more than 27 minutes, and 100 fF moved the start-up time by up to 2.4 us (at fs), so 1 fF is kept. Note that the command's runs set ngbehavior=hsa in their init file. ngspice run without it gave other step counts, and it stalled with 1 fF at tt, so such trials must be run with the command's init file or with ``signoff sim``.
 
 DAC reference slow after a supply ramp
-   On the extracted core the start-up row gave 90.8 us at fs and 12.7 us at ss, -40 C and 1.62 V, against 10 us, and the schematic gives 82 us at fs. In a transient of the schematic at fs the bias settled about 8 us after the 10 us ramp and the pin was within 1.5 mV of the input by 20 us, but the thermometer DAC lagged. Its copy current first pulls the PMOS mirror's gate line, the gates of four L=20 stacks, down from vdd, which took until about 40 us. The mirror output of about 0.22 uA then charges nunit, the gates of the 16 reference stacks, the 31 units and the half cell, which was still rising at 150 us. Until then the trimmed code of -2 or -3 steps is missing and the pin stays more than 1 mV from the input. The first cut, with its binary DAC, met the row with 4.6 us at ss. Not fixed yet, and listed in ``signoff/pending``. The mend needs a charge path for both gate lines during start-up that leaves no current in the DAC once it has settled.
+   On the extracted core the start-up row gave 90.1 us at fs and 13.5 us at ss, -40 C and 1.62 V, against 10 us, and the schematic gives 82 us at fs. In a transient of the schematic at fs the bias settled about 8 us after the 10 us ramp and the pin was within 1.5 mV of the input by 20 us, but the thermometer DAC lagged. Its copy current first pulls the PMOS mirror's gate line, the gates of four L=20 stacks, down from vdd, which took until about 40 us. The mirror output of about 0.22 uA then charges nunit, the gates of the 16 reference stacks, the 31 units and the half cell, which was still rising at 150 us. Until then the trimmed code of -2 or -3 steps is missing and the pin stays more than 1 mV from the input. The first cut, with its binary DAC, met the row with 4.6 us at ss. Not fixed yet, and listed in ``signoff/pending``. The mend needs a charge path for both gate lines during start-up that leaves no current in the DAC once it has settled.

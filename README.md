@@ -47,7 +47,7 @@ The trim DAC's schematic is typed out by `scripts/trim_dac_schematic.tcl` (`tcls
 
 ## Results
 
-The figures below come from the runs of `.ci/run` in a clean clone on 25 December 2026, which run `signoff run` on each configuration in `signoff/`. The follower and start-up rows come from the second run, after the first had stalled on them at tt and ff, and every other row from the first. The core is simulated from its extraction (Source "extracted"), while the bias block and the trim switch, which are not drawn, stay on their schematics. The sign-off command therefore marks every row "on the schematic". The locked corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). ff_rc_high_hot (ff, 1.62 V, 85 C, high R and C), sf_rc_high_hot and sf_rc_low_cold (sf, 1.62 V, -40 C, low R and C) are project corners from the corner crossings, in `signoff/buffer_rc.toml`. The full tables of the run are written to `build/signoff/buffer/spec/table.md` and `build/signoff/buffer_rc/spec/table.md`.
+The figures below come from the runs of `.ci/run` in a clean clone on 25 December 2026, which run `signoff run` on each configuration in `signoff/`. The first run stalled on the follower and start-up benches at tt and ff. The follower row comes from the last of these runs, the start-up row from `signoff sim signoff/buffer.toml startup` at all five corners after that bench's last change, and every other row from the first run. The core is simulated from its extraction (Source "extracted"), while the bias block and the trim switch, which are not drawn, stay on their schematics. The sign-off command therefore marks every row "on the schematic". The locked corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). ff_rc_high_hot (ff, 1.62 V, 85 C, high R and C), sf_rc_high_hot and sf_rc_low_cold (sf, 1.62 V, -40 C, low R and C) are project corners from the corner crossings, in `signoff/buffer_rc.toml`. The full tables of the run are written to `build/signoff/buffer/spec/table.md` and `build/signoff/buffer_rc/spec/table.md`.
 
 | Row | Limit | Worst (where) | Source |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The figures below come from the runs of `.ci/run` in a clean clone on 25 Decembe
 | Co-simulated search against the best code | at most 1 LSB | 0 LSB (tt, ss) | extracted and RTL |
 | Supply power at tt | at most 1.0 mW | 0.929 mW | schematic |
 | Follower error after power-up, untrimmed | at most 3 mV | 1.21 mV (fs) | extracted |
-| Start-up after 10 us and 1 ms supply ramps | at most 10 us | 90.8 us (fs) and 12.7 us (ss), unmet; 7.29 us (tt) | extracted |
+| Start-up after 10 us and 1 ms supply ramps | at most 10 us | 90.1 us (fs) and 13.5 us (ss), unmet; 7.39 us (tt) | extracted |
 | Trim logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
 | DC gain, stretch | at least 100 dB | 108.7 dB (tt) | extracted |
 | Input noise at 10 kHz, stretch | at most 40 nV/rtHz | 37.0 nV/rtHz (tt) | extracted |
@@ -114,7 +114,7 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 | `make doc/core_layout.png` | redraws the committed picture of the core with `scripts/core_picture.py` |
 | `make crossings` | runs the loop, inner-loop, step, follower, start-up and rounding benches once at the corner crossings, outside CI (`doc/crossings.rst`) |
 
-`.ci/run` installs the Debian packages that the flow uses and calls `make test`. The first run of `.ci/run` in a clean clone on 8 cores, with an empty HOME, on 25 December 2026 took 99 minutes, and the follower and start-up benches ran into their 30-minute limit at tt and ff in it (design notes). The whole `signoff run` is meant to stay under 25 minutes on 8 cores and does not, which `signoff/pending` lists as cpu_budget.
+`.ci/run` installs the Debian packages that the flow uses and calls `make test`. The first run of `.ci/run` in a clean clone on 8 cores, with an empty HOME, on 25 December 2026 took 99 minutes, and the follower and start-up benches ran into their 30-minute limit at tt and ff in it (design notes). The last run, on commit 238e924, passed in 5549 s (92 minutes), with every configuration at SIGNOFF OPEN. In it the start-up bench still ran into its limit at ff and sf, which counted as open because its row stands in `signoff/pending`. The bench's shunt capacitance was changed after that run and was run with `signoff sim` at all five corners, not through a whole CI run. The whole `signoff run` is meant to stay under 25 minutes on 8 cores and does not, which `signoff/pending` lists as cpu_budget.
 
 ## Documents
 
