@@ -3,7 +3,7 @@
 
 * Shunt capacitance on every node
 * The extraction leaves nodes of a few attofarads, on which the time step collapses while the supply ramps at 27 and 85 C.
-* 1 fF a node lets the ramp run and lies far below the load of every node that sets these figures; 10 fF stalled it at tt.
+* 1 fF a node lets every corner finish, and moved these errors by less than 1 uV where the bench also ran without it.
 .option cshunt=1e-15
 
 * Supply ramp, three inputs

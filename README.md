@@ -93,6 +93,8 @@ The core (first, second, fourth and third stages, the trim DAC and Cc) is drawn 
 
 The array's dummy rows share the units' gate, so their diffusions are tied to nunit and LVS drops them. A planted fault (`tests/faults/cc_plates_swapped.patch`) draws Cc with its plates swapped, and LVS catches it.
 
+The figures below come from `signoff run signoff/core.toml` in the same clean-clone CI runs of 25 December 2026, which gave the same values in each.
+
 | Figure | Value | Source |
 |---|---|---|
 | DRC errors, KLayout deck and Magic | 0 | layout |
