@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout logic logic-bench test signoff pending own-tests crossings clean
+.PHONY: all netlists layout logic logic-bench test signoff pending own-tests crossings production clean
 
 all: netlists logic
 	signoff sim signoff/buffer.toml follower --corner tt
@@ -87,6 +87,10 @@ space := $(empty) $(empty)
 crossings: netlists build/netlist/core.spice layout logic
 	@echo "== crossings: $(CROSSING_BENCHES) at $(words $(CROSSING_CORNERS)) corners"
 	signoff sim crossings/buffer.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(strip $(CROSSING_CORNERS))) --samples 0 -j 2 --out build/signoff/crossings
+
+# Production trim procedure on the transistors at tt and ss, outside CI
+production: netlists build/netlist/core.spice layout logic
+	signoff sim production/buffer.toml production --corner tt,ss --samples 0 -j 2 --out build/signoff/production
 
 clean:
 	rm -rf build

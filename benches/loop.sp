@@ -14,3 +14,8 @@ xswitch vdd 0 0 in out inp loop_r decision trim_switch
 vloop loop_f loop_r dc 0 ac {loop_v}
 iloop 0 loop_f dc 0 ac {loop_i}
 cload out 0 100p
+
+* Curve for the datasheet
+.control
+wrdata loop_curve loop_db loop_phase
+.endc

@@ -18,3 +18,8 @@ set settle_starts = ( 2u 12u )
 set settle_ends = ( 11.95u 21.95u )
 .endc
 .include settle.inc
+
+* Curve for the datasheet
+.control
+wrdata step_curve v(in) v(out)
+.endc

@@ -1,0 +1,58 @@
+# Trim search co-simulated with the buffer
+
+# Buffer with the search through Icarus, 100 pF on the pin
+# The input source and the control lines after the search are the caller's.
+proc cosim_deck {header input stop measures} {
+    return [string map [list @HEADER@ $header @INPUT@ $input @STOP@ $stop @MEASURES@ $measures] {@HEADER@
+vdd vdd 0 {vdd}
+vin src 0 @INPUT@
+rsource src in 10k
+xbuffer vdd 0 in out trim5 trim4 trim3 trim2 trim1 trim0 trim_mode decision buffer
+cload out 0 100p
+
+* Clock of 100 kHz, reset, start
+vclock clock 0 pulse(0 {vdd} 5u 20n 20n 4.98u 10u)
+vreset reset_n 0 pwl(0 0 22u 0 22.02u {vdd})
+vstart start 0 pwl(0 0 41u 0 41.02u {vdd} 51u {vdd} 51.02u 0)
+
+* Trim search through Icarus
+aclock_in [clock reset_n start decision] [dclock dreset dstart ddecision] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+alogic [dclock dreset dstart ddecision] [dtrim_mode ddone dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] trim_search
+.model trim_search d_cosim simulation="ivlng" sim_args=["trim_search.vvp"]
+alogic_out [dtrim_mode ddone dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] [trim_mode done trim5 trim4 trim3 trim2 trim1 trim0] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=20n t_fall=20n
+
+.control
+tran 50n @STOP@ 0 50n
+@MEASURES@
+.endc
+.end
+}]
+}
+
+# Link the logic into the run folder, where ngspice runs
+# ngspice lowers the case of sim_args, so the path must be short and lower case.
+proc link_logic {root folder} {
+    set vvp [file join $root build logic trim_search_cosim.vvp]
+    if {![file exists $vvp]} {
+        error "$vvp is missing; run make logic"
+    }
+    file delete [file join $folder trim_search.vvp]
+    file link -symbolic [file join $folder trim_search.vvp] $vvp
+}
+
+# Closed-loop offset at every code, from the trim DAC bench
+proc sweep_codes {root folder header} {
+    set handle [open [file join $root benches trim_dac.sp] r]
+    set sweep [read $handle]
+    close $handle
+    set sweep [regsub {^[^\n]*\n} $sweep ""]
+    set sweep [string map [list "../spice/buffer.spice" "$root/spice/buffer.spice"] $sweep]
+    run_deck $folder sweep "* trim sweep\n$header$sweep\n.end"
+    set records [trim_figures::read_records [file join $folder sweep.log] trim_code 2]
+    if {[llength $records] != 63} {
+        error "the sweep gave [llength $records] codes, not 63"
+    }
+    return $records
+}
