@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout logic logic-bench test signoff pending own-tests crossings clean
+.PHONY: all netlists layout logic logic-bench flow test signoff pending own-tests crossings clean
 
 all: netlists logic
 	signoff sim signoff/buffer.toml follower --corner tt
@@ -58,6 +58,10 @@ build/logic/trim_search_cosim.vvp: tb/trim_search_cosim.sv rtl/trim_search.sv
 logic-bench: build/logic/trim_search_tb.vvp build/logic/trim_search_reset_tb.vvp
 	vvp -n build/logic/trim_search_tb.vvp
 	vvp -n build/logic/trim_search_reset_tb.vvp
+
+# Trim search through the stock OpenROAD flow
+flow:
+	tclsh scripts/flow.tcl
 
 # Sign-off of every configuration, then the pending list and the own tests
 test: netlists build/netlist/core.spice layout logic
