@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout logic logic-bench flow test signoff pending own-tests crossings production clean
+.PHONY: all netlists layout logic logic-bench flow test signoff pending own-tests crossings production datasheet-plots clean
 
 all: netlists logic
 	signoff sim signoff/buffer.toml follower --corner tt
@@ -95,6 +95,10 @@ crossings: netlists build/netlist/core.spice layout logic
 # Production trim procedure on the transistors at tt and ss, outside CI
 production: netlists build/netlist/core.spice layout logic
 	signoff sim production/buffer.toml production --corner tt,ss --samples 0 -j 2 --out build/signoff/production
+
+# Datasheet curves from the last sign-off run of the buffer, committed
+datasheet-plots: scripts/datasheet_plots.tcl
+	tclsh scripts/datasheet_plots.tcl build/signoff/buffer/spec doc/plots
 
 clean:
 	rm -rf build

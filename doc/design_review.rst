@@ -50,7 +50,7 @@ The plan of the buffer was reviewed by working concrete cases through it, and th
    * - 8
      - The CPU budget left the planted faults outside the sign-off run.
      - minor
-     - The budget holds the whole run. The faults are not planted yet.
+     - The budget holds the whole run, with the four planted faults (Cc drawn at half its area, the half-step cell reversed, the search's keep decision against the wrong sign, and Cc's plates swapped in the core's layout) aimed at the short benches loop, trim_rounding and the logic bench, and at LVS.
      - CI time recorded in the README.
    * - 9
      - The half-step cell had no defined polarity. With a fixed polarity a residual of -1.4 steps returned code 0, not +1.
@@ -101,7 +101,7 @@ The plan of the buffer was reviewed by working concrete cases through it, and th
      - With CORNERS set to slow and fast, the stock sky130hd flow reads SLOW_LIB_FILES and FAST_LIB_FILES, which the platform leaves unset, so the flow stops at its first Liberty read.
      - serious
      - The flow script exports both lists from the kit's sky130_fd_sc_hd libraries (ss_n40C_1v60, ff_n40C_1v95) and keeps the platform stock.
-     - Not built yet. Rows flow_setup, flow_hold and flow_route stand in ``signoff/pending``.
+     - Rows flow_setup, flow_hold and flow_route, from the flow bench at both corners with a 5% derate (OpenROAD flow).
 
 CPU time of the larger DAC
 --------------------------

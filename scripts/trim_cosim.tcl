@@ -1,13 +1,14 @@
 # Trim search co-simulated with the buffer
 
 # Buffer with the search through Icarus, 100 pF on the pin
-# The input source and the control lines after the search are the caller's.
-proc cosim_deck {header input stop measures} {
-    return [string map [list @HEADER@ $header @INPUT@ $input @STOP@ $stop @MEASURES@ $measures] {@HEADER@
+# The input source and the control lines after the search are the caller's, and so is the
+# buffer itself where it is not the transistors' subcircuit.
+proc cosim_deck {header input stop measures {buffer "xbuffer vdd 0 in out trim5 trim4 trim3 trim2 trim1 trim0 trim_mode decision buffer"}} {
+    return [string map [list @HEADER@ $header @INPUT@ $input @STOP@ $stop @MEASURES@ $measures @BUFFER@ $buffer] {@HEADER@
 vdd vdd 0 {vdd}
 vin src 0 @INPUT@
 rsource src in 10k
-xbuffer vdd 0 in out trim5 trim4 trim3 trim2 trim1 trim0 trim_mode decision buffer
+@BUFFER@
 cload out 0 100p
 
 * Clock of 100 kHz, reset, start
