@@ -1,0 +1,328 @@
+reach-buffer datasheet
+======================
+
+Trimmed unity-gain output buffer for SKY130
+-------------------------------------------
+
+reach-buffer is a hard macro that drives the voltage of an on-chip DAC onto a pin loaded with up to 100 pF. It works from a supply of 1.62 to 1.98 V and from -40 to 85 C. Its offset is trimmed once in production by a 6-bit signed current DAC, and after trim it stays within ±1.5 mV over temperature and supply.
+
+The amplifier has four gain stages and one compensation capacitor. A fully differential fourth stage takes the first stage's output (n1) and the slow second stage's inverted copy of it (n2), and its two outputs drive a push-pull third stage at the pin. Cc, a single cap_mim_m3_1 of about 1 pF from the pin to n1, therefore sits inside two Miller loops. The outer loop passes the second stage and sets the DC gain, and the inner loop bypasses it and carries the loop at high frequency. This keeps 56 degrees of phase margin with 100 pF at ss, 1.62 V and -40 C, where a two-stage Miller buffer needs a large capacitor and loses gain and margin.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                  +-------------+ n1  +----------+ n2  +----------------+ drive   +-------------+
+    inp --------->| first stage +--+->|  second  +---->| fourth stage   +-------->| third stage +--+-- out (pin, 100 pF)
+    inn <- switch | NMOS pair,  |  |  | PMOS CS  |     | fully diff.,   +-------->| PMOS source,|  |
+                  | PMOS mirror |  +------------------>| inputs n1, n2  | drive_b | NMOS sink   |  |
+                  +------^------+  ^                   +----------------+         +-------------+  |
+                         | trim DAC|                                                               |
+                         |         +------------------- Cc (cap_mim_m3_1) <------------------------+
+
+The beta-multiplier bias and the trim switch sit beside the core. In normal operation the switch closes the loop from the pin to inn. In trim mode it ties both inputs to ``in`` and opens the loop, so that the pin integrates the residual offset and the inverter chain to ``decision`` reports its sign to the trim logic.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - in
+     - input
+     - DAC voltage, 0.7 to 1.1 V
+   * - out
+     - output
+     - pin, up to 100 pF
+   * - trim[5:0]
+     - input
+     - trim code, sign and magnitude: trim[5] high for negative codes, trim[4:0] the magnitude (trim5 to trim0 in SPICE)
+   * - trim_mode
+     - input
+     - high opens the loop for the trim search
+   * - decision
+     - output
+     - high when the pin rose during a compare window
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - Supply
+     - 1.62
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 85
+     - C
+   * - Input voltage
+     - 0.7
+     - 1.1
+     - V
+   * - Load capacitance
+     -
+     - 100
+     - pF
+   * - Source resistance of the DAC
+     -
+     - 10
+     - kohm
+
+The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). Mismatch runs use 30 samples with fixed seeds.
+
+Electrical characteristics
+--------------------------
+
+Min, typ and max are taken over the five corners, typ being tt. The source column says whether a figure comes from the extracted core (the core's layout extracted with its capacitance, with the bias block and the trim switch on their schematics), the schematic, the model or the RTL. The runs are named below the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 13 10 10 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+     - Run
+   * - DC open-loop gain
+     - 106.0
+     - 108.7
+     - 108.7
+     - ≥ 85
+     - dB
+     - extracted
+     - A
+   * - Unity-gain bandwidth, 100 pF
+     - 2.35
+     - 2.70
+     - 2.98
+     - ≥ 2
+     - MHz
+     - extracted
+     - A
+   * - Phase margin
+     - 56.3
+     - 60.2
+     - 61.3
+     - ≥ 50
+     - deg
+     - extracted
+     - A
+   * - Phase margin, 30 samples at ss
+     - 54.9
+     -
+     - 57.4
+     - ≥ 50
+     - deg
+     - extracted
+     - A
+   * - Settling of a 0.7 to 1.1 V step to 0.1%
+     - 0.94
+     - 1.08
+     - 1.15
+     - ≤ 1.5
+     - us
+     - extracted
+     - A
+   * - Settling of a 1.1 to 0.7 V step to 0.1%
+     - 0.74
+     - 0.99
+     - 1.08
+     - ≤ 1.5
+     - us
+     - extracted
+     - A
+   * - Offset before trim, standard deviation at ss
+     -
+     - 0.71
+     -
+     - reported
+     - mV
+     - extracted
+     - A
+   * - Offset after trim, worst of 150 samples over temperature and supply
+     -
+     -
+     - 0.557
+     - ≤ 1.5
+     - mV
+     - extracted
+     - A
+   * - Trim range, each sign, 27 C and 1.8 V
+     - 10.17
+     - 10.23
+     - 10.28
+     - ≥ 10
+     - mV
+     - extracted
+     - A
+   * - Largest trim step, 27 C and 1.8 V
+     - 0.339
+     - 0.342
+     - 0.345
+     - ≤ 0.35
+     - mV
+     - extracted
+     - A
+   * - Largest trim step, 30 samples at tt
+     - 0.341
+     -
+     - 0.346
+     - ≤ 0.35
+     - mV
+     - extracted
+     - A
+   * - Trim range, 30 samples at tt
+     - 10.16
+     -
+     - 10.31
+     - ≥ 10
+     - mV
+     - extracted
+     - A
+   * - Search result against the best code, tt and ss
+     - 0
+     - 0
+     - 0
+     - ≤ 1
+     - LSB
+     - extracted and RTL
+     - A
+   * - Follower error after power-up, untrimmed, 0.7 to 1.1 V
+     - 0.34
+     - 0.71
+     - 1.21
+     - ≤ 3
+     - mV
+     - extracted
+     - A
+   * - Start-up after a 10 us or 1 ms supply ramp, to 1 mV
+     - @STARTUP_MIN@
+     - @STARTUP_TYP@
+     - @STARTUP_MAX@
+     - ≤ 10
+     - us
+     - extracted
+     - @STARTUP_RUN@
+   * - Supply power, tt
+     -
+     - 0.929
+     -
+     - ≤ 1.0
+     - mW
+     - schematic
+     - A
+   * - Input noise at 10 kHz, tt
+     -
+     - 37.0
+     -
+     - ≤ 40 (stretch)
+     - nV/rtHz
+     - extracted
+     - A
+   * - Model against transistors, unity-gain bandwidth, tt
+     -
+     - @MODEL_ERROR@
+     -
+     - ≤ 10
+     - %
+     - model and extracted
+     - @MODEL_RUN@
+
+Run A is ``signoff run signoff/buffer.toml`` in the ``.ci/run`` of a clean clone on 25 December 2026, on commit 238e924, whose circuits and layout are those of this release@CIRCUIT_NOTE@. Both the bandwidth and the phase margin miss at some crossings of the passives against the transistors, which ``doc/crossings.rst`` lists: 1.87 MHz at ff, 1.62 V and 85 C with high R and C, and 49.5 degrees at sf, 1.62 V and -40 C with low R and C.
+
+Main curves
+-----------
+
+The curves are drawn by ``scripts/datasheet_plots.tcl`` from the folders of a sign-off run, which the loop and step benches fill with their curves (``make datasheet-plots`` after ``make test``). @PLOT_RUN@
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain and phase of the follower with 100 pF, at the five corners.
+
+.. figure:: plots/step.png
+
+   0.7 to 1.1 V step and back, through 10 kohm, at the five corners.
+
+.. figure:: plots/trim_dac.png
+
+   Closed-loop offset at every trim code, 27 C and 1.8 V, at the five process corners.
+
+.. figure:: plots/offset_trim.png
+
+   Offset before trim (27 C, 1.8 V, 0.9 V input) and the worst offset after trim over -40, 27 and 85 C and 1.62, 1.8 and 1.98 V, for 30 mismatch samples at each corner.
+
+Trim procedure
+--------------
+
+The code is trimmed once, at 27 C, 1.8 V and 0.9 V input, by the successive-approximation search ``rtl/trim_search.sv`` on a 100 kHz clock. The search decides the sign at code +0 and then each magnitude bit from the top. Before each decision it drops trim_mode for 20 us, so that the follower returns the pin, n1 and n2 to their working point. It then raises trim_mode for a compare window of 120 us and samples decision at its end. In trim mode half a step of current is added against the sign that the code selects, so that the search returns the rounded code and leaves at most half a step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Clocks
+     - Time
+   * - Loop closed before a decision
+     - 2
+     - 20 us
+   * - Compare window
+     - 12
+     - 120 us
+   * - Whole search, six decisions
+     - 84
+     - 840 us
+
+A rising edge of start begins a search, and another during a search starts it again from the sign. At the end, done rises, trim_mode falls and code holds the result until the next start or reset. The code is then written to the buffer's trim inputs, for example from fuses.
+
+``make production`` runs the procedure on the transistors (the extracted core) at tt and ss: the search through the co-simulated logic, the code read from its outputs, trim mode left, and the follower checked at 0.7, 0.9 and 1.1 V. It fails a part whose code lies more than one step from the best of all 63 codes, or whose offset exceeds 1.5 mV.
+
+@PRODUCTION_TABLE@
+
+@MODEL_PRODUCTION@
+
+Model
+-----
+
+@MODEL_SECTION@
+
+Trim logic
+----------
+
+The search's RTL passes its self-checking testbench around an open-loop model of the amplifier (520 searches, none failed, including both sides of every half step and both ends of the range) and the reset test in Icarus with no unknown output. It was taken through the stock OpenROAD flow on sky130hd with a 5% derate at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners. The fast Liberty is characterised at 1.95 V, 30 mV under the 1.98 V maximum supply. The flow (``doc/flow.rst``) gives @FLOW_FIGURES@
+
+Layout
+------
+
+.. figure:: core_layout.png
+
+   The drawn core: first, second, fourth and third stages, the trim DAC and Cc.
+
+The core is drawn by ``layout/core.tcl`` in Magic from the kit's device generators. It has no DRC error in the kit's KLayout deck and Magic's rules and matches its schematic in LVS (``signoff run signoff/core.toml``). The input pair is common centroid with dummies, the first-stage mirror interdigitated on the pair's axis, and the third stage's source and sink split into groups around their mirror references. The trim DAC's 31 units and its half-step cell form one array with the reference in its centre, dummies at its edges and units switched alternately below and above the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Core area
+     - @CORE_AREA@
+   * - Trim logic, routed
+     - 61.0 x 61.0 um, 176 cells
