@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout logic logic-bench test signoff pending own-tests crossings clean
+.PHONY: all netlists layout logic logic-bench model test signoff pending own-tests crossings clean
 
 all: netlists logic
 	signoff sim signoff/buffer.toml follower --corner tt
@@ -59,8 +59,15 @@ logic-bench: build/logic/trim_search_tb.vvp build/logic/trim_search_reset_tb.vvp
 	vvp -n build/logic/trim_search_tb.vvp
 	vvp -n build/logic/trim_search_reset_tb.vvp
 
+# Verilog-A model of the buffer
+model: build/model/buffer.osdi
+
+build/model/buffer.osdi: model/buffer.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # Sign-off of every configuration, then the pending list and the own tests
-test: netlists build/netlist/core.spice layout logic
+test: netlists build/netlist/core.spice layout logic model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
