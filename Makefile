@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout logic logic-bench flow test signoff pending own-tests crossings production datasheet-plots clean
+.PHONY: all netlists layout logic logic-bench flow model test signoff pending own-tests crossings production production-model datasheet-plots clean
 
 all: netlists logic
 	signoff sim signoff/buffer.toml follower --corner tt
@@ -63,8 +63,15 @@ logic-bench: build/logic/trim_search_tb.vvp build/logic/trim_search_reset_tb.vvp
 flow:
 	tclsh scripts/flow.tcl
 
+# Verilog-A model of the buffer
+model: build/model/buffer.osdi
+
+build/model/buffer.osdi: model/buffer.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # Sign-off of every configuration, then the pending list and the own tests
-test: netlists build/netlist/core.spice layout logic
+test: netlists build/netlist/core.spice layout logic model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -95,6 +102,12 @@ crossings: netlists build/netlist/core.spice layout logic
 # Production trim procedure on the transistors at tt and ss, outside CI
 production: netlists build/netlist/core.spice layout logic
 	signoff sim production/buffer.toml production --corner tt,ss --samples 0 -j 2 --out build/signoff/production
+
+# Production procedure on the model over mismatch draws, outside CI
+production-model: model logic
+	signoff sim signoff/buffer.toml model trim_dac --corner tt --samples 0 -j 2 --out build/signoff/production_model
+	tclsh scripts/production_model.tcl build/signoff/production_model/spec/model/tt/buffer_model.spice \
+	  build/signoff/production_model/spec/trim_dac/tt_temp_27_vdd_1.8/run.log build/production_model
 
 # Datasheet curves from the last sign-off run of the buffer, committed
 datasheet-plots: scripts/datasheet_plots.tcl

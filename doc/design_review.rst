@@ -96,7 +96,7 @@ The plan of the buffer was reviewed by working concrete cases through it, and th
      - A model with a dominant pole and one more pole or zero can't match both the crossover and the margin. Without the first-stage mirror's doublet its crossover is gm1/Cc, twice the transistors', and without the fourth and third stages' pole pair its margin is near 84 degrees against 54.
      - serious
      - The model carries the dominant pole, the mirror's pole and zero and a nondominant pole pair, each taken from a block bench.
-     - Not built yet. Row model_ugb, with the model's phase margin printed beside it, stands in ``signoff/pending``.
+     - Row model_ugb from the model bench at tt, which prints the model's phase margin beside the transistors' (2.67 against 2.70 MHz, 66.6 against 60.2 degrees in its first run). Without the doublet the model crossed at 5.81 MHz, and without the pole pair its margin was 79.7 degrees (Verilog-A model).
    * - 18
      - With CORNERS set to slow and fast, the stock sky130hd flow reads SLOW_LIB_FILES and FAST_LIB_FILES, which the platform leaves unset, so the flow stops at its first Liberty read.
      - serious
