@@ -41,7 +41,8 @@ The trim code runs from -31 to +31. trim[5] is the sign and trim[4:0] the magnit
 | core | `spice/core.spice`, `layout/core.tcl` | hand-written SPICE above the stages and the trim DAC, with Cc; drawn in Magic, and simulated from its extraction |
 | core_open | `spice/core_open.spice` | the core's schematic with Cc broken at n1 and estimated wire loads, for the benches that stay on the schematic |
 | buffer | `spice/buffer.spice` | bias, core and trim switch |
-| trim_search | `rtl/trim_search.sv` | successive-approximation search of the trim code |
+| trim_search | `rtl/trim_search.sv` | successive-approximation search of the trim code, taken through the stock OpenROAD flow by `scripts/flow.tcl` with `flow/trim_search/` |
+| model | `model/buffer.va` | Verilog-A model of the buffer, compiled by OpenVAF, with parameters from the block benches in `benches/model/` |
 
 The trim DAC's schematic is typed out by `scripts/trim_dac_schematic.tcl` (`tclsh scripts/trim_dac_schematic.tcl xschem/trim_dac.sch`), and a test checks that the committed schematic is the script's output. The other leaf schematics are edited as schematics.
 
@@ -66,6 +67,9 @@ The figures below come from the runs of `.ci/run` in a clean clone on 25 Decembe
 | Follower error after power-up, untrimmed | at most 3 mV | 1.21 mV (fs) | extracted |
 | Start-up after 10 us and 1 ms supply ramps | at most 10 us | 90.1 us (fs) and 13.5 us (ss), unmet; 7.39 us (tt) | extracted |
 | Trim logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
+| Model against transistors, unity-gain bandwidth at tt | at most 10% | 1.18% (2.67 against 2.70 MHz); phase margin 66.6 against 60.2 deg | model and extracted |
+| Trim logic setup and hold slack, slow and fast, 5% derate | at least 0 ns | 7997 ns and 0.105 ns | OpenROAD flow |
+| Trim logic routing violations | 0 | 0 | OpenROAD flow |
 | DC gain, stretch | at least 100 dB | 108.7 dB (tt) | extracted |
 | Input noise at 10 kHz, stretch | at most 40 nV/rtHz | 37.0 nV/rtHz (tt) | extracted |
 | Inner Miller loop crossover | at least 6 MHz | 10.5 MHz (sf), 9.56 MHz (sf_rc_high_hot) | schematic |
@@ -75,7 +79,7 @@ The figures below come from the runs of `.ci/run` in a clean clone on 25 Decembe
 | Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.346 mV (tt) | extracted |
 | Trim range, 30 mismatch samples | at least 10 mV | 10.16 mV (tt) | extracted |
 
-The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The inner loop is measured with Cc broken at n1, which the drawn core cannot offer, so those two rows stay on the schematic with estimated wire loads, and supply power is taken from the schematic as the specification sets it. The start-up bench first trims the buffer at 27 C and 1.8 V as production does, then ramps the supply at the corner and counts the time from the end of the ramp to the last exit from 1 mV of the input. The start-up row misses in the cold at ss and fs, because the trim DAC's reference settles about 100 us after the ramp (design notes). The unity-gain bandwidth and the phase margin miss at the crossings of the passives (`doc/crossings.rst`). The Verilog-A model, the OpenROAD flow of the trim logic, the production target, the datasheet and the planted circuit and logic faults are not built yet. `signoff/pending` lists each open item with its reason, and CI prints that list.
+The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The inner loop is measured with Cc broken at n1, which the drawn core cannot offer, so those two rows stay on the schematic with estimated wire loads, and supply power is taken from the schematic as the specification sets it. The start-up bench first trims the buffer at 27 C and 1.8 V as production does, then ramps the supply at the corner and counts the time from the end of the ramp to the last exit from 1 mV of the input. The start-up row misses in the cold at ss and fs, because the trim DAC's reference settles about 100 us after the ramp (design notes). The unity-gain bandwidth and the phase margin miss at the crossings of the passives (`doc/crossings.rst`). The model row comes from `signoff sim signoff/buffer.toml model --corner tt`, and the flow rows from `signoff sim signoff/buffer.toml flow --corner tt`, both on 25 December 2026 before they were merged. `signoff/pending` lists each open item with its reason, and CI prints that list.
 
 ## Drawn core
 
@@ -104,9 +108,20 @@ The figures below come from `signoff run signoff/core.toml` in the same clean-cl
 
 The follower row takes the operating point, because a transient from a supply ramp runs for several minutes a corner on the extracted DAC.
 
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that the sign-off command applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each must turn a passing item into a failing one.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `cc_half_size.patch` | Cc drawn at half its area, which moves the model's and the transistors' unity-gain frequency | row phase_margin (41.4 deg at ss when run alone) |
+| `half_step_reversed.patch` | the half-step cell steered to the same node as the code's sign | row trim_rounding (14 errors at every corner when run alone) |
+| `keep_wrong_sign.patch` | the search keeps a trial bit against the wrong sign | row logic_bench (520 failures of 520 searches when run alone in Icarus) |
+| `cc_plates_swapped.patch` | Cc drawn with its plates swapped | LVS of the core |
+
 ## Use
 
-You need the sign-off command `signoff`, which is installed on the machine and which the project uses as it is. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. You also need ngspice 45 with its d_cosim Icarus interface, xschem, Icarus Verilog 13, tclsh and the sky130A PDK under `PDK_ROOT`.
+You need the sign-off command `signoff`, which is installed on the machine and which the project uses as it is. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. You also need ngspice 45 with its d_cosim Icarus interface, xschem, Icarus Verilog 13, Magic, netgen, KLayout, OpenVAF, tclsh, the OpenROAD flow under `FLOW_HOME` with OpenROAD and Yosys, and the sky130A PDK under `PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
@@ -114,11 +129,20 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 | `make test` | builds everything, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the project's own tests |
 | `make layout` | draws the core with `layout/core.tcl` in batch Magic and writes `build/layout/core.gds` |
 | `make doc/core_layout.png` | redraws the committed picture of the core with `scripts/core_picture.py` |
+| `make model` | compiles `model/buffer.va` with OpenVAF into `build/model/buffer.osdi` |
+| `make flow` | takes the trim search through the stock OpenROAD flow at slow and fast corners (`doc/flow.rst`) |
+| `make production` | runs the production trim procedure on the transistors at tt and ss, outside CI |
+| `make production-model` | runs the same procedure on the model over 300 mismatch draws, outside CI |
+| `make datasheet-plots` | redraws the datasheet's curves in `doc/plots/` from the last `signoff run` of the buffer, installing gnuplot if it is missing |
 | `make crossings` | runs the loop, inner-loop, step, follower, start-up and rounding benches once at the corner crossings, outside CI (`doc/crossings.rst`) |
 
 `.ci/run` installs the Debian packages that the flow uses and calls `make test`. The first run of `.ci/run` in a clean clone on 8 cores, with an empty HOME, on 25 December 2026 took 99 minutes, and the follower and start-up benches ran into their 30-minute limit at tt and ff in it (design notes). The last run, on commit 238e924, passed in 5549 s (92 minutes), with every configuration at SIGNOFF OPEN. In it the start-up bench still ran into its limit at ff and sf, which counted as open because its row stands in `signoff/pending`. The bench's shunt capacitance was changed after that run and was run with `signoff sim` at all five corners, not through a whole CI run. The whole `signoff run` is meant to stay under 25 minutes on 8 cores and does not, which `signoff/pending` lists as cpu_budget.
 
 ## Documents
+
+- `doc/datasheet.rst`: the datasheet, with its curves in `doc/plots/`.
+- `doc/model.rst`: the Verilog-A model, its equations and where each parameter comes from.
+- `doc/flow.rst`: the trim search through the OpenROAD flow, with its constraints and figures.
 
 - `doc/design_review.rst`: faults found in the plan and the test or run that covers each.
 - `doc/design_notes.rst`: design failures met while building the buffer, with cause and fix.
