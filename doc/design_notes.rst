@@ -108,6 +108,8 @@ Schematic test left a file at the root
 Operating points of the larger DAC
    With the thermometer DAC the buffer netlist has 976 transistors and capacitors in place of 160. Every operating point of the closed-loop buffer still needs dynamic gmin stepping, near 1000 Newton iterations, so one takes about 2.6 s instead of 0.25 s, and a run of the trim_dac bench takes near 170 s. Direct Newton also failed with itl1 raised to 400, with KLU, with rshunt, and from the neighbouring code in a DC sweep. Source stepping alone converged in about half the time but found an offset 2 uV away, so it is not used. With 20 source steps on the whole buffer it found an offset of +0.90 mV where gmin stepping gives -9.60 mV, another operating point, so the homotopy path matters here and no convergence option is set. The DAC alone, with n1 and the diode node behind 100 Mohm, converges in about 70 iterations a point, so the cost comes from the DAC inside the closed loop. Not fixed, and listed as cpu_budget in ``signoff/pending``.
 
+   The trim_dac bench now walks the codes in one DC sweep of a code level, which B-sources decode into the six trim inputs. Each point still falls back to gmin stepping, but from the previous code's solution, and a run at tt on the extraction took 6.3 minutes against about 8.5, with the same 63 offsets to the printed digit.
+
 Crossings of the passives missed on the extraction
    The sizes chosen for margin met every row at ff_rc_high_hot and sf_rc_low_cold on the schematic with the estimated wire loads (2.09 MHz and 51.3 degrees). On the extracted core the loop bench gave 1.87 MHz and 49.5 degrees there, while every locked corner kept at least 2.35 MHz and 56.3 degrees. The two corners were moved from ``signoff/buffer.toml`` into ``signoff/buffer_rc.toml``, so that their misses can be listed without hiding the locked rows, and both stand in ``signoff/pending``. Not fixed.
 
