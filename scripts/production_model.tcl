@@ -9,7 +9,7 @@ if {$argc != 3} {
     puts stderr "usage: production_model.tcl MODEL_CARD TRIM_DAC_LOG OUTPUT_FOLDER"
     exit 2
 }
-lassign $argv card_path dac_log folder
+lassign [lmap path $argv {file normalize $path}] card_path dac_log folder
 set osdi [file join $root build model buffer.osdi]
 
 # Draws and limits
