@@ -214,13 +214,13 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - extracted
      - A
    * - Start-up after a 10 us or 1 ms supply ramp, to 1 mV
-     - @STARTUP_MIN@
-     - @STARTUP_TYP@
-     - @STARTUP_MAX@
+     - 4.34
+     - 7.39
+     - 90.1 (unmet)
      - ≤ 10
      - us
      - extracted
-     - @STARTUP_RUN@
+     - E
    * - Supply power, tt
      -
      - 0.929
@@ -239,19 +239,19 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - A
    * - Model against transistors, unity-gain bandwidth, tt
      -
-     - @MODEL_ERROR@
+     - 1.18
      -
      - ≤ 10
      - %
      - model and extracted
-     - @MODEL_RUN@
+     - B
 
-Run A is ``signoff run signoff/buffer.toml`` in the ``.ci/run`` of a clean clone on 25 December 2026, on commit 238e924, whose circuits and layout are those of this release@CIRCUIT_NOTE@. Both the bandwidth and the phase margin miss at some crossings of the passives against the transistors, which ``doc/crossings.rst`` lists: 1.87 MHz at ff, 1.62 V and 85 C with high R and C, and 49.5 degrees at sf, 1.62 V and -40 C with low R and C.
+Run A is ``signoff run signoff/buffer.toml`` in the ``.ci/run`` of a clean clone on 25 December 2026, on commit 238e924, whose circuits and layout are those of this release. Run E is ``signoff sim signoff/buffer.toml startup`` at the five corners on commit 557e01b, 25 December 2026. The start-up time misses its limit at ss (13.5 us) and fs (90.1 us) in the cold, because the trim DAC's reference settles slowly after the ramp (``signoff/pending``). Run B is ``make production-model`` on commit 314a63f, 25 December 2026, whose first step runs the model bench at tt (``signoff sim signoff/buffer.toml model trim_dac --corner tt``). Both the bandwidth and the phase margin miss at some crossings of the passives against the transistors, which ``doc/crossings.rst`` lists: 1.87 MHz at ff, 1.62 V and 85 C with high R and C, and 49.5 degrees at sf, 1.62 V and -40 C with low R and C.
 
 Main curves
 -----------
 
-The curves are drawn by ``scripts/datasheet_plots.tcl`` from the folders of a sign-off run, which the loop and step benches fill with their curves (``make datasheet-plots`` after ``make test``). @PLOT_RUN@
+The curves are drawn by ``scripts/datasheet_plots.tcl`` from the folders of a sign-off run, which the loop and step benches fill with their curves (``make datasheet-plots`` after ``make test``). The loop, step and trim DAC curves come from ``signoff sim signoff/buffer.toml loop step trim_dac --corner tt,ss,ff,sf,fs --samples 0`` on commit bc1745d, 25 December 2026, and the offsets from the trim_offset bench of run A.
 
 .. figure:: plots/loop_gain.png
 
@@ -294,19 +294,75 @@ A rising edge of start begins a search, and another during a search starts it ag
 
 ``make production`` runs the procedure on the transistors (the extracted core) at tt and ss: the search through the co-simulated logic, the code read from its outputs, trim mode left, and the follower checked at 0.7, 0.9 and 1.1 V. It fails a part whose code lies more than one step from the best of all 63 codes, or whose offset exceeds 1.5 mV.
 
-@PRODUCTION_TABLE@
+.. list-table:: Production procedure on the transistors (run C)
+   :header-rows: 1
 
-@MODEL_PRODUCTION@
+   * - Corner
+     - Code found
+     - Best code
+     - Offset before trim
+     - Offset at 0.7 V
+     - Offset at 0.9 V
+     - Offset at 1.1 V
+   * - tt
+     - -2
+     - -2
+     - 0.674 mV
+     - -0.026 mV
+     - 0.017 mV
+     - 0.060 mV
+   * - ss
+     - -3
+     - -3
+     - 0.890 mV
+     - -0.057 mV
+     - 0.018 mV
+     - 0.114 mV
+
+Run C is ``make production`` on commit d13ef17, 25 December 2026, on the extracted core with the bias block and the trim switch on their schematics. The search and its 63-code check took about 17 minutes a corner.
+
+``make production-model`` runs the same procedure, with the same logic through d_cosim, on the Verilog-A model with the model's parameters at tt (run B). The trim DAC and the trim switch are modelled around it: the code adds its number of steps to the input, trim mode ties both inputs to in and adds half a step against the code's sign, and decision compares the pin with 0.9 V. The step is the mean step of the trim_dac bench at tt, 0.3341 mV. The offsets are 300 draws of a normal distribution with a seeded generator, centred on the model's offset of 0.674 mV with the 0.70 mV standard deviation of the extracted core's pre-trim offset over 30 samples at tt. The draws ran from -1.58 to +2.69 mV and gave codes from -8 to +5. Every draw returned its rounded code, none missed the post-trim limit, and the worst residual was 0.166 mV at any of the three inputs, just under half a step. The model has no temperature or supply dependence, so these residuals hold at the trim condition only; the drift over temperature and supply is the offset_trimmed row's.
 
 Model
 -----
 
-@MODEL_SECTION@
+The Verilog-A model ``model/buffer.va`` (``doc/model.rst``) is compiled by OpenVAF and stands in for the bias and the core in ngspice. Its parameters come from block benches on the transistors at the same corner, never from the follower's own loop. At tt (run B) its unity-gain frequency is 2.67 MHz against the transistors' 2.70 MHz, an error of 1.18% against the 10% limit, and its phase margin 66.6 degrees against 60.2. The difference in margin comes mostly from the extraction's parasitics, which the block benches on the schematic leaves do not carry, and from the first stage's own lag above its doublet, which the model leaves out.
+
+.. list-table:: Model parameters at tt (run B)
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Block bench
+   * - DC gain
+     - 108.7 dB
+     - first, second, fourth and third stages, A1·A43·(1 + A2)
+   * - Dominant pole
+     - 22.8 Hz
+     - gm1 (40.5 uS) over Cc (1.039 pF) and the DC gain
+   * - Mirror pole, zero
+     - 344 kHz, 821 kHz
+     - first stage
+   * - Pole pair, fourth and third stages
+     - 24.7 MHz, damping 1.06
+     - fourth and third stages (poles at 333 kHz and 52.2 MHz, gain 43.3) with the Cc divider (0.789)
+   * - Slew rate, rising and falling
+     - 1.51 V/us, 1.90 V/us
+     - 0.7 to 1.1 V step on the extracted core
+   * - Input offset
+     - 0.674 mV
+     - operating point of the extracted core
+   * - Output limits
+     - within 3 uV of the rails, unloaded
+     - output swing of the extracted core
+   * - Input capacitance
+     - 339 fF
+     - first stage
 
 Trim logic
 ----------
 
-The search's RTL passes its self-checking testbench around an open-loop model of the amplifier (520 searches, none failed, including both sides of every half step and both ends of the range) and the reset test in Icarus with no unknown output. It was taken through the stock OpenROAD flow on sky130hd with a 5% derate at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners. The fast Liberty is characterised at 1.95 V, 30 mV under the 1.98 V maximum supply. The flow (``doc/flow.rst``) gives @FLOW_FIGURES@
+The search's RTL passes its self-checking testbench around an open-loop model of the amplifier (520 searches, none failed, including both sides of every half step and both ends of the range) and the reset test in Icarus with no unknown output. It was taken through the stock OpenROAD flow on sky130hd with a 5% derate at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners. The fast Liberty is characterised at 1.95 V, 30 mV under the 1.98 V maximum supply. The flow (``doc/flow.rst``) gives a worst setup slack of 7997 ns (slow), a worst hold slack of 0.105 ns (fast) and no routing or antenna violation (``signoff sim signoff/buffer.toml flow --corner tt``, 25 December 2026).
 
 Layout
 ------
@@ -323,6 +379,6 @@ The core is drawn by ``layout/core.tcl`` in Magic from the kit's device generato
    * - Figure
      - Value
    * - Core area
-     - @CORE_AREA@
+     - 56633 um² (264 um high), over the 40000 um² goal
    * - Trim logic, routed
      - 61.0 x 61.0 um, 176 cells

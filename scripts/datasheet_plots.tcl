@@ -92,7 +92,7 @@ foreach corner $corners {
 plot step "set xlabel 'Time (us)'
 set ylabel 'Pin (V)'
 set xrange \[1:22\]
-set key bottom center
+set key right center
 plot '$work/step_tt.dat' using 1:2 with lines dashtype 2 lc 'black' title 'source', [join $step_lines ", "]"
 
 # Plot the trim DAC's transfer at every corner
