@@ -37,8 +37,8 @@ build/layout/core.gds: layout/core.tcl
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/core.log"; exit 1; }
 
 # Picture of the core for the documents, committed
-doc/core_layout.png: build/layout/core.gds scripts/core_picture.py
-	$(PYTHON_EXE) scripts/core_picture.py $< $@
+doc/core_layout.png: build/layout/core.gds scripts/layout_picture.py
+	$(PYTHON_EXE) scripts/layout_picture.py $< $@
 
 # Trim search for Icarus and for d_cosim
 logic: build/logic/trim_search_tb.vvp build/logic/trim_search_reset_tb.vvp build/logic/trim_search_cosim.vvp

@@ -99,8 +99,8 @@ The routed block has 176 standard cells with 1221 um² of cell area, 40% of its 
 .. image:: trim_search_layout.png
    :alt: Routed trim search
 
-The picture is made from the final GDS by `scripts/flow_picture.py`, after a run of the flow:
+The picture is made from the final GDS by `scripts/layout_picture.py`, after a run of the flow:
 
 .. code-block:: sh
 
-   $PYTHON_EXE scripts/flow_picture.py build/flow/results/sky130hd/trim_search/base/6_final.gds doc/trim_search_layout.png
+   $PYTHON_EXE scripts/layout_picture.py build/flow/results/sky130hd/trim_search/base/6_final.gds doc/trim_search_layout.png 600

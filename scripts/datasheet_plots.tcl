@@ -22,6 +22,26 @@ proc need {path} {
     return $path
 }
 
+# Columns of a curve that wrdata wrote, each scaled
+proc read_curve {path columns scales} {
+    set handle [open [need $path] r]
+    set text [string trim [read $handle]]
+    close $handle
+    set rows {}
+    foreach line [split $text "\n"] {
+        set row {}
+        foreach column $columns scale $scales {
+            set value [lindex $line $column]
+            if {![string is double -strict $value]} {
+                error "garbled line in $path: $line"
+            }
+            lappend row [expr {$value * $scale}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 proc write_data {path rows} {
     set handle [open $path w]
     foreach row $rows {
@@ -52,14 +72,7 @@ file mkdir $work
 set gain_lines {}
 set phase_lines {}
 foreach corner $corners {
-    set source [need [file join $spec loop $corner loop_curve]]
-    set rows {}
-    foreach line [split [string trim [read [set handle [open $source r]]]] "\n"] {
-        lassign $line frequency gain - phase
-        lappend rows [list $frequency $gain $phase]
-    }
-    close $handle
-    write_data [file join $work loop_$corner.dat] $rows
+    write_data [file join $work loop_$corner.dat] [read_curve [file join $spec loop $corner loop_curve] {0 1 3} {1 1 1}]
     lappend gain_lines "'$work/loop_$corner.dat' using 1:2 with lines title '$corner'"
     lappend phase_lines "'$work/loop_$corner.dat' using 1:3 with lines notitle"
 }
@@ -79,14 +92,7 @@ unset multiplot"
 # Plot the step response at every corner
 set step_lines {}
 foreach corner $corners {
-    set source [need [file join $spec step $corner step_curve]]
-    set rows {}
-    foreach line [split [string trim [read [set handle [open $source r]]]] "\n"] {
-        lassign $line time input - out
-        lappend rows [list [expr {$time * 1e6}] $input $out]
-    }
-    close $handle
-    write_data [file join $work step_$corner.dat] $rows
+    write_data [file join $work step_$corner.dat] [read_curve [file join $spec step $corner step_curve] {0 1 3} {1e6 1 1}]
     lappend step_lines "'$work/step_$corner.dat' using 1:3 with lines title '$corner'"
 }
 plot step "set xlabel 'Time (us)'

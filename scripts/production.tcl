@@ -5,14 +5,11 @@ source [file join [file dirname [info script]] ngspice_run.tcl]
 source [file join [file dirname [info script]] trim_cosim.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "Error: $name is not set"
-        exit 1
-    }
+if {[catch {bench_context} context]} {
+    puts stderr "Error: $context"
+    exit 1
 }
-set folder $env(SIGNOFF_DIR)
-set header ".include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"
+lassign $context folder header
 set buffer ".include \"$root/spice/buffer.spice\"\n"
 
 # Post-trim offset limit and search tolerance
@@ -21,17 +18,8 @@ set code_tolerance 1
 
 # Input held at 0.9 V through the search, then stepped to 0.7 and 1.1 V
 set input "pwl(0 0.9 955u 0.9 956u 0.7 995u 0.7 996u 1.1)"
-set measures {
-meas tran done_level find v(done) at=930u
-meas tran mode_level find v(trim_mode) at=930u
-meas tran bit5 find v(trim5) at=930u
-meas tran bit4 find v(trim4) at=930u
-meas tran bit3 find v(trim3) at=930u
-meas tran bit2 find v(trim2) at=930u
-meas tran bit1 find v(trim1) at=930u
-meas tran bit0 find v(trim0) at=930u
-meas tran supply find v(vdd) at=930u
-meas tran out_mid find v(out) at=950u
+set measures "[code_measures 930u]meas tran supply find v(vdd) at=930u\n"
+append measures {meas tran out_mid find v(out) at=950u
 meas tran in_mid find v(in) at=950u
 meas tran out_low find v(out) at=990u
 meas tran in_low find v(in) at=990u
@@ -46,14 +34,7 @@ if {[catch {
     # Enter trim mode, search, read the code, leave trim mode, then follow three inputs
     puts "searching at $env(SIGNOFF_CORNER)"
     set log [run_deck $folder production [cosim_deck "* production trim\n$header$buffer" $input 1035u $measures]]
-    set supply [figure $log supply]
-    if {[figure $log done_level] < $supply / 2} {
-        error "the search did not finish"
-    }
-    if {[figure $log mode_level] > $supply / 2} {
-        error "trim mode is still on after the search"
-    }
-    set code [trim_figures::code_from_levels [lmap name {bit5 bit4 bit3 bit2 bit1 bit0} {figure $log $name}] $supply]
+    set code [read_code $log [figure $log supply]]
     set offsets {}
     foreach name {low mid high} {
         lappend offsets [expr {1000.0 * ([figure $log out_$name] - [figure $log in_$name])}]

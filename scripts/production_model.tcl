@@ -77,15 +77,8 @@ adecision_out [ddecision_model] [decision] decision_out
 }]
 
 set input "pwl(0 0.9 955u 0.9 956u 0.7 995u 0.7 996u 1.1)"
-set measures {
-meas tran done_level find v(done) at=930u
-meas tran bit5 find v(trim5) at=930u
-meas tran bit4 find v(trim4) at=930u
-meas tran bit3 find v(trim3) at=930u
-meas tran bit2 find v(trim2) at=930u
-meas tran bit1 find v(trim1) at=930u
-meas tran bit0 find v(trim0) at=930u
-meas tran out_mid find v(out) at=950u
+set measures [code_measures 930u]
+append measures {meas tran out_mid find v(out) at=950u
 meas tran out_low find v(out) at=990u
 meas tran out_high find v(out) at=1030u
 }
@@ -104,10 +97,7 @@ for {set draw 1} {$draw <= $draws} {incr draw} {
     set header "* production on the model\n.param vdd=$supply\n.control\npre_osdi $osdi\n.endc\n$sample\n"
     if {[catch {
         set log [run_deck $folder draw_$draw [cosim_deck $header $input 1035u $measures $buffer]]
-        if {[figure $log done_level] < $supply / 2} {
-            error "the search did not finish"
-        }
-        set code [trim_figures::code_from_levels [lmap name {bit5 bit4 bit3 bit2 bit1 bit0} {figure $log $name}] $supply]
+        set code [read_code $log $supply]
         set residuals [lmap {name level} {out_low 0.7 out_mid 0.9 out_high 1.1} {
             expr {1000.0 * ([figure $log $name] - $level)}
         }]

@@ -57,3 +57,34 @@ proc sweep_codes {root folder header} {
     }
     return $records
 }
+
+# Measures of the search's outputs at one time
+proc code_measures {time} {
+    set lines "meas tran done_level find v(done) at=$time\nmeas tran mode_level find v(trim_mode) at=$time\n"
+    foreach name {5 4 3 2 1 0} {
+        append lines "meas tran bit$name find v(trim$name) at=$time\n"
+    }
+    return $lines
+}
+
+# The finished search's code, read from those measures
+proc read_code {log supply} {
+    if {[figure $log done_level] < $supply / 2} {
+        error "the search did not finish"
+    }
+    if {[figure $log mode_level] > $supply / 2} {
+        error "trim mode is still on after the search"
+    }
+    return [trim_figures::code_from_levels [lmap name {bit5 bit4 bit3 bit2 bit1 bit0} {figure $log $name}] $supply]
+}
+
+# Run folder and netlist includes of a command bench
+proc bench_context {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    return [list $env(SIGNOFF_DIR) ".include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"]
+}

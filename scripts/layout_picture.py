@@ -1,4 +1,4 @@
-# Picture of the drawn core
+# Picture of a layout
 
 import os
 import sys
@@ -6,6 +6,7 @@ import sys
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
 properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # Load the layout with the kit's layer colours
@@ -17,7 +18,6 @@ view.zoom_fit()
 
 # Size the picture to the layout's shape
 box = view.active_cellview().layout().top_cell().dbbox()
-width = 1200
 height = max(200, int(width * box.height() / box.width()))
 print(f"writing {png}, {width} x {height}")
 view.save_image(png, width, height)

@@ -128,7 +128,7 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 | `make` | netlists the schematics, builds the trim logic and runs the follower bench at the typical corner |
 | `make test` | builds everything, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the project's own tests |
 | `make layout` | draws the core with `layout/core.tcl` in batch Magic and writes `build/layout/core.gds` |
-| `make doc/core_layout.png` | redraws the committed picture of the core with `scripts/core_picture.py` |
+| `make doc/core_layout.png` | redraws the committed picture of the core with `scripts/layout_picture.py` |
 | `make model` | compiles `model/buffer.va` with OpenVAF into `build/model/buffer.osdi` |
 | `make flow` | takes the trim search through the stock OpenROAD flow at slow and fast corners (`doc/flow.rst`) |
 | `make production` | runs the production trim procedure on the transistors at tt and ss, outside CI |
