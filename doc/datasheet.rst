@@ -319,7 +319,7 @@ A rising edge of start begins a search, and another during a search starts it ag
      - 0.018 mV
      - 0.114 mV
 
-Run C is ``make production`` on commit d13ef17, 25 December 2026, on the extracted core with the bias block and the trim switch on their schematics. The search and its 63-code check took about 17 minutes a corner.
+Run C is ``make production`` on commit 8000505, 25 December 2026, on the extracted core with the bias block and the trim switch on their schematics. The search and its 63-code check took about 17 minutes a corner.
 
 ``make production-model`` runs the same procedure, with the same logic through d_cosim, on the Verilog-A model with the model's parameters at tt (run B). The trim DAC and the trim switch are modelled around it: the code adds its number of steps to the input, trim mode ties both inputs to in and adds half a step against the code's sign, and decision compares the pin with 0.9 V. The step is the mean step of the trim_dac bench at tt, 0.3341 mV. The offsets are 300 draws of a normal distribution with a seeded generator, centred on the model's offset of 0.674 mV with the 0.70 mV standard deviation of the extracted core's pre-trim offset over 30 samples at tt. The draws ran from -1.58 to +2.69 mV and gave codes from -8 to +5. Every draw returned its rounded code, none missed the post-trim limit, and the worst residual was 0.166 mV at any of the three inputs, just under half a step. The model has no temperature or supply dependence, so these residuals hold at the trim condition only; the drift over temperature and supply is the offset_trimmed row's.
 
