@@ -136,7 +136,7 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 | `make datasheet-plots` | redraws the datasheet's curves in `doc/plots/` from the last `signoff run` of the buffer, installing gnuplot if it is missing |
 | `make crossings` | runs the loop, inner-loop, step, follower, start-up and rounding benches once at the corner crossings, outside CI (`doc/crossings.rst`) |
 
-`.ci/run` installs the Debian packages that the flow uses and calls `make test`. The first run of `.ci/run` in a clean clone on 8 cores, with an empty HOME, on 25 December 2026 took 99 minutes, and the follower and start-up benches ran into their 30-minute limit at tt and ff in it (design notes). The last run, on commit 238e924, passed in 5549 s (92 minutes), with every configuration at SIGNOFF OPEN. In it the start-up bench still ran into its limit at ff and sf, which counted as open because its row stands in `signoff/pending`. The bench's shunt capacitance was changed after that run and was run with `signoff sim` at all five corners, not through a whole CI run. The whole `signoff run` is meant to stay under 25 minutes on 8 cores and does not, which `signoff/pending` lists as cpu_budget.
+`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 25 December 2026, on commit bc954db, took 6561 s (109 minutes), with every configuration at SIGNOFF OPEN and the own tests passing (82 of 82). It holds the model and flow benches and the four planted faults. The earlier runs of that day took 99 and 92 minutes. The whole run is meant to stay under 25 minutes on 8 cores, and CI is meant to stay under 30, and neither does, which `signoff/pending` lists as cpu_budget.
 
 ## Documents
 
