@@ -362,7 +362,7 @@ The Verilog-A model ``model/buffer.va`` (``doc/model.rst``) is compiled by OpenV
 Trim logic
 ----------
 
-The search's RTL passes its self-checking testbench around an open-loop model of the amplifier (520 searches, none failed, including both sides of every half step and both ends of the range) and the reset test in Icarus with no unknown output. It was taken through the stock OpenROAD flow on sky130hd with a 5% derate at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners. The fast Liberty is characterised at 1.95 V, 30 mV under the 1.98 V maximum supply. The flow (``doc/flow.rst``) gives a worst setup slack of 7997 ns (slow), a worst hold slack of 0.105 ns (fast) and no routing or antenna violation (``signoff sim signoff/buffer.toml flow --corner tt``, 25 December 2026).
+The search's RTL passes its self-checking testbench around an open-loop model of the amplifier (520 searches, none failed, including both sides of every half step and both ends of the range) and the reset test in Icarus with no unknown output, both in the CI run of 25 December 2026 on commit bc954db (RTL). It was taken through the stock OpenROAD flow on sky130hd with a 5% derate at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners. The fast Liberty is characterised at 1.95 V, 30 mV under the 1.98 V maximum supply. The flow (``doc/flow.rst``) gives a worst setup slack of 7997 ns (slow), a worst hold slack of 0.105 ns (fast) and no routing or antenna violation (``signoff sim signoff/buffer.toml flow --corner tt``, 25 December 2026).
 
 Layout
 ------
@@ -378,7 +378,7 @@ The core is drawn by ``layout/core.tcl`` in Magic from the kit's device generato
 
    * - Figure
      - Value
-   * - Core area
+   * - Core area (``signoff run signoff/core.toml`` in run A)
      - 56633 um² (264 um high), over the 40000 um² goal
-   * - Trim logic, routed
+   * - Trim logic, routed (``tclsh scripts/flow.tcl``, 25 December 2026)
      - 61.0 x 61.0 um, 176 cells

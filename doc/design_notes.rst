@@ -121,3 +121,9 @@ DAC reference slow after a supply ramp
 
 Start-up, attempt 1: holder and isolated copy line (not adopted)
    Schematic runs of the fast ramp found two more causes. The copy's gates, about 13 pF on nbias, delayed the bias of every stage by about 5 us at ss, so that with nunit and pref held at their final values from the ramp on the row still gave 10.2 us there. And a unit stack, ten L=20 devices in series, carries its current only about 6 us after nunit has risen in the cold, because the rise lifts its inner nodes, which then discharge through the stack from its source. The copy's gates now hang on nbias through two long low-threshold devices, and a follower charges them from vdd to about 20 mV under nbias, so that nbias supplies neither their charge nor any current into it. A latch is set while pref lies above nunit, which happens only before the mirror conducts. While it is set, a holder compares nunit with a replica of the unit reference fed from nbias and charges nunit from vdd until a unit carries about 1.7 times its final current, which forms the long channels sooner. The latch clears once a copy of the mirror current beats a reference taken from ncopy, and start falls over several microseconds, because a fast edge put a 6 mV step on nbias through the replica's gate. Once cleared, no device of the path carries current, and at the five corners the operating point moved nunit by at most 15 uV and the offset by less than 1 uV. On the extracted core the start-up row gave 9.40 us at fs (from 90.1), 10.69 us at ss (from 13.5), 4.33 us at tt and 0.86 us at ff. At sf the run did not finish within the command's 30 minutes. At ss the untrimmed offset of 0.88 mV lies close to the band, and the pin hovered between 0.9 and 1.06 mV until the units conducted, about 12 us after the ramp. The core's DRC and LVS are clean, and the block left of the pair adds two margin columns (pref and ncopy), 525 um2 in all. The attempt is not in the released core, because the sf run, and with it the rows that ramp the supply at sf, would run into the command's time limit. The follower bench, which ramps the supply too, was not run at sf with it.
+
+Production deck lost its search to a measure
+   The first run of the production procedure measured the offset as ``find v(out,in)``, which ngspice's measure does not accept, so both corners failed after the nine-minute search. The deck now measures the pin and the input apiece and the script subtracts them.
+
+Faults checked alone repeat the whole specification
+   ``signoff run signoff/buffer.toml --only faults`` first runs every row of the specification on a clean copy, on one core, to know what passes, which would take hours here. In a whole run the spec check's results serve, and the three faults took 453 s in CI. Check a new fault in a patched copy with ``signoff sim`` on its row, as was done for the Cc and half-step faults.

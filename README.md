@@ -110,13 +110,13 @@ The follower row takes the operating point, because a transient from a supply ra
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that the sign-off command applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each must turn a passing item into a failing one.
+Each planted fault is a patch in `tests/faults/` that the sign-off command applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each must turn a passing item into a failing one. The figures in the table come from the faults check of the last CI run below, on commit bc954db.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `cc_half_size.patch` | Cc drawn at half its area, which moves the model's and the transistors' unity-gain frequency | row phase_margin (41.4 deg at ss when run alone) |
-| `half_step_reversed.patch` | the half-step cell steered to the same node as the code's sign | row trim_rounding (14 errors at every corner when run alone) |
-| `keep_wrong_sign.patch` | the search keeps a trial bit against the wrong sign | row logic_bench (520 failures of 520 searches when run alone in Icarus) |
+| `cc_half_size.patch` | Cc drawn at half its area, which moves the model's and the transistors' unity-gain frequency | row phase_margin (41.4 deg at ss) |
+| `half_step_reversed.patch` | the half-step cell steered to the same node as the code's sign | row trim_rounding (14 errors at every corner) |
+| `keep_wrong_sign.patch` | the search keeps a trial bit against the wrong sign | row logic_bench (520 failures of 520 searches, RTL) |
 | `cc_plates_swapped.patch` | Cc drawn with its plates swapped | LVS of the core |
 
 ## Use
