@@ -115,4 +115,7 @@ Power-up benches stalled on the extraction
    In the first clean-clone CI run on the extracted core, the follower and start-up benches ran into their 30-minute limit at tt and ff, while ss and fs took 5 to 10 minutes. The extraction leaves many nodes of a few attofarads, most of them inside the DAC's stacks. While the supply ramps through the range where every device is off, ngspice took 1523 steps of about 1 ns, with near 27 Newton iterations each, for the first 1.5 us of one buffer at tt, against 84 steps on the schematic. Without the capacitors under 0.1 fF it took 96 steps. Both power-up benches now set cshunt to 1 fF, which puts that capacitor from every node to ground. Both then finished at every corner in the sign-off command's runs, the start-up bench within about 11 minutes. The follower's errors moved by less than 1 uV at ss, sf and fs, and the start-up time by less than 0.1 us at ss and fs, where the benches had also run without it. With 10 fF the start-up ramps at ff and sf still ran for more than 27 minutes, and 100 fF moved the start-up time by up to 2.4 us (at fs), so 1 fF is kept. Note that the command's runs set ngbehavior=hsa in their init file. ngspice run without it gave other step counts, and it stalled with 1 fF at tt, so such trials must be run with the command's init file or with ``signoff sim``.
 
 DAC reference slow after a supply ramp
-   On the extracted core the start-up row gave 90.1 us at fs and 13.5 us at ss, -40 C and 1.62 V, against 10 us, and the schematic gives 82 us at fs. In a transient of the schematic at fs the bias settled about 8 us after the 10 us ramp and the pin was within 1.5 mV of the input by 20 us, but the thermometer DAC lagged. Its copy current first pulls the PMOS mirror's gate line, the gates of four L=20 stacks, down from vdd, which took until about 40 us. The mirror output of about 0.22 uA then charges nunit, the gates of the 16 reference stacks, the 31 units and the half cell, which was still rising at 150 us. Until then the trimmed code of -2 or -3 steps is missing and the pin stays more than 1 mV from the input. The first cut, with its binary DAC, met the row with 4.6 us at ss. Not fixed yet, and listed in ``signoff/pending``. The mend needs a charge path for both gate lines during start-up that leaves no current in the DAC once it has settled.
+   On the extracted core the start-up row gave 90.1 us at fs and 13.5 us at ss, -40 C and 1.62 V, against 10 us, and the schematic gives 82 us at fs. In a transient of the schematic at fs the bias settled about 8 us after the 10 us ramp and the pin was within 1.5 mV of the input by 20 us, but the thermometer DAC lagged. Its copy current first pulls the PMOS mirror's gate line, the gates of four L=20 stacks, down from vdd, which took until about 40 us. The mirror output of about 0.22 uA then charges nunit, the gates of the 16 reference stacks, the 31 units and the half cell, which was still rising at 150 us. Until then the trimmed code of -2 or -3 steps is missing and the pin stays more than 1 mV from the input. The first cut, with its binary DAC, met the row with 4.6 us at ss. The mend needs a charge path for both gate lines during start-up that leaves no current in the DAC once it has settled, and the attempts below add one.
+
+Start-up, attempt 1: holder and isolated copy line
+   Schematic runs of the fast ramp found two more causes. The copy's gates, about 13 pF on nbias, delayed the bias of every stage by about 5 us at ss, so that with nunit and pref held at their final values from the ramp on the row still gave 10.2 us there. And a unit stack, ten L=20 devices in series, carries its current only about 6 us after nunit has risen in the cold, because the rise lifts its inner nodes, which then discharge through the stack from its source. The copy's gates now hang on nbias through two long low-threshold devices, and a follower charges them from vdd to about 20 mV under nbias, so that nbias supplies neither their charge nor any current into it. A latch is set while pref lies above nunit, which happens only before the mirror conducts. While it is set, a holder compares nunit with a replica of the unit reference fed from nbias and charges nunit from vdd until a unit carries about 1.7 times its final current, which forms the long channels sooner. The latch clears once a copy of the mirror current beats a reference taken from ncopy, and start falls over several microseconds, because a fast edge put a 6 mV step on nbias through the replica's gate. Once cleared, no device of the path carries current, and at the five corners the operating point moved nunit by at most 15 uV and the offset by less than 1 uV. On the extracted core the start-up row gave 9.40 us at fs (from 90.1), 10.69 us at ss (from 13.5), 4.33 us at tt and 0.86 us at ff. At sf the run did not finish within the command's 30 minutes. At ss the untrimmed offset of 0.88 mV lies close to the band, and the pin hovered between 0.9 and 1.06 mV until the units conducted, about 12 us after the ramp. The core's DRC and LVS are clean, and the block left of the pair adds two margin columns (pref and ncopy), 525 um2 in all.

@@ -41,6 +41,15 @@ set dac_mirror_out_w 7.36
 set dac_mirror_l 20
 set dac_mirror_stack 6
 set dac_mirror_in 3
+set isolation_w 0.42
+set isolation_l 20
+set isolation_stack 2
+set replica_w 2.5
+set replica_l 10
+set hold_diode_w 6.7
+set hold_out_w 0.75
+set copy_hold_w 5.4
+set hold_l 2
 
 set output build/layout/core.gds
 
@@ -688,7 +697,7 @@ proc oai21 {a b c y tag} {
 }
 
 # Set the DAC's margins
-set margin_x {vss -1.0 vdd -2.0 nbias -3.0 nunit -4.0 gh -5.0 n1 -6.0 diode -7.0}
+set margin_x {vss -1.0 vdd -2.0 nbias -3.0 nunit -4.0 gh -5.0 n1 -6.0 diode -7.0 pref -8.0 ncopy -9.0}
 proc margin {net} {
     global margin_x
     return [dict get $margin_x $net]
@@ -981,7 +990,8 @@ set output_y [param dac_output y]
 # Wire pref
 set pref_y [lindex $rows 0]
 up3 [strip tail_copy 0] $pref_y
-hwire metal3 $pref_y [strip tail_copy 0] $near
+hwire metal3 $pref_y [margin pref] $near
+to_margin pref $pref_y
 set pref_points {}
 foreach y $rows {
     up3 $near $y
@@ -1013,8 +1023,8 @@ to_margin vdd $mirror_top
 set copy_pad [pad tail_copy s]
 rect metal1 [expr {[strip tail_copy 0] + 0.165}] [expr {$copy_pad - 0.115}] [expr {[strip tail_copy $copy_stack] - 0.165}] [expr {$copy_pad + 0.115}]
 up3 [expr {[strip tail_copy 0] + 1.0}] $copy_pad
-hwire metal3 $copy_pad [margin nbias] [expr {[strip tail_copy 0] + 1.0}]
-to_margin nbias $copy_pad
+hwire metal3 $copy_pad [margin ncopy] [expr {[strip tail_copy 0] + 1.0}]
+to_margin ncopy $copy_pad
 set copy_vss [expr {[top tail_copy] - 2.0}]
 up3 [strip tail_copy $copy_stack] $copy_vss
 hwire metal3 $copy_vss [margin vss] [strip tail_copy $copy_stack]
@@ -1033,6 +1043,222 @@ to_margin vdd $mirror_y(upper,vdd)
 link [expr {$axis - 2}] $pair_y(lower,diode) $track(diode_dac)
 lappend track_x(diode_dac) [expr {$axis - 2}] [margin diode]
 to_margin diode $track(diode_dac)
+
+# Draw the start-up block left of the pair
+# Three rows over buses 0, 2 and 3. Row A has its gate contacts on top and drops its strips to bus 0, rows B and C have them below and raise their strips to buses 2 and 3.
+set pfet sky130_fd_pr__pfet_01v8
+set start_vss 2.5
+set start_nbias 39.84
+proc bus_lines {bus y nets} {
+    global bus_y
+    foreach net $nets {
+        set bus_y($bus,$net) $y
+        set y [expr {$y + 0.8}]
+    }
+}
+proc touch {bus net x} {
+    global bus_xs
+    lappend bus_xs($bus,$net) $x
+}
+
+# Place a device with its gate contacts on one side, top or bottom
+proc place {name type side x y args} {
+    global contact_side device_type
+    set contact_side($name) $side
+    set device_type($name) $type
+    if {$side eq "top"} {
+        return [device $name $type $x $y {*}$args topc 1 botc 0]
+    }
+    return [device $name $type $x $y {*}$args topc 0 botc 1]
+}
+
+# Find the middle of the diffusion and the gate contact row
+# The generator's rings are not symmetric about the diffusion once the gate is contacted on one side only.
+proc diffusion_y {name} {
+    global contact_side device_type
+    if {$contact_side($name) eq "top"} {
+        set offset 0.475
+    } elseif {[string match *pfet* $device_type($name)]} {
+        set offset 0.835
+    } else {
+        set offset 0.785
+    }
+    return [expr {[bottom $name] + $offset + [param $name w] / 2.0}]
+}
+proc contact_y {name} {
+    global contact_side
+    if {$contact_side($name) eq "top"} {
+        return [expr {[bottom $name] + 0.75 + [param $name w]}]
+    }
+    return [expr {[bottom $name] + 0.51}]
+}
+
+# Run a strip or a gate to its bus line
+proc drop {name k bus net} {
+    global bus_y
+    set x [strip $name $k]
+    strap $x [diffusion_y $name] $bus_y($bus,$net)
+    touch $bus $net $x
+}
+proc gate_link {name bus net {x {}}} {
+    global bus_y
+    set y [contact_y $name]
+    join3 [lmap k [range [param $name nf]] {finger $name $k}] $y
+    if {$x eq {}} {
+        set x [finger $name 0]
+    } else {
+        up3 $x $y
+    }
+    link $x $y $bus_y($bus,$net)
+    touch $bus $net $x
+}
+proc join_buses {x net args} {
+    global bus_y
+    set ys {}
+    foreach bus $args {
+        lappend ys $bus_y($bus,$net)
+        touch $bus $net $x
+    }
+    link $x {*}$ys
+}
+
+# Set the buses
+bus_lines 0 32.3 {vss nbias ncopy ready start_tail start_slow}
+set row_a 37.0
+set row_b 40.0
+bus_lines 2 44.9 {vss vdd nunit pref ncopy ready start start_tail start_slow hold hold_ref hold_tail copy_hold}
+set row_c 55.3
+bus_lines 3 61.7 {vss vdd ready start hold_ref hold copy_hold}
+
+# Draw row A with the isolation and the latch's long devices
+set x [place isolation $nlvt top 3.0 $row_a w $isolation_w l $isolation_l nf $isolation_stack]
+set x [place latch_reference $nfet top [expr {$x + 0.7}] $row_a w $unit_w l $unit_l nf 1]
+place latch_slow $nfet top [expr {$x + 0.7}] $row_a w $unit_w l $unit_l nf 1
+drop isolation 0 0 nbias
+drop isolation 2 0 ncopy
+drop latch_reference 0 0 ready
+drop latch_reference 1 0 start_tail
+drop latch_slow 0 0 start_slow
+drop latch_slow 1 0 vss
+gate_link isolation 2 vdd 8.0
+gate_link latch_reference 0 ncopy
+gate_link latch_slow 0 ncopy
+
+# Draw row B with the replicas, switches and followers
+set x [place hold_unit $nfet bottom 3.0 $row_b w $unit_w l $unit_l nf 1]
+set x [place latch_set $nfet bottom [expr {$x + 0.6}] $row_b w 0.42 l 2 nf 1]
+set x [place latch_enable $nfet bottom [expr {$x + 0.6}] $row_b w 0.42 l 1 nf 1]
+set x [place hold_replica $nfet bottom 34.0 $row_b w $replica_w l $replica_l nf 1]
+set x [place copy_replica $nfet bottom [expr {$x + 0.7}] $row_b w $replica_w l $replica_l nf 1]
+set x [place hold_enable $nfet bottom [expr {$x + 0.7}] $row_b w 0.42 l 1 nf 1]
+set x [place latch_clear $nfet bottom [expr {$x + 0.7}] $row_b w 0.42 l 1 nf 1]
+set x [place copy_follower $nlvt bottom [expr {$x + 0.7}] $row_b w 2 l 1 nf 1]
+place hold_follower $nlvt bottom [expr {$x + 0.7}] $row_b w 2 l 1 nf 4
+drop hold_unit 0 2 hold
+drop hold_unit 1 2 vss
+drop latch_set 0 2 ready
+drop latch_set 1 2 nunit
+drop latch_enable 0 2 start_tail
+drop latch_enable 1 2 vss
+drop hold_replica 0 2 hold_ref
+drop hold_replica 1 2 hold_tail
+drop copy_replica 0 2 copy_hold
+drop copy_replica 1 2 vss
+drop hold_enable 0 2 hold_tail
+drop hold_enable 1 2 vss
+drop latch_clear 0 2 start
+drop latch_clear 1 2 start_slow
+drop copy_follower 0 2 vdd
+drop copy_follower 1 2 ncopy
+foreach k {0 2 4} {
+    drop hold_follower $k 2 vdd
+}
+foreach k {1 3} {
+    drop hold_follower $k 2 nunit
+}
+gate_link hold_unit 2 nunit
+gate_link latch_set 2 pref
+gate_link latch_enable 2 start
+set y [contact_y hold_replica]
+up3 [finger hold_replica 0] $y
+via3 $start_nbias $y
+gate_link copy_replica 2 ncopy
+gate_link hold_enable 2 start
+gate_link latch_clear 2 ready
+gate_link copy_follower 2 copy_hold
+gate_link hold_follower 2 hold [finger hold_follower 1]
+
+# Draw row C with the capacitors and the PMOS devices
+set x [place start_cap $nfet bottom 3.0 $row_c w 4 l 4 nf 4]
+set x [place hold_cap $nfet bottom [expr {$x + 0.7}] $row_c w 4 l 4 nf 1]
+place copy_cap $nfet bottom [expr {$x + 0.7}] $row_c w 4 l 4 nf 1
+set x [place latch_sense $pfet bottom 40.5 $row_c w 0.84 l 8 nf 1]
+set x [place latch_pull $plvt bottom [expr {$x + 0.8}] $row_c w 0.42 l 1 nf 1]
+set x [place hold_diode $pfet bottom [expr {$x + 0.8}] $row_c w [expr {$hold_diode_w / 2}] l $hold_l nf 2]
+set x [place hold_out $pfet bottom [expr {$x + 0.8}] $row_c w $hold_out_w l $hold_l nf 1]
+set x [place copy_hold_out $pfet bottom [expr {$x + 0.8}] $row_c w [expr {$copy_hold_w / 2}] l $hold_l nf 2]
+rect nwell [expr {[left latch_sense] - 0.5}] [expr {$row_c - 0.5}] [expr {$x + 0.5}] [expr {[top hold_diode] + 0.5}]
+foreach k {0 1 2 3 4} {
+    drop start_cap $k 3 vss
+}
+foreach name {hold_cap copy_cap} {
+    drop $name 0 3 vss
+    drop $name 1 3 vss
+}
+drop latch_sense 0 3 ready
+drop latch_sense 1 3 vdd
+drop latch_pull 0 3 start
+drop latch_pull 1 3 vdd
+drop hold_diode 0 3 hold_ref
+drop hold_diode 1 3 vdd
+drop hold_diode 2 3 hold_ref
+drop hold_out 0 3 hold
+drop hold_out 1 3 vdd
+drop copy_hold_out 0 3 copy_hold
+drop copy_hold_out 1 3 vdd
+drop copy_hold_out 2 3 copy_hold
+gate_link start_cap 2 start [finger start_cap 1]
+gate_link hold_cap 2 hold
+gate_link copy_cap 2 copy_hold
+gate_link latch_sense 2 pref 42.0
+gate_link latch_pull 2 ready
+gate_link hold_diode 2 hold_ref
+gate_link hold_out 2 hold_ref
+gate_link copy_hold_out 2 hold_ref
+foreach name {latch_sense copy_hold_out} {
+    set y [diffusion_y $name]
+    set tx [expr {$name eq "latch_sense" ? [left $name] : [right $name]}]
+    tie $tx $y
+    link $tx $y $bus_y(3,vdd)
+    touch 3 vdd $tx
+}
+
+# Join the buses
+join_buses 46.0 ready 0 2
+join_buses 81.0 start_tail 0 2
+join_buses 82.0 start_slow 0 2
+join_buses 75.0 ready 2 3
+join_buses 76.0 start 2 3
+join_buses 77.0 hold_ref 2 3
+join_buses 78.0 hold 2 3
+join_buses 79.0 copy_hold 2 3
+
+# Tie the buses to their supplies and columns
+foreach bus {0 2 3} {
+    via3 $start_vss $bus_y($bus,vss)
+    touch $bus vss $start_vss
+}
+via3 $start_nbias $bus_y(0,nbias)
+touch 0 nbias $start_nbias
+foreach {bus net} {2 vdd 3 vdd 2 nunit 2 pref 0 ncopy 2 ncopy} {
+    to_margin $net $bus_y($bus,$net)
+    touch $bus $net [margin $net]
+}
+foreach key [array names bus_xs] {
+    lassign [split $key ,] bus net
+    set xs $bus_xs($key)
+    hwire metal3 $bus_y($bus,$net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
 
 # Draw the margin columns
 foreach net [array names margin_y] {

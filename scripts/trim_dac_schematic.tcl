@@ -19,6 +19,9 @@ array set size {
     mirror_w 8  mirror_l 20  mirror_stack 6  mirror_in 3  mirror_out_w 7.36
     unit_w 0.5  unit_l 20  stack 10
     reference 16
+    isolation_w 0.42  isolation_l 20  isolation_stack 2
+    replica_w 2.5  replica_l 10
+    hold_diode_w 6.7  hold_out_w 0.75  copy_hold_w 5.4  hold_l 2
     switch_w 0.42  switch_l 0.15
     logic_nw 0.42  logic_pw 0.84  logic_l 0.15
 }
@@ -26,6 +29,8 @@ set units 31
 
 set nfet {sky130_fd_pr/nfet_01v8.sym nfet_01v8}
 set pfet {sky130_fd_pr/pfet_01v8.sym pfet_01v8}
+set nlvt {sky130_fd_pr/nfet_01v8_lvt.sym nfet_01v8_lvt}
+set plvt {sky130_fd_pr/pfet_01v8_lvt.sym pfet_01v8_lvt}
 set extra "mult=1 ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\
  as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\
  nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0 spiceprefix=X"
@@ -52,10 +57,10 @@ proc note {x y text} {
 
 # Place one transistor with a label on each pin
 proc fet {kind name x y drain gate source body w l {remark {}}} {
-    global lines extra pfet
+    global lines extra
     lassign $kind symbol model
     lappend lines "C {$symbol} $x $y 0 0 {name=$name L=$l W=$w nf=1 model=$model $extra}"
-    if {$kind eq $pfet} {
+    if {[string match pfet* $model]} {
         label [expr {$x + 20}] [expr {$y + 30}] $drain 1
         label [expr {$x + 20}] [expr {$y - 30}] $source 1
     } else {
@@ -71,8 +76,7 @@ proc fet {kind name x y drain gate source body w l {remark {}}} {
 
 # Place devices in series from drain to source, named PREFIX_0 at the drain
 proc series {kind prefix x y drain gate source body count w l {remark {}}} {
-    global pfet
-    set step [expr {$kind eq $pfet ? -80 : 80}]
+    set step [expr {[string match pfet* [lindex $kind 1]] ? -80 : 80}]
     for {set j 0} {$j < $count} {incr j} {
         set top [expr {$j == 0 ? $drain : "[string tolower $prefix]_$j"}]
         set bottom [expr {$j == $count - 1 ? $source : "[string tolower $prefix]_[expr {$j + 1}]"}]
@@ -160,9 +164,51 @@ foreach port $ports {
 }
 
 # Copy of the first-stage tail
-series $nfet MC -1200 -1500 pref nbias vss vss $size(copies) $size(tail_w) $size(tail_l) \
+series $nfet MC -1200 -1500 pref ncopy vss vss $size(copies) $size(tail_w) $size(tail_l) \
     "$size(copies) in series, each exactly the first-stage tail Mt (W=$size(tail_w) L=$size(tail_l)),\
-so that the copy matches the tail under mismatch and tracks it over process."
+so that the copy matches the tail under mismatch and tracks it over process.\
+Their gates form ncopy, which is joined to nbias through MI."
+
+# Hang the copy's gates on nbias through a resistance
+series $nlvt MI 800 -1700 nbias vdd ncopy vss $size(isolation_stack) $size(isolation_w) $size(isolation_l) \
+    "The copy's gates, about 13 pF, hang on nbias through two long low-threshold devices in series.\
+At start-up they would otherwise delay the bias of every stage by about 5 us in the cold.\
+No current flows through them once ncopy has settled, so ncopy equals nbias."
+
+# Hold start high from power-up until the mirror conducts
+fet $nfet MQK 800 -1400 ready pref nunit vss 0.42 2 \
+    "Sets the latch while pref is above nunit, which happens only before the mirror conducts.\
+At the operating point pref is at least 0.1 V under nunit at every corner, so no current flows."
+fet $pfet MQM 800 -1100 ready pref vdd vdd 0.84 8 \
+    "Clears the latch once the mirror conducts. Its copy of the mirror current beats MQW by about 16 times at the operating point."
+fet $nfet MQW 1200 -1700 ready ncopy start_tail vss $size(unit_w) $size(unit_l)
+fet $nfet MQE 1200 -1400 start_tail start vss vss 0.42 1
+fet $plvt MQP 1200 -1100 start ready vdd vdd 0.42 1 \
+    "Low threshold, so that ready at the level of nunit still reads as low."
+fet $nfet MQN 1600 -1700 start ready start_slow vss 0.42 1
+fet $nfet MQL 1600 -1400 start_slow ncopy vss vss $size(unit_w) $size(unit_l) \
+    "MQL and MQC let start fall over several microseconds, so that turning off MKR and MQW puts no step on nbias."
+fet $nfet MQC 1600 -1100 vss start vss vss 16 4
+
+# Charge nunit from vdd while start is high
+fet $nfet MKR 2000 -1700 hold_ref nbias hold_tail vss $size(replica_w) $size(replica_l) \
+    "MKR copies nbias at the copy's current density. MKD, MKO and MKU, one device of the unit's shape,\
+compare that current with nunit, and MKF charges nunit until a unit carries about 1.7 times its final current.\
+The higher current forms the units' long channels sooner. The holder stops with the latch."
+fet $nfet MKE 2000 -1400 hold_tail start vss vss 0.42 1
+fet $pfet MKD 2000 -1100 hold_ref hold_ref vdd vdd $size(hold_diode_w) $size(hold_l)
+fet $pfet MKO 2400 -1700 hold hold_ref vdd vdd $size(hold_out_w) $size(hold_l)
+fet $nfet MKU 2400 -1400 hold nunit vss vss $size(unit_w) $size(unit_l)
+fet $nfet MKC 2400 -1100 vss hold vss vss 4 4 \
+    "MKC and MJC keep the followers' gates from being lifted through their source capacitance."
+fet $nlvt MKF 2800 -1700 vdd hold nunit vss 8 1
+
+# Charge ncopy from vdd to just under nbias while start is high
+fet $pfet MJO 2800 -1400 copy_hold hold_ref vdd vdd $size(copy_hold_w) $size(hold_l) \
+    "MJR against MJO sets ncopy about 20 mV under nbias, so that no current flows back into nbias."
+fet $nfet MJR 2800 -1100 copy_hold ncopy vss vss $size(replica_w) $size(replica_l)
+fet $nfet MJC 3200 -1700 vss copy_hold vss vss 4 4
+fet $nlvt MJF 3200 -1400 vdd copy_hold ncopy vss 2 1
 
 # PMOS mirror into the unit reference
 for {set i 0} {$i < $size(mirror_in)} {incr i} {
