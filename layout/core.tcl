@@ -1126,9 +1126,9 @@ proc join_buses {x net args} {
 bus_lines 0 32.3 {vss nbias ncopy ready start_tail start_slow}
 set row_a 37.0
 set row_b 40.0
-bus_lines 2 44.9 {vss vdd nunit pref ncopy ready start start_tail start_slow hold hold_ref hold_tail copy_hold}
-set row_c 55.3
-bus_lines 3 61.7 {vss vdd ready start hold_ref hold copy_hold}
+bus_lines 2 44.9 {vss vdd nunit pref ncopy ready start start_tail start_slow hold hold_ref hold_tail copy_hold ahead ahead_low}
+set row_c 56.9
+bus_lines 3 63.3 {vss vdd ready start hold_ref hold copy_hold ahead}
 
 # Draw row A with the isolation and the latch's long devices
 set x [place isolation $nlvt top 3.0 $row_a w $isolation_w l $isolation_l nf $isolation_stack]
@@ -1153,7 +1153,10 @@ set x [place copy_replica $nfet bottom [expr {$x + 0.7}] $row_b w $replica_w l $
 set x [place hold_enable $nfet bottom [expr {$x + 0.7}] $row_b w 0.42 l 1 nf 1]
 set x [place latch_clear $nfet bottom [expr {$x + 0.7}] $row_b w 0.42 l 1 nf 1]
 set x [place copy_follower $nlvt bottom [expr {$x + 0.7}] $row_b w 2 l 1 nf 1]
-place hold_follower $nlvt bottom [expr {$x + 0.7}] $row_b w 2 l 1 nf 4
+set x [place hold_follower $nlvt bottom [expr {$x + 0.7}] $row_b w 4 l 1 nf 2]
+set x [place ahead_diode $nfet bottom [expr {$x + 0.7}] $row_b w 0.42 l 2 nf 1]
+set x [place ahead_follower $nlvt bottom [expr {$x + 0.7}] $row_b w 2 l 1 nf 1]
+place ahead_low_diode $nfet bottom [expr {$x + 0.7}] $row_b w 1 l 1 nf 4
 drop hold_unit 0 2 hold
 drop hold_unit 1 2 vss
 drop latch_set 0 2 ready
@@ -1170,11 +1173,18 @@ drop latch_clear 0 2 start
 drop latch_clear 1 2 start_slow
 drop copy_follower 0 2 vdd
 drop copy_follower 1 2 ncopy
+drop hold_follower 0 2 vdd
+drop hold_follower 1 2 nunit
+drop hold_follower 2 2 vdd
+drop ahead_diode 0 2 ahead
+drop ahead_diode 1 2 ahead_low
+drop ahead_follower 0 2 vdd
+drop ahead_follower 1 2 nunit
 foreach k {0 2 4} {
-    drop hold_follower $k 2 vdd
+    drop ahead_low_diode $k 2 vss
 }
 foreach k {1 3} {
-    drop hold_follower $k 2 nunit
+    drop ahead_low_diode $k 2 ahead_low
 }
 gate_link hold_unit 2 nunit
 gate_link latch_set 2 pref
@@ -1186,17 +1196,21 @@ gate_link copy_replica 2 ncopy
 gate_link hold_enable 2 start
 gate_link latch_clear 2 ready
 gate_link copy_follower 2 copy_hold
-gate_link hold_follower 2 hold [finger hold_follower 1]
+gate_link hold_follower 2 hold
+gate_link ahead_diode 2 ahead
+gate_link ahead_follower 2 ahead
+gate_link ahead_low_diode 2 ahead_low [finger ahead_low_diode 1]
 
 # Draw row C with the capacitors and the PMOS devices
 set x [place start_cap $nfet bottom 3.0 $row_c w 4 l 4 nf 4]
-set x [place hold_cap $nfet bottom [expr {$x + 0.7}] $row_c w 4 l 4 nf 1]
+set x [place hold_cap $nfet bottom [expr {$x + 0.7}] $row_c w 2 l 2 nf 1]
 place copy_cap $nfet bottom [expr {$x + 0.7}] $row_c w 4 l 4 nf 1
 set x [place latch_sense $pfet bottom 40.5 $row_c w 0.84 l 8 nf 1]
 set x [place latch_pull $plvt bottom [expr {$x + 0.8}] $row_c w 0.42 l 1 nf 1]
 set x [place hold_diode $pfet bottom [expr {$x + 0.8}] $row_c w [expr {$hold_diode_w / 2}] l $hold_l nf 2]
 set x [place hold_out $pfet bottom [expr {$x + 0.8}] $row_c w $hold_out_w l $hold_l nf 1]
 set x [place copy_hold_out $pfet bottom [expr {$x + 0.8}] $row_c w [expr {$copy_hold_w / 2}] l $hold_l nf 2]
+set x [place ahead_source $plvt bottom [expr {$x + 0.8}] $row_c w 0.42 l 8 nf 1]
 rect nwell [expr {[left latch_sense] - 0.5}] [expr {$row_c - 0.5}] [expr {$x + 0.5}] [expr {[top hold_diode] + 0.5}]
 foreach k {0 1 2 3 4} {
     drop start_cap $k 3 vss
@@ -1217,6 +1231,8 @@ drop hold_out 1 3 vdd
 drop copy_hold_out 0 3 copy_hold
 drop copy_hold_out 1 3 vdd
 drop copy_hold_out 2 3 copy_hold
+drop ahead_source 0 3 ahead
+drop ahead_source 1 3 vdd
 gate_link start_cap 2 start [finger start_cap 1]
 gate_link hold_cap 2 hold
 gate_link copy_cap 2 copy_hold
@@ -1225,7 +1241,8 @@ gate_link latch_pull 2 ready
 gate_link hold_diode 2 hold_ref
 gate_link hold_out 2 hold_ref
 gate_link copy_hold_out 2 hold_ref
-foreach name {latch_sense copy_hold_out} {
+gate_link ahead_source 2 ready
+foreach name {latch_sense ahead_source} {
     set y [diffusion_y $name]
     set tx [expr {$name eq "latch_sense" ? [left $name] : [right $name]}]
     tie $tx $y
@@ -1235,13 +1252,11 @@ foreach name {latch_sense copy_hold_out} {
 
 # Join the buses
 join_buses 46.0 ready 0 2
-join_buses 81.0 start_tail 0 2
-join_buses 82.0 start_slow 0 2
-join_buses 75.0 ready 2 3
-join_buses 76.0 start 2 3
-join_buses 77.0 hold_ref 2 3
-join_buses 78.0 hold 2 3
-join_buses 79.0 copy_hold 2 3
+join_buses 32.2 start_tail 0 2
+join_buses 33.2 start_slow 0 2
+foreach net {ready start hold_ref hold copy_hold ahead} x {34.5 35.2 35.9 36.6 37.3 38.0} {
+    join_buses $x $net 2 3
+}
 
 # Tie the buses to their supplies and columns
 foreach bus {0 2 3} {

@@ -199,7 +199,7 @@ fet $nfet MKE 2000 -1400 hold_tail start vss vss 0.42 1
 fet $pfet MKD 2000 -1100 hold_ref hold_ref vdd vdd $size(hold_diode_w) $size(hold_l)
 fet $pfet MKO 2400 -1700 hold hold_ref vdd vdd $size(hold_out_w) $size(hold_l)
 fet $nfet MKU 2400 -1400 hold nunit vss vss $size(unit_w) $size(unit_l)
-fet $nfet MKC 2400 -1100 vss hold vss vss 4 4 \
+fet $nfet MKC 2400 -1100 vss hold vss vss 2 2 \
     "MKC and MJC keep the followers' gates from being lifted through their source capacitance."
 fet $nlvt MKF 2800 -1700 vdd hold nunit vss 8 1
 
@@ -209,6 +209,17 @@ fet $pfet MJO 2800 -1400 copy_hold hold_ref vdd vdd $size(copy_hold_w) $size(hol
 fet $nfet MJR 2800 -1100 copy_hold ncopy vss vss $size(replica_w) $size(replica_l)
 fet $nfet MJC 3200 -1700 vss copy_hold vss vss 4 4
 fet $nlvt MJF 3200 -1400 vdd copy_hold ncopy vss 2 1
+
+# Lift nunit close to its final value during the ramp
+fet $plvt MAS 3600 -1700 ahead ready vdd vdd 0.42 8 \
+    "While the latch is set, MAS feeds MAG over MAD0 to MAD3, diodes in parallel,\
+and MAF follows them onto nunit. nunit then lies 10 to 140 mV under its final value at the end of the ramp,\
+so that the units' channels form during the ramp. Once the latch clears, ready cuts MAS."
+fet $nfet MAG 3600 -1400 ahead ahead ahead_low vss 0.42 2
+for {set i 0} {$i < 4} {incr i} {
+    fet $nfet MAD$i [expr {3600 + 200 * $i}] -1100 ahead_low ahead_low vss vss 1 1
+}
+fet $nlvt MAF 4000 -1700 vdd ahead nunit vss 2 1
 
 # PMOS mirror into the unit reference
 for {set i 0} {$i < $size(mirror_in)} {incr i} {
