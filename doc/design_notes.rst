@@ -121,4 +121,4 @@ Start-up, attempt 1: holder and isolated copy line
    Schematic runs of the fast ramp found two more causes. The copy's gates, about 13 pF on nbias, delayed the bias of every stage by about 5 us at ss, so that with nunit and pref held at their final values from the ramp on the row still gave 10.2 us there. And a unit stack, ten L=20 devices in series, carries its current only about 6 us after nunit has risen in the cold, because the rise lifts its inner nodes, which then discharge through the stack from its source. The copy's gates now hang on nbias through two long low-threshold devices, and a follower charges them from vdd to about 20 mV under nbias, so that nbias supplies neither their charge nor any current into it. A latch is set while pref lies above nunit, which happens only before the mirror conducts. While it is set, a holder compares nunit with a replica of the unit reference fed from nbias and charges nunit from vdd until a unit carries about 1.7 times its final current, which forms the long channels sooner. The latch clears once a copy of the mirror current beats a reference taken from ncopy, and start falls over several microseconds, because a fast edge put a 6 mV step on nbias through the replica's gate. Once cleared, no device of the path carries current, and at the five corners the operating point moved nunit by at most 15 uV and the offset by less than 1 uV. On the extracted core the start-up row gave 9.40 us at fs (from 90.1), 10.69 us at ss (from 13.5), 4.33 us at tt and 0.86 us at ff. At sf the run did not finish within the command's 30 minutes. At ss the untrimmed offset of 0.88 mV lies close to the band, and the pin hovered between 0.9 and 1.06 mV until the units conducted, about 12 us after the ramp. The core's DRC and LVS are clean, and the block left of the pair adds two margin columns (pref and ncopy), 525 um2 in all.
 
 Start-up, attempt 2: nunit lifted during the ramp
-   The units' channels form only after nunit has risen, and in the cold that took about 6 us after the holder had placed nunit, because the holder waits for nbias, which comes up 2 to 4 us after the ramp at ss. Holding nunit at 0.70 V from the start instead, on the extracted core at ss, brought the units' current about 4 us earlier. A second follower now lifts nunit during the ramp while the latch is set. It follows two diodes (one of four unit-width devices in parallel) fed from vdd through a long low-threshold PMOS that ready cuts when the latch clears, On the schematic nunit then lies 130 mV (ss), 100 mV (fs), 60 mV (tt), 10 mV (ff) and 140 mV (sf) under its final value at the end of the ramp, and 130 mV on the extracted core at ss. The holder's capacitor is a quarter of its first size, which let the holder follow nbias about 0.5 us sooner, and its follower is drawn as two fingers of W=4 in place of four of W=2. The first attempt's run at sf, with both ramps in one deck, had not finished after 33 minutes outside the command either, while this version's took 6 minutes. On the extracted core the start-up row gave 7.69 us at fs, 9.23 us at ss, 3.34 us at tt, 0.85 us at ff and 2.56 us at sf.
+   The units' channels form only after nunit has risen, and in the cold that took about 6 us after the holder had placed nunit, because the holder waits for nbias, which comes up 2 to 4 us after the ramp at ss. Holding nunit at 0.70 V with a source from the start of the ramp, on the extracted core at ss, brought the units' current about 4 us earlier. A second follower now lifts nunit during the ramp while the latch is set. It follows two diodes in series, the lower one four devices of W=1 in parallel, fed from vdd through a long low-threshold PMOS that ready cuts when the latch clears. On the schematic nunit then lies 130 mV (ss), 100 mV (fs), 60 mV (tt), 10 mV (ff) and 140 mV (sf) under its final value at the end of the ramp, and 130 mV on the extracted core at ss. The holder's capacitor is a quarter of its first size, which let the holder follow nbias about 0.5 us sooner, and its follower is drawn as two fingers of W=4 in place of four of W=2. The first attempt's run at sf, with both ramps in one deck, had not finished after 33 minutes outside the command either, while this version's took 6 minutes. On the extracted core the start-up row gave 7.69 us at fs, 9.23 us at ss, 3.34 us at tt, 0.85 us at ff and 2.56 us at sf.

@@ -1045,10 +1045,10 @@ lappend track_x(diode_dac) [expr {$axis - 2}] [margin diode]
 to_margin diode $track(diode_dac)
 
 # Draw the start-up block left of the pair
-# Three rows over buses 0, 2 and 3. Row A has its gate contacts on top and drops its strips to bus 0, rows B and C have them below and raise their strips to buses 2 and 3.
+# Row A has its gate contacts on top and runs its strips down to bus 0. Rows B and C have them below and run their strips up to buses 2 and 3.
 set pfet sky130_fd_pr__pfet_01v8
-set start_vss 2.5
-set start_nbias 39.84
+set start_vss [expr {[left sink_left] + 0.5}]
+set start_nbias [expr {[right second_load] + 3}]
 proc bus_lines {bus y nets} {
     global bus_y
     foreach net $nets {
@@ -1094,7 +1094,7 @@ proc contact_y {name} {
 }
 
 # Run a strip or a gate to its bus line
-proc drop {name k bus net} {
+proc run_strip {name k bus net} {
     global bus_y
     set x [strip $name $k]
     strap $x [diffusion_y $name] $bus_y($bus,$net)
@@ -1134,12 +1134,12 @@ bus_lines 3 63.3 {vss vdd ready start hold_ref hold copy_hold ahead}
 set x [place isolation $nlvt top 3.0 $row_a w $isolation_w l $isolation_l nf $isolation_stack]
 set x [place latch_reference $nfet top [expr {$x + 0.7}] $row_a w $unit_w l $unit_l nf 1]
 place latch_slow $nfet top [expr {$x + 0.7}] $row_a w $unit_w l $unit_l nf 1
-drop isolation 0 0 nbias
-drop isolation 2 0 ncopy
-drop latch_reference 0 0 ready
-drop latch_reference 1 0 start_tail
-drop latch_slow 0 0 start_slow
-drop latch_slow 1 0 vss
+run_strip isolation 0 0 nbias
+run_strip isolation 2 0 ncopy
+run_strip latch_reference 0 0 ready
+run_strip latch_reference 1 0 start_tail
+run_strip latch_slow 0 0 start_slow
+run_strip latch_slow 1 0 vss
 gate_link isolation 2 vdd 8.0
 gate_link latch_reference 0 ncopy
 gate_link latch_slow 0 ncopy
@@ -1148,6 +1148,7 @@ gate_link latch_slow 0 ncopy
 set x [place hold_unit $nfet bottom 3.0 $row_b w $unit_w l $unit_l nf 1]
 set x [place latch_set $nfet bottom [expr {$x + 0.6}] $row_b w 0.42 l 2 nf 1]
 set x [place latch_enable $nfet bottom [expr {$x + 0.6}] $row_b w 0.42 l 1 nf 1]
+# Centre the replica's gate under the nbias link, which taps it through a via
 set x [place hold_replica $nfet bottom 34.0 $row_b w $replica_w l $replica_l nf 1]
 set x [place copy_replica $nfet bottom [expr {$x + 0.7}] $row_b w $replica_w l $replica_l nf 1]
 set x [place hold_enable $nfet bottom [expr {$x + 0.7}] $row_b w 0.42 l 1 nf 1]
@@ -1157,34 +1158,34 @@ set x [place hold_follower $nlvt bottom [expr {$x + 0.7}] $row_b w 4 l 1 nf 2]
 set x [place ahead_diode $nfet bottom [expr {$x + 0.7}] $row_b w 0.42 l 2 nf 1]
 set x [place ahead_follower $nlvt bottom [expr {$x + 0.7}] $row_b w 2 l 1 nf 1]
 place ahead_low_diode $nfet bottom [expr {$x + 0.7}] $row_b w 1 l 1 nf 4
-drop hold_unit 0 2 hold
-drop hold_unit 1 2 vss
-drop latch_set 0 2 ready
-drop latch_set 1 2 nunit
-drop latch_enable 0 2 start_tail
-drop latch_enable 1 2 vss
-drop hold_replica 0 2 hold_ref
-drop hold_replica 1 2 hold_tail
-drop copy_replica 0 2 copy_hold
-drop copy_replica 1 2 vss
-drop hold_enable 0 2 hold_tail
-drop hold_enable 1 2 vss
-drop latch_clear 0 2 start
-drop latch_clear 1 2 start_slow
-drop copy_follower 0 2 vdd
-drop copy_follower 1 2 ncopy
-drop hold_follower 0 2 vdd
-drop hold_follower 1 2 nunit
-drop hold_follower 2 2 vdd
-drop ahead_diode 0 2 ahead
-drop ahead_diode 1 2 ahead_low
-drop ahead_follower 0 2 vdd
-drop ahead_follower 1 2 nunit
+run_strip hold_unit 0 2 hold
+run_strip hold_unit 1 2 vss
+run_strip latch_set 0 2 ready
+run_strip latch_set 1 2 nunit
+run_strip latch_enable 0 2 start_tail
+run_strip latch_enable 1 2 vss
+run_strip hold_replica 0 2 hold_ref
+run_strip hold_replica 1 2 hold_tail
+run_strip copy_replica 0 2 copy_hold
+run_strip copy_replica 1 2 vss
+run_strip hold_enable 0 2 hold_tail
+run_strip hold_enable 1 2 vss
+run_strip latch_clear 0 2 start
+run_strip latch_clear 1 2 start_slow
+run_strip copy_follower 0 2 vdd
+run_strip copy_follower 1 2 ncopy
+run_strip hold_follower 0 2 vdd
+run_strip hold_follower 1 2 nunit
+run_strip hold_follower 2 2 vdd
+run_strip ahead_diode 0 2 ahead
+run_strip ahead_diode 1 2 ahead_low
+run_strip ahead_follower 0 2 vdd
+run_strip ahead_follower 1 2 nunit
 foreach k {0 2 4} {
-    drop ahead_low_diode $k 2 vss
+    run_strip ahead_low_diode $k 2 vss
 }
 foreach k {1 3} {
-    drop ahead_low_diode $k 2 ahead_low
+    run_strip ahead_low_diode $k 2 ahead_low
 }
 gate_link hold_unit 2 nunit
 gate_link latch_set 2 pref
@@ -1213,26 +1214,26 @@ set x [place copy_hold_out $pfet bottom [expr {$x + 0.8}] $row_c w [expr {$copy_
 set x [place ahead_source $plvt bottom [expr {$x + 0.8}] $row_c w 0.42 l 8 nf 1]
 rect nwell [expr {[left latch_sense] - 0.5}] [expr {$row_c - 0.5}] [expr {$x + 0.5}] [expr {[top hold_diode] + 0.5}]
 foreach k {0 1 2 3 4} {
-    drop start_cap $k 3 vss
+    run_strip start_cap $k 3 vss
 }
 foreach name {hold_cap copy_cap} {
-    drop $name 0 3 vss
-    drop $name 1 3 vss
+    run_strip $name 0 3 vss
+    run_strip $name 1 3 vss
 }
-drop latch_sense 0 3 ready
-drop latch_sense 1 3 vdd
-drop latch_pull 0 3 start
-drop latch_pull 1 3 vdd
-drop hold_diode 0 3 hold_ref
-drop hold_diode 1 3 vdd
-drop hold_diode 2 3 hold_ref
-drop hold_out 0 3 hold
-drop hold_out 1 3 vdd
-drop copy_hold_out 0 3 copy_hold
-drop copy_hold_out 1 3 vdd
-drop copy_hold_out 2 3 copy_hold
-drop ahead_source 0 3 ahead
-drop ahead_source 1 3 vdd
+run_strip latch_sense 0 3 ready
+run_strip latch_sense 1 3 vdd
+run_strip latch_pull 0 3 start
+run_strip latch_pull 1 3 vdd
+run_strip hold_diode 0 3 hold_ref
+run_strip hold_diode 1 3 vdd
+run_strip hold_diode 2 3 hold_ref
+run_strip hold_out 0 3 hold
+run_strip hold_out 1 3 vdd
+run_strip copy_hold_out 0 3 copy_hold
+run_strip copy_hold_out 1 3 vdd
+run_strip copy_hold_out 2 3 copy_hold
+run_strip ahead_source 0 3 ahead
+run_strip ahead_source 1 3 vdd
 gate_link start_cap 2 start [finger start_cap 1]
 gate_link hold_cap 2 hold
 gate_link copy_cap 2 copy_hold

@@ -212,7 +212,7 @@ fet $nlvt MJF 3200 -1400 vdd copy_hold ncopy vss 2 1
 
 # Lift nunit close to its final value during the ramp
 fet $plvt MAS 3600 -1700 ahead ready vdd vdd 0.42 8 \
-    "While the latch is set, MAS feeds MAG over MAD0 to MAD3, diodes in parallel,\
+    "While the latch is set, MAS feeds the diode MAG over MAD0 to MAD3, which are in parallel,\
 and MAF follows them onto nunit. nunit then lies 10 to 140 mV under its final value at the end of the ramp,\
 so that the units' channels form during the ramp. Once the latch clears, ready cuts MAS."
 fet $nfet MAG 3600 -1400 ahead ahead ahead_low vss 0.42 2
