@@ -697,7 +697,7 @@ proc oai21 {a b c y tag} {
 }
 
 # Set the DAC's margins
-set margin_x {vss -1.0 vdd -2.0 nbias -3.0 nunit -4.0 gh -5.0 n1 -6.0 diode -7.0 pref -8.0 ncopy -9.0}
+set margin_x {vss -0.8 vdd -1.6 nbias -2.4 nunit -3.2 gh -4.0 n1 -4.8 diode -5.6 pref -6.4 ncopy -7.2}
 proc margin {net} {
     global margin_x
     return [dict get $margin_x $net]
@@ -892,13 +892,8 @@ foreach net $buses {
     lappend low_x($net) [bus_x $net]
     link [bus_x $net] $track($net) $low($net)
 }
-foreach net [array names low_x] {
-    set xs $low_x($net)
-    hwire metal3 $low($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-}
-
 # Draw the decoder row
-set decoder_nmos [expr {$low(active) - 0.8 - 2.4 - 2.15 - 1.68 - $logic_gap - 1.0}]
+set decoder_nmos [expr {$low(active) - 0.8 - 2.4 - 2.15 - 1.68 - $logic_gap - 1.8}]
 set decoder {
     buffer0 {inverter trim0 bit0_b} {inverter bit0_b bit0}
     buffer1 {inverter trim1 bit1_b} {inverter bit1_b bit1}
@@ -939,7 +934,7 @@ rails 8.0 $x $decoder_nmos
 # Wire the decoder channel
 set decoder_channel [expr {$decoder_nmos - 4.8 - 1.2}]
 set index 0
-foreach net [concat $buses {bit0 bit1 bit3 bit3_b bit4_b positive negative mode mode_b n1 diode gh}] {
+foreach net {bit0 bit1 bit3 bit3_b bit4_b positive negative mode mode_b n1 diode gh} {
     set deep($net) [expr {$decoder_channel - 0.8 * $index}]
     incr index
 }
@@ -956,13 +951,38 @@ foreach net {n1 diode gh} {
     lappend deep_x($net) [margin $net]
     to_margin $net $deep($net)
 }
-foreach net $buses {
-    lappend deep_x($net) [bus_x $net]
-    link [bus_x $net] $low($net) $deep($net)
-}
 foreach net [array names deep_x] {
     set xs $deep_x($net)
     hwire metal3 $deep($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# Lift decoder outputs to the middle channel
+# The lift crosses the channel in metal2, because the even slices' metal4 drops share its columns there.
+# Its metal3 pad is narrow and tall, because lifts can stand 0.79 um apart.
+proc lift {x y} {
+    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.3}] [expr {$x + 0.22}] [expr {$y + 0.3}]
+    square metal2 $x $y 0.19
+    square via2 $x $y 0.14
+    square metal4 $x $y 0.17
+    square via3 $x $y 0.16
+}
+set lift_y [expr {$low(active) - 0.9}]
+foreach name $decoder_names {
+    dict for {net point} [dict get $logic $name attach] {
+        if {[lsearch -exact $buses $net] < 0} continue
+        foreach {x from} $point {
+            via3 $x $from
+            lift $x $lift_y
+            vwire metal4 $x $from $lift_y 0.3
+            vwire metal2 $x $lift_y $low($net) 0.3
+            via2 $x $low($net)
+            lappend low_x($net) $x
+        }
+    }
+}
+foreach net [array names low_x] {
+    set xs $low_x($net)
+    hwire metal3 $low($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
 # Collect the trim pins
@@ -974,8 +994,8 @@ foreach net {trim0 trim1 trim2 trim3 trim4 trim5 trim_mode} name {buffer0 buffer
 # Place the copy and mirror
 set mirror_height [expr {($dac_mirror_w + 0.64) * $dac_mirror_in + 1.02 + [height sky130_fd_pr__pfet_01v8 $dac_mirror_out_w]}]
 set stack_y [expr {$deep(gh) - 1.5 - max([height $nfet $copy_w], $mirror_height)}]
-set x [device tail_copy $nfet 1.0 $stack_y w $copy_w l $copy_l nf $copy_stack]
-set mirror_x [expr {$x + 2.0}]
+set x [device tail_copy $nfet 0.0 $stack_y w $copy_w l $copy_l nf $copy_stack]
+set mirror_x [expr {$x + 1.2}]
 device dac_mirror sky130_fd_pr__pfet_01v8 $mirror_x $stack_y w $dac_mirror_w l $dac_mirror_l nf $dac_mirror_stack m $dac_mirror_in poverlap 1
 device dac_output sky130_fd_pr__pfet_01v8 $mirror_x [top dac_mirror] w $dac_mirror_out_w l $dac_mirror_l nf $dac_mirror_stack
 set near [strip dac_mirror 0]
