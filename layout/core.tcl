@@ -697,7 +697,7 @@ proc oai21 {a b c y tag} {
 }
 
 # Set the DAC's margins
-set margin_x {vss -0.8 vdd -1.6 nbias -2.4 nunit -3.2 gh -4.0 n1 -4.8 diode -5.6 pref -6.4 ncopy -7.2}
+set margin_x {vss -0.8 vdd -1.6 nbias -2.4 nunit -3.2 gh -4.0 n1 -4.8 pref -5.6 ncopy -6.4}
 proc margin {net} {
     global margin_x
     return [dict get $margin_x $net]
@@ -752,9 +752,13 @@ proc unit_row {k} {
     return [expr {$first_reference + $reference_stacks + ($k - 1) / 2}]
 }
 
+# Add the sign block's tracks under the buses
+set track(n1_dac) [expr {$track(active) - 0.8}]
+set track(gh_dac) [expr {$track(active) - 1.6}]
+
 # Draw the odd slices
 set slice_pitch [expr {6 * $logic_pitch + 1.2}]
-set upper_nmos [expr {$track(active) - 1.0 - 7.9}]
+set upper_nmos [expr {$track(gh_dac) - 1.0 - 7.9}]
 set x 8.0
 for {set k 1} {$k < $units} {incr k 2} {
     slice $k $x $upper_nmos
@@ -892,16 +896,13 @@ foreach net $buses {
     lappend low_x($net) [bus_x $net]
     link [bus_x $net] $track($net) $low($net)
 }
-# Draw the decoder row
+# Draw the decoder row over the copy
 set decoder_nmos [expr {$low(active) - 0.8 - 2.4 - 2.15 - 1.68 - $logic_gap - 1.8}]
 set decoder {
     buffer0 {inverter trim0 bit0_b} {inverter bit0_b bit0}
     buffer1 {inverter trim1 bit1_b} {inverter bit1_b bit1}
-    buffer2 {inverter trim2 bit2_b} {inverter bit2_b bit2}
     buffer3 {inverter trim3 bit3_b} {inverter bit3_b bit3}
     buffer4 {inverter trim4 bit4_b} {inverter bit4_b bit4}
-    buffer5 {inverter trim5 positive} {inverter positive negative}
-    buffer6 {inverter trim_mode mode_b} {inverter mode_b mode}
     equal0 {nor {bit4 bit3} equal0 e0} {inverter equal0 above0}
     equal1 {nor {bit4 bit3_b} equal1 e1}
     equal2 {nor {bit4_b bit3} equal2 e2}
@@ -913,29 +914,35 @@ set decoder {
     over5 {nand {bit2 bit1} over5_b c5} {inverter over5_b over5}
     over6 {nand {bit2 bit1 bit0} over6_b c6} {inverter over6_b over6}
 }
-set x 8.0
-foreach line [split [string trim $decoder] \n] {
-    set name [lindex $line 0]
-    set columns {}
-    foreach part [lrange $line 1 end] {
-        set columns [concat $columns [{*}$part]]
+proc gate_row {list x nmos_y} {
+    global decoder_names
+    foreach line [split [string trim $list] \n] {
+        set name [lindex $line 0]
+        set columns {}
+        foreach part [lrange $line 1 end] {
+            set columns [concat $columns [{*}$part]]
+        }
+        set x [logic_gate $name $x $nmos_y $columns]
+        lappend decoder_names $name
     }
-    set x [logic_gate $name $x $decoder_nmos $columns]
-    lappend decoder_names $name
+    return $x
 }
-set sign_columns {
-    {- - n1 active positive} {- - diode active negative} {- - half gh mode}
-    {- - vdd gh mode_b} {- - diode half positive} {- - n1 half negative}
-}
-set x [logic_gate sign $x $decoder_nmos $sign_columns]
-lappend decoder_names sign
-rails 8.0 $x $decoder_nmos
+set x [gate_row $decoder 1.0 $decoder_nmos]
+rails 1.0 $x $decoder_nmos
+set decoder_right $x
 
 # Wire the decoder channel
-set decoder_channel [expr {$decoder_nmos - 4.8 - 1.2}]
+set lowest_line $decoder_nmos
+foreach name $decoder_names {
+    foreach line [dict values [dict get $logic $name line n]] {
+        set lowest_line [expr {min($lowest_line, $line)}]
+    }
+}
+set decoder_channel [expr {$lowest_line - 1.2}]
 set index 0
-foreach net {bit0 bit1 bit3 bit3_b bit4_b positive negative mode mode_b n1 diode gh} {
+foreach net {bit0 bit1 bit3 bit3_b bit4_b} {
     set deep($net) [expr {$decoder_channel - 0.8 * $index}]
+    set deep_bottom $deep($net)
     incr index
 }
 foreach name $decoder_names {
@@ -947,17 +954,13 @@ foreach name $decoder_names {
         }
     }
 }
-foreach net {n1 diode gh} {
-    lappend deep_x($net) [margin $net]
-    to_margin $net $deep($net)
-}
 foreach net [array names deep_x] {
     set xs $deep_x($net)
     hwire metal3 $deep($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
 # Lift decoder outputs to the middle channel
-# The lift crosses the channel in metal2, because the even slices' metal4 drops share its columns there.
+# A lift crosses its channel in metal2, because the slices' metal4 drops share its columns there.
 # Its metal3 pad is narrow and tall, because lifts can stand 0.79 um apart.
 proc lift {x y} {
     rect metal3 [expr {$x - 0.22}] [expr {$y - 0.3}] [expr {$x + 0.22}] [expr {$y + 0.3}]
@@ -966,16 +969,19 @@ proc lift {x y} {
     square metal4 $x $y 0.17
     square via3 $x $y 0.16
 }
+proc lift_to {x from lift_y to} {
+    via3 $x $from
+    lift $x $lift_y
+    vwire metal4 $x $from $lift_y 0.3
+    vwire metal2 $x $lift_y $to 0.3
+    via2 $x $to
+}
 set lift_y [expr {$low(active) - 0.9}]
 foreach name $decoder_names {
     dict for {net point} [dict get $logic $name attach] {
         if {[lsearch -exact $buses $net] < 0} continue
         foreach {x from} $point {
-            via3 $x $from
-            lift $x $lift_y
-            vwire metal4 $x $from $lift_y 0.3
-            vwire metal2 $x $lift_y $low($net) 0.3
-            via2 $x $low($net)
+            lift_to $x $from $lift_y $low($net)
             lappend low_x($net) $x
         }
     }
@@ -983,6 +989,72 @@ foreach name $decoder_names {
 foreach net [array names low_x] {
     set xs $low_x($net)
     hwire metal3 $low($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# Draw the sign block right of the tail, over the lower channel
+# Its rails tie to the vss track below and to the odd slices' vdd rail at the row's end.
+set sign_block {
+    buffer2 {inverter trim2 bit2_b} {inverter bit2_b bit2}
+    buffer5 {inverter trim5 positive} {inverter positive negative}
+    buffer6 {inverter trim_mode mode_b} {inverter mode_b mode}
+}
+set sign_columns {
+    {- - n1 active positive} {- - diode active negative} {- - half gh mode}
+    {- - vdd gh mode_b} {- - diode half positive} {- - n1 half negative}
+}
+set block_x 134.0
+set block_nmos 38.0
+set decoder_names {}
+set x [gate_row $sign_block $block_x $block_nmos]
+set x [logic_gate sign $x $block_nmos $sign_columns]
+lappend decoder_names sign
+set block_pmos [expr {$block_nmos + 1.68 + $logic_gap}]
+set block_vdd [expr {$block_pmos + 2.15}]
+set odd_vdd [expr {$upper_nmos + 1.68 + $logic_gap + 2.15}]
+set vdd_x [expr {8.0 + 15 * $slice_pitch - 0.2}]
+hwire metal3 $block_nmos $block_x $x
+hwire metal3 $block_vdd $block_x $vdd_x
+rect nwell [expr {$block_x - 0.265}] [expr {$block_pmos - 0.265}] [expr {$x + 0.265}] [expr {$block_vdd + 0.265}]
+link $block_x $block_nmos $track(vss)
+lappend track_x(vss) $block_x
+link $vdd_x $odd_vdd $block_vdd
+
+# Wire the sign block
+set top_line $block_vdd
+foreach name $decoder_names {
+    foreach line [dict values [dict get $logic $name line p]] {
+        set top_line [expr {max($top_line, $line)}]
+    }
+}
+set index 0
+foreach net {positive negative mode mode_b} {
+    set local($net) [expr {$top_line + 1.2 + 0.8 * $index}]
+    incr index
+}
+set block_lift [expr {$track(vss) + 1.0}]
+foreach {net target} {bit2 bit2 active active n1 n1_dac gh gh_dac diode diode_dac} {
+    set lift_nets($net) $target
+}
+foreach name $decoder_names {
+    dict for {net point} [dict get $logic $name attach] {
+        if {[info exists local($net)]} {
+            lappend local_x($net) {*}[reach $name $net $local($net)]
+        } elseif {[info exists lift_nets($net)]} {
+            set target $lift_nets($net)
+            foreach {x from} $point {
+                lift_to $x $from $block_lift $track($target)
+                lappend track_x($target) $x
+            }
+        }
+    }
+}
+foreach net [array names local_x] {
+    set xs $local_x($net)
+    hwire metal3 $local($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+foreach net {n1 gh} {
+    to_margin $net $track(${net}_dac)
+    lappend track_x(${net}_dac) [margin $net]
 }
 
 # Collect the trim pins
@@ -993,7 +1065,7 @@ foreach net {trim0 trim1 trim2 trim3 trim4 trim5 trim_mode} name {buffer0 buffer
 
 # Place the copy and mirror
 set mirror_height [expr {($dac_mirror_w + 0.64) * $dac_mirror_in + 1.02 + [height sky130_fd_pr__pfet_01v8 $dac_mirror_out_w]}]
-set stack_y [expr {$deep(gh) - 1.5 - max([height $nfet $copy_w], $mirror_height)}]
+set stack_y [expr {min($deep_bottom - 1.5 - [height $nfet $copy_w], $low(active) - 1.5 - $mirror_height)}]
 set x [device tail_copy $nfet 0.0 $stack_y w $copy_w l $copy_l nf $copy_stack]
 set mirror_x [expr {$x + 1.2}]
 device dac_mirror sky130_fd_pr__pfet_01v8 $mirror_x $stack_y w $dac_mirror_w l $dac_mirror_l nf $dac_mirror_stack m $dac_mirror_in poverlap 1
@@ -1027,17 +1099,21 @@ foreach {name y} [list dac_mirror [expr {[bottom dac_mirror] + 0.51}] dac_output
 link $turn {*}$pref_points
 
 # Wire nunit and vdd
+# Both leave between the input rows, because the decoder row takes the height of the output row on the left.
+set nunit_y [expr {([lindex $rows 1] + [lindex $rows 2]) / 2.0}]
+set vdd_y [expr {([lindex $rows 0] + [lindex $rows 1]) / 2.0}]
 up3 $near $output_y
-hwire metal3 $output_y [margin nunit] $near 0.3
-to_margin nunit $output_y
+link $near $output_y $nunit_y
+hwire metal3 $nunit_y [margin nunit] $near 0.3
+to_margin nunit $nunit_y
 foreach y [concat $rows $output_y] {
     up3 $far $y
 }
 set mirror_top [top dac_output]
-link $far {*}$rows $output_y $mirror_top
+link $far {*}$rows $vdd_y $output_y $mirror_top
 tie $far $mirror_top
-hwire metal3 $mirror_top [margin vdd] $far
-to_margin vdd $mirror_top
+hwire metal3 $vdd_y [margin vdd] $far
+to_margin vdd $vdd_y
 
 # Wire the copy
 set copy_pad [pad tail_copy s]
@@ -1061,8 +1137,7 @@ lappend track_x(nbias_low) [margin nbias]
 hwire metal3 $mirror_y(upper,vdd) [margin vdd] 0
 to_margin vdd $mirror_y(upper,vdd)
 link [expr {$axis - 2}] $pair_y(lower,diode) $track(diode_dac)
-lappend track_x(diode_dac) [expr {$axis - 2}] [margin diode]
-to_margin diode $track(diode_dac)
+lappend track_x(diode_dac) [expr {$axis - 2}]
 
 # Draw the start-up block left of the pair
 # Row A has its gate contacts on top and runs its strips down to bus 0. Rows B and C have them below and run their strips up to buses 2 and 3.
