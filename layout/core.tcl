@@ -697,7 +697,7 @@ proc oai21 {a b c y tag} {
 }
 
 # Set the DAC's margins
-set margin_x {vss -0.8 vdd -1.6 nbias -2.4 nunit -3.2 gh -4.0 n1 -4.8 pref -5.6 ncopy -6.4}
+set margin_x {vss -0.8 vdd -1.6 nunit -2.4 gh -3.2 pref -4.0 ncopy -4.8}
 proc margin {net} {
     global margin_x
     return [dict get $margin_x $net]
@@ -752,9 +752,8 @@ proc unit_row {k} {
     return [expr {$first_reference + $reference_stacks + ($k - 1) / 2}]
 }
 
-# Add the sign block's tracks under the buses
-set track(n1_dac) [expr {$track(active) - 0.8}]
-set track(gh_dac) [expr {$track(active) - 1.6}]
+# Add the sign block's track under the buses
+set track(gh_dac) [expr {$track(active) - 0.8}]
 
 # Draw the odd slices
 set slice_pitch [expr {6 * $logic_pitch + 1.2}]
@@ -1032,7 +1031,7 @@ foreach net {positive negative mode mode_b} {
     incr index
 }
 set block_lift [expr {$track(vss) + 1.0}]
-foreach {net target} {bit2 bit2 active active n1 n1_dac gh gh_dac diode diode_dac} {
+foreach {net target} {bit2 bit2 active active gh gh_dac diode diode_dac} {
     set lift_nets($net) $target
 }
 foreach name $decoder_names {
@@ -1052,10 +1051,15 @@ foreach net [array names local_x] {
     set xs $local_x($net)
     hwire metal3 $local($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
-foreach net {n1 gh} {
-    to_margin $net $track(${net}_dac)
-    lappend track_x(${net}_dac) [margin $net]
-}
+to_margin gh $track(gh_dac)
+lappend track_x(gh_dac) [margin gh]
+
+# Join n1 under the pair
+set n1_y 50.0
+lassign [dict get $logic sign attach n1] x y
+link $x $y $n1_y
+link [expr {$axis - 4}] $pair_y(lower,n1) $n1_y
+hwire metal3 $n1_y [expr {$axis - 4}] $x
 
 # Collect the trim pins
 foreach net {trim0 trim1 trim2 trim3 trim4 trim5 trim_mode} name {buffer0 buffer1 buffer2 buffer3 buffer4 buffer5 buffer6} {
@@ -1065,7 +1069,9 @@ foreach net {trim0 trim1 trim2 trim3 trim4 trim5 trim_mode} name {buffer0 buffer
 
 # Place the copy and mirror
 set mirror_height [expr {($dac_mirror_w + 0.64) * $dac_mirror_in + 1.02 + [height sky130_fd_pr__pfet_01v8 $dac_mirror_out_w]}]
-set stack_y [expr {min($deep_bottom - 1.5 - [height $nfet $copy_w], $low(active) - 1.5 - $mirror_height)}]
+# The deep tracks run over the copy's top, and the middle channel over the output's top, because neither carries metal3 there.
+set output_offset [expr {$mirror_height - [height sky130_fd_pr__pfet_01v8 $dac_mirror_out_w] / 2.0}]
+set stack_y [expr {min($lowest_line - 0.5 - [height $nfet $copy_w], $low(active) - 0.8 - $output_offset)}]
 set x [device tail_copy $nfet 0.0 $stack_y w $copy_w l $copy_l nf $copy_stack]
 set mirror_x [expr {$x + 1.2}]
 device dac_mirror sky130_fd_pr__pfet_01v8 $mirror_x $stack_y w $dac_mirror_w l $dac_mirror_l nf $dac_mirror_stack m $dac_mirror_in poverlap 1
@@ -1099,9 +1105,9 @@ foreach {name y} [list dac_mirror [expr {[bottom dac_mirror] + 0.51}] dac_output
 link $turn {*}$pref_points
 
 # Wire nunit and vdd
-# Both leave between the input rows, because the decoder row takes the height of the output row on the left.
-set nunit_y [expr {([lindex $rows 1] + [lindex $rows 2]) / 2.0}]
-set vdd_y [expr {([lindex $rows 0] + [lindex $rows 1]) / 2.0}]
+# Both leave low in the copy's band, because the decoder row and its channel lie over the copy's top.
+set vdd_y [expr {$stack_y + 6.83}]
+set nunit_y [expr {$stack_y + 10.83}]
 up3 $near $output_y
 link $near $output_y $nunit_y
 hwire metal3 $nunit_y [margin nunit] $near 0.3
@@ -1109,9 +1115,8 @@ to_margin nunit $nunit_y
 foreach y [concat $rows $output_y] {
     up3 $far $y
 }
-set mirror_top [top dac_output]
-link $far {*}$rows $vdd_y $output_y $mirror_top
-tie $far $mirror_top
+link $far $stack_y {*}$rows $vdd_y $output_y
+tie $far $stack_y
 hwire metal3 $vdd_y [margin vdd] $far
 to_margin vdd $vdd_y
 
@@ -1121,19 +1126,15 @@ rect metal1 [expr {[strip tail_copy 0] + 0.165}] [expr {$copy_pad - 0.115}] [exp
 up3 [expr {[strip tail_copy 0] + 1.0}] $copy_pad
 hwire metal3 $copy_pad [margin ncopy] [expr {[strip tail_copy 0] + 1.0}]
 to_margin ncopy $copy_pad
-set copy_vss [expr {[top tail_copy] - 2.0}]
+set copy_vss [expr {$stack_y + 8.83}]
 up3 [strip tail_copy $copy_stack] $copy_vss
 hwire metal3 $copy_vss [margin vss] [strip tail_copy $copy_stack]
 tie [left tail_copy] $copy_vss
 to_margin vss $copy_vss
 
 # Run stage nets out
-to_margin n1 $track(n1)
-lappend track_x(n1) [margin n1]
 to_margin vss $track(vss)
 lappend track_x(vss) [margin vss]
-to_margin nbias $track(nbias_low)
-lappend track_x(nbias_low) [margin nbias]
 hwire metal3 $mirror_y(upper,vdd) [margin vdd] 0
 to_margin vdd $mirror_y(upper,vdd)
 link [expr {$axis - 2}] $pair_y(lower,diode) $track(diode_dac)
