@@ -130,3 +130,12 @@ Production deck lost its search to a measure
 
 Faults checked alone repeat the whole specification
    ``signoff run signoff/buffer.toml --only faults`` first runs every row of the specification on a clean copy, on one core, to know what passes, which would take hours here. In a whole run the spec check's results serve, and the three faults took 453 s in CI. Check a new fault in a patched copy with ``signoff sim`` on its row, as was done for the Cc and half-step faults.
+
+Core area, attempt 1: decoder outputs lifted into the middle channel
+   The drawn core was 57158 um2 (217.7 by 262.6 um) against the goal of 40000 um2, and the DAC took 186 um of its height. The decoder row sent its 14 outputs down into its own channel and back up the right edge into the middle channel, so its channel held 26 tracks. Each output now rises from its gate straight into the middle channel, crossing it in metal2, which the even slices' metal4 drops leave free. The decoder channel keeps only its own 12 nets. The margin columns moved to a pitch of 0.8 um, and the copy and mirror 1.8 um to the left, inside the first-stage mirror's width. The core came to 53986 um2 (214.1 by 252.2 um), with DRC and LVS clean.
+
+Core area, attempt 2: decoder row beside the mirror
+   The DAC mirror and its output row (36 um high, 123 um wide) sat under the decoder and its channel, beside a copy only 21.6 um high. The decoder row now holds the buffers of trim[4:3] and trim[1:0] and the ten row and column gates, 80 um wide, and lies over the copy, while the mirror rises beside it towards the middle channel. The buffers of trim[2], trim[5] and trim_mode and the sign gate form a block right of the first-stage tail, over the lower channel, which it reaches in metal2 (bit2, active, diode and a new gh track). The mirror's nunit and vdd lines leave between its input rows, because the decoder takes the height of the output row on the left. The core came to 49521 um2 (213.3 by 232.2 um), with DRC and LVS clean.
+
+Core area, attempt 3: copy and mirror under the channels (kept)
+   The copy's and the mirror's lines to the margin columns left near their tops, so the channels above had to clear them. They now leave in the lower half of the copy, and the mirror's vdd tie sits on its lower ring, so the decoder channel runs over the copy's top and the middle channel over the output's top ring. The sign gate's n1 joins the first stage's n1 link under the pair in metal3, which removed a lower-channel track and the n1 margin column, and the nbias margin column, which held only the end of its track, went too. The core came to 47837 um2 (211.7 by 226.0 um), with DRC and LVS clean and the planted Cc fault still failing LVS. Magic's extraction (``signoff extract signoff/core.toml core``) gave 157 fF of wiring on n1 against 206 fF before attempt 1, and 269 fF on the diode node against 338 fF. The goal stays out of reach with the stages' band as drawn, as the pending list states.

@@ -251,3 +251,48 @@ CPU time
 The DAC has 926 devices, and the buffer's netlist 976 in place of 160. Every closed-loop operating point needs gmin stepping, as it did before, and now takes about 2.6 s, so a run of trim_dac takes near 170 s and the 31 runs at tt took 54 minutes of wall time with two cores. A run of trim_rounding at tt took 53 s.
 
 One run of trim_offset at tt without mismatch (``signoff sim signoff/buffer.toml trim_offset --corner tt --samples 0 -j 1``) took 33 s and gave an offset of 0.10 mV after trim, from 0.63 mV before, with code -2. The 150 runs of the row offset_trimmed (five corners, 30 samples) would then take near 83 CPU-minutes, about 41 minutes with two cores and 10 minutes on eight. The follower and step benches at tt (``signoff sim signoff/buffer.toml follower step --corner tt --samples 0 -j 2``) took 613 s of wall time together, and met their rows (follower error 0.67 mV, settling 1.10 us rising and 0.99 us falling). The full offset_trimmed run, the trim_search bench and the other rows' benches were not run with this DAC, so their times are not measured yet.
+
+Layout
+------
+
+The DAC is drawn by ``layout/core.tcl`` under the stages of the core. The odd slices lie under the lower channel, followed by the unit array, the even slices and the middle channel. Each of the 14 decoded lines runs in both channels, which are joined at the right end of the slice rows. Under the middle channel the decoder row lies over the tail copy on the left, and the PMOS mirror with its output row stands beside it on the right. The buffers of trim[2], trim[5] and trim_mode form a small block with the sign gate right of the first-stage tail, over the lower channel. To check the drawn core alone, run
+
+.. code-block:: sh
+
+   make layout
+   signoff run signoff/core.toml --only drc,lvs,goals
+
+The core is 211.7 um wide and 226.0 um high, 47837 um² against the goal of 40000 um². The unit array (204 um) and the first-stage mirror (206.3 um) set the width, and the margin columns add 5 um. The height is taken as follows, where the least height is that of the same parts stacked in the same order with no space between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Drawn (um)
+     - Least (um)
+   * - Stages, above the lower channel
+     - 77.7
+     - 77.7
+   * - Lower channel, 18 tracks
+     - 14.1
+     - 14.1
+   * - Odd slices with their gate lines
+     - 15.0
+     - 12.9
+   * - Unit array
+     - 57.7
+     - 57.7
+   * - Even slices with their gate lines
+     - 15.1
+     - 12.9
+   * - Middle channel, 14 tracks
+     - 10.9
+     - 10.9
+   * - Mirror and output row, copy and decoder beside them
+     - 35.5
+     - 35.5
+   * - Core
+     - 226.0
+     - 221.7
+
+At 211.7 um of width the goal allows 189 um of height. The floor of this floorplan is therefore about 46900 um², and the drawn core lies 2% above it. The devices with their guard rings take 25608 um², of which 19750 um² are in the DAC and 5858 um² in the stages and Cc. The gate lines of the 31 slices and the decoder and the two bus channels bring the DAC to about 28200 um² with no space between its parts. The goal can only be reached if the stages' band and the DAC's stacking give up about 33 um of height together, for example if the DAC mirror and the copy moved into the stages' band, which has no free area of that size.

@@ -764,6 +764,7 @@ for {set k 1} {$k < $units} {incr k 2} {
     set x [expr {$x + $slice_pitch}]
 }
 rails 8.0 $x $upper_nmos
+set odd_right $x
 
 # Draw the unit array
 # Two blocks keep every row within 15 um of a tap (LU.2). Each block's rows share their poly.
@@ -895,6 +896,7 @@ foreach net $buses {
     lappend low_x($net) [bus_x $net]
     link [bus_x $net] $track($net) $low($net)
 }
+
 # Draw the decoder row over the copy
 set decoder_nmos [expr {$low(active) - 0.8 - 2.4 - 2.15 - 1.68 - $logic_gap - 1.8}]
 set decoder {
@@ -914,7 +916,7 @@ set decoder {
     over6 {nand {bit2 bit1 bit0} over6_b c6} {inverter over6_b over6}
 }
 proc gate_row {list x nmos_y} {
-    global decoder_names
+    global row_names
     foreach line [split [string trim $list] \n] {
         set name [lindex $line 0]
         set columns {}
@@ -922,13 +924,14 @@ proc gate_row {list x nmos_y} {
             set columns [concat $columns [{*}$part]]
         }
         set x [logic_gate $name $x $nmos_y $columns]
-        lappend decoder_names $name
+        lappend row_names $name
     }
     return $x
 }
+set row_names {}
 set x [gate_row $decoder 1.0 $decoder_nmos]
 rails 1.0 $x $decoder_nmos
-set decoder_right $x
+set decoder_names $row_names
 
 # Wire the decoder channel
 set lowest_line $decoder_nmos
@@ -1003,14 +1006,14 @@ set sign_columns {
 }
 set block_x 134.0
 set block_nmos 38.0
-set decoder_names {}
+set row_names {}
 set x [gate_row $sign_block $block_x $block_nmos]
 set x [logic_gate sign $x $block_nmos $sign_columns]
-lappend decoder_names sign
+set block_names [concat $row_names sign]
 set block_pmos [expr {$block_nmos + 1.68 + $logic_gap}]
 set block_vdd [expr {$block_pmos + 2.15}]
 set odd_vdd [expr {$upper_nmos + 1.68 + $logic_gap + 2.15}]
-set vdd_x [expr {8.0 + 15 * $slice_pitch - 0.2}]
+set vdd_x [expr {$odd_right - 0.2}]
 hwire metal3 $block_nmos $block_x $x
 hwire metal3 $block_vdd $block_x $vdd_x
 rect nwell [expr {$block_x - 0.265}] [expr {$block_pmos - 0.265}] [expr {$x + 0.265}] [expr {$block_vdd + 0.265}]
@@ -1020,7 +1023,7 @@ link $vdd_x $odd_vdd $block_vdd
 
 # Wire the sign block
 set top_line $block_vdd
-foreach name $decoder_names {
+foreach name $block_names {
     foreach line [dict values [dict get $logic $name line p]] {
         set top_line [expr {max($top_line, $line)}]
     }
@@ -1034,7 +1037,7 @@ set block_lift [expr {$track(vss) + 1.0}]
 foreach {net target} {bit2 bit2 active active gh gh_dac diode diode_dac} {
     set lift_nets($net) $target
 }
-foreach name $decoder_names {
+foreach name $block_names {
     dict for {net point} [dict get $logic $name attach] {
         if {[info exists local($net)]} {
             lappend local_x($net) {*}[reach $name $net $local($net)]
@@ -1106,8 +1109,8 @@ link $turn {*}$pref_points
 
 # Wire nunit and vdd
 # Both leave low in the copy's band, because the decoder row and its channel lie over the copy's top.
-set vdd_y [expr {$stack_y + 6.83}]
-set nunit_y [expr {$stack_y + 10.83}]
+set vdd_y [expr {$pref_y + 2.0}]
+set nunit_y [expr {$pref_y + 6.0}]
 up3 $near $output_y
 link $near $output_y $nunit_y
 hwire metal3 $nunit_y [margin nunit] $near 0.3
@@ -1126,7 +1129,7 @@ rect metal1 [expr {[strip tail_copy 0] + 0.165}] [expr {$copy_pad - 0.115}] [exp
 up3 [expr {[strip tail_copy 0] + 1.0}] $copy_pad
 hwire metal3 $copy_pad [margin ncopy] [expr {[strip tail_copy 0] + 1.0}]
 to_margin ncopy $copy_pad
-set copy_vss [expr {$stack_y + 8.83}]
+set copy_vss [expr {$pref_y + 4.0}]
 up3 [strip tail_copy $copy_stack] $copy_vss
 hwire metal3 $copy_vss [margin vss] [strip tail_copy $copy_stack]
 tie [left tail_copy] $copy_vss
