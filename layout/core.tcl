@@ -697,7 +697,7 @@ proc oai21 {a b c y tag} {
 }
 
 # Set the DAC's margins
-set margin_x {vss -1.0 vdd -2.0 nbias -3.0 nunit -4.0 gh -5.0 n1 -6.0 diode -7.0 pref -8.0 ncopy -9.0}
+set margin_x {vss -0.8 vdd -1.6 nunit -2.4 gh -3.2 pref -4.0 ncopy -4.8}
 proc margin {net} {
     global margin_x
     return [dict get $margin_x $net]
@@ -752,15 +752,19 @@ proc unit_row {k} {
     return [expr {$first_reference + $reference_stacks + ($k - 1) / 2}]
 }
 
+# Add the sign block's track under the buses
+set track(gh_dac) [expr {$track(active) - 0.8}]
+
 # Draw the odd slices
 set slice_pitch [expr {6 * $logic_pitch + 1.2}]
-set upper_nmos [expr {$track(active) - 1.0 - 7.9}]
+set upper_nmos [expr {$track(gh_dac) - 1.0 - 7.9}]
 set x 8.0
 for {set k 1} {$k < $units} {incr k 2} {
     slice $k $x $upper_nmos
     set x [expr {$x + $slice_pitch}]
 }
 rails 8.0 $x $upper_nmos
+set odd_right $x
 
 # Draw the unit array
 # Two blocks keep every row within 15 um of a tap (LU.2). Each block's rows share their poly.
@@ -892,21 +896,14 @@ foreach net $buses {
     lappend low_x($net) [bus_x $net]
     link [bus_x $net] $track($net) $low($net)
 }
-foreach net [array names low_x] {
-    set xs $low_x($net)
-    hwire metal3 $low($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-}
 
-# Draw the decoder row
-set decoder_nmos [expr {$low(active) - 0.8 - 2.4 - 2.15 - 1.68 - $logic_gap - 1.0}]
+# Draw the decoder row over the copy
+set decoder_nmos [expr {$low(active) - 0.8 - 2.4 - 2.15 - 1.68 - $logic_gap - 1.8}]
 set decoder {
     buffer0 {inverter trim0 bit0_b} {inverter bit0_b bit0}
     buffer1 {inverter trim1 bit1_b} {inverter bit1_b bit1}
-    buffer2 {inverter trim2 bit2_b} {inverter bit2_b bit2}
     buffer3 {inverter trim3 bit3_b} {inverter bit3_b bit3}
     buffer4 {inverter trim4 bit4_b} {inverter bit4_b bit4}
-    buffer5 {inverter trim5 positive} {inverter positive negative}
-    buffer6 {inverter trim_mode mode_b} {inverter mode_b mode}
     equal0 {nor {bit4 bit3} equal0 e0} {inverter equal0 above0}
     equal1 {nor {bit4 bit3_b} equal1 e1}
     equal2 {nor {bit4_b bit3} equal2 e2}
@@ -918,29 +915,36 @@ set decoder {
     over5 {nand {bit2 bit1} over5_b c5} {inverter over5_b over5}
     over6 {nand {bit2 bit1 bit0} over6_b c6} {inverter over6_b over6}
 }
-set x 8.0
-foreach line [split [string trim $decoder] \n] {
-    set name [lindex $line 0]
-    set columns {}
-    foreach part [lrange $line 1 end] {
-        set columns [concat $columns [{*}$part]]
+proc gate_row {list x nmos_y} {
+    global row_names
+    foreach line [split [string trim $list] \n] {
+        set name [lindex $line 0]
+        set columns {}
+        foreach part [lrange $line 1 end] {
+            set columns [concat $columns [{*}$part]]
+        }
+        set x [logic_gate $name $x $nmos_y $columns]
+        lappend row_names $name
     }
-    set x [logic_gate $name $x $decoder_nmos $columns]
-    lappend decoder_names $name
+    return $x
 }
-set sign_columns {
-    {- - n1 active positive} {- - diode active negative} {- - half gh mode}
-    {- - vdd gh mode_b} {- - diode half positive} {- - n1 half negative}
-}
-set x [logic_gate sign $x $decoder_nmos $sign_columns]
-lappend decoder_names sign
-rails 8.0 $x $decoder_nmos
+set row_names {}
+set x [gate_row $decoder 1.0 $decoder_nmos]
+rails 1.0 $x $decoder_nmos
+set decoder_names $row_names
 
 # Wire the decoder channel
-set decoder_channel [expr {$decoder_nmos - 4.8 - 1.2}]
+set lowest_line $decoder_nmos
+foreach name $decoder_names {
+    foreach line [dict values [dict get $logic $name line n]] {
+        set lowest_line [expr {min($lowest_line, $line)}]
+    }
+}
+set decoder_channel [expr {$lowest_line - 1.2}]
 set index 0
-foreach net [concat $buses {bit0 bit1 bit3 bit3_b bit4_b positive negative mode mode_b n1 diode gh}] {
+foreach net {bit0 bit1 bit3 bit3_b bit4_b} {
     set deep($net) [expr {$decoder_channel - 0.8 * $index}]
+    set deep_bottom $deep($net)
     incr index
 }
 foreach name $decoder_names {
@@ -952,18 +956,113 @@ foreach name $decoder_names {
         }
     }
 }
-foreach net {n1 diode gh} {
-    lappend deep_x($net) [margin $net]
-    to_margin $net $deep($net)
-}
-foreach net $buses {
-    lappend deep_x($net) [bus_x $net]
-    link [bus_x $net] $low($net) $deep($net)
-}
 foreach net [array names deep_x] {
     set xs $deep_x($net)
     hwire metal3 $deep($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
+
+# Lift decoder outputs to the middle channel
+# A lift crosses its channel in metal2, because the slices' metal4 drops share its columns there.
+# Its metal3 pad is narrow and tall, because lifts can stand 0.79 um apart.
+proc lift {x y} {
+    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.3}] [expr {$x + 0.22}] [expr {$y + 0.3}]
+    square metal2 $x $y 0.19
+    square via2 $x $y 0.14
+    square metal4 $x $y 0.17
+    square via3 $x $y 0.16
+}
+proc lift_to {x from lift_y to} {
+    via3 $x $from
+    lift $x $lift_y
+    vwire metal4 $x $from $lift_y 0.3
+    vwire metal2 $x $lift_y $to 0.3
+    via2 $x $to
+}
+set lift_y [expr {$low(active) - 0.9}]
+foreach name $decoder_names {
+    dict for {net point} [dict get $logic $name attach] {
+        if {[lsearch -exact $buses $net] < 0} continue
+        foreach {x from} $point {
+            lift_to $x $from $lift_y $low($net)
+            lappend low_x($net) $x
+        }
+    }
+}
+foreach net [array names low_x] {
+    set xs $low_x($net)
+    hwire metal3 $low($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# Draw the sign block right of the tail, over the lower channel
+# Its rails tie to the vss track below and to the odd slices' vdd rail at the row's end.
+set sign_block {
+    buffer2 {inverter trim2 bit2_b} {inverter bit2_b bit2}
+    buffer5 {inverter trim5 positive} {inverter positive negative}
+    buffer6 {inverter trim_mode mode_b} {inverter mode_b mode}
+}
+set sign_columns {
+    {- - n1 active positive} {- - diode active negative} {- - half gh mode}
+    {- - vdd gh mode_b} {- - diode half positive} {- - n1 half negative}
+}
+set block_x 134.0
+set block_nmos 38.0
+set row_names {}
+set x [gate_row $sign_block $block_x $block_nmos]
+set x [logic_gate sign $x $block_nmos $sign_columns]
+set block_names [concat $row_names sign]
+set block_pmos [expr {$block_nmos + 1.68 + $logic_gap}]
+set block_vdd [expr {$block_pmos + 2.15}]
+set odd_vdd [expr {$upper_nmos + 1.68 + $logic_gap + 2.15}]
+set vdd_x [expr {$odd_right - 0.2}]
+hwire metal3 $block_nmos $block_x $x
+hwire metal3 $block_vdd $block_x $vdd_x
+rect nwell [expr {$block_x - 0.265}] [expr {$block_pmos - 0.265}] [expr {$x + 0.265}] [expr {$block_vdd + 0.265}]
+link $block_x $block_nmos $track(vss)
+lappend track_x(vss) $block_x
+link $vdd_x $odd_vdd $block_vdd
+
+# Wire the sign block
+set top_line $block_vdd
+foreach name $block_names {
+    foreach line [dict values [dict get $logic $name line p]] {
+        set top_line [expr {max($top_line, $line)}]
+    }
+}
+set index 0
+foreach net {positive negative mode mode_b} {
+    set local($net) [expr {$top_line + 1.2 + 0.8 * $index}]
+    incr index
+}
+set block_lift [expr {$track(vss) + 1.0}]
+foreach {net target} {bit2 bit2 active active gh gh_dac diode diode_dac} {
+    set lift_nets($net) $target
+}
+foreach name $block_names {
+    dict for {net point} [dict get $logic $name attach] {
+        if {[info exists local($net)]} {
+            lappend local_x($net) {*}[reach $name $net $local($net)]
+        } elseif {[info exists lift_nets($net)]} {
+            set target $lift_nets($net)
+            foreach {x from} $point {
+                lift_to $x $from $block_lift $track($target)
+                lappend track_x($target) $x
+            }
+        }
+    }
+}
+foreach net [array names local_x] {
+    set xs $local_x($net)
+    hwire metal3 $local($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+to_margin gh $track(gh_dac)
+lappend track_x(gh_dac) [margin gh]
+
+# Join n1 under the pair
+set n1_y 50.0
+lassign [dict get $logic sign attach n1] x y
+link $x $y $n1_y
+link [expr {$axis - 4}] $pair_y(lower,n1) $n1_y
+hwire metal3 $n1_y [expr {$axis - 4}] $x
 
 # Collect the trim pins
 foreach net {trim0 trim1 trim2 trim3 trim4 trim5 trim_mode} name {buffer0 buffer1 buffer2 buffer3 buffer4 buffer5 buffer6} {
@@ -973,9 +1072,11 @@ foreach net {trim0 trim1 trim2 trim3 trim4 trim5 trim_mode} name {buffer0 buffer
 
 # Place the copy and mirror
 set mirror_height [expr {($dac_mirror_w + 0.64) * $dac_mirror_in + 1.02 + [height sky130_fd_pr__pfet_01v8 $dac_mirror_out_w]}]
-set stack_y [expr {$deep(gh) - 1.5 - max([height $nfet $copy_w], $mirror_height)}]
-set x [device tail_copy $nfet 1.0 $stack_y w $copy_w l $copy_l nf $copy_stack]
-set mirror_x [expr {$x + 2.0}]
+# The deep tracks run over the copy's top, and the middle channel over the output's top, because neither carries metal3 there.
+set output_offset [expr {$mirror_height - [height sky130_fd_pr__pfet_01v8 $dac_mirror_out_w] / 2.0}]
+set stack_y [expr {min($lowest_line - 0.5 - [height $nfet $copy_w], $low(active) - 0.8 - $output_offset)}]
+set x [device tail_copy $nfet 0.0 $stack_y w $copy_w l $copy_l nf $copy_stack]
+set mirror_x [expr {$x + 1.2}]
 device dac_mirror sky130_fd_pr__pfet_01v8 $mirror_x $stack_y w $dac_mirror_w l $dac_mirror_l nf $dac_mirror_stack m $dac_mirror_in poverlap 1
 device dac_output sky130_fd_pr__pfet_01v8 $mirror_x [top dac_mirror] w $dac_mirror_out_w l $dac_mirror_l nf $dac_mirror_stack
 set near [strip dac_mirror 0]
@@ -1007,17 +1108,20 @@ foreach {name y} [list dac_mirror [expr {[bottom dac_mirror] + 0.51}] dac_output
 link $turn {*}$pref_points
 
 # Wire nunit and vdd
+# Both leave low in the copy's band, because the decoder row and its channel lie over the copy's top.
+set vdd_y [expr {$pref_y + 2.0}]
+set nunit_y [expr {$pref_y + 6.0}]
 up3 $near $output_y
-hwire metal3 $output_y [margin nunit] $near 0.3
-to_margin nunit $output_y
+link $near $output_y $nunit_y
+hwire metal3 $nunit_y [margin nunit] $near 0.3
+to_margin nunit $nunit_y
 foreach y [concat $rows $output_y] {
     up3 $far $y
 }
-set mirror_top [top dac_output]
-link $far {*}$rows $output_y $mirror_top
-tie $far $mirror_top
-hwire metal3 $mirror_top [margin vdd] $far
-to_margin vdd $mirror_top
+link $far $stack_y {*}$rows $vdd_y $output_y
+tie $far $stack_y
+hwire metal3 $vdd_y [margin vdd] $far
+to_margin vdd $vdd_y
 
 # Wire the copy
 set copy_pad [pad tail_copy s]
@@ -1025,24 +1129,19 @@ rect metal1 [expr {[strip tail_copy 0] + 0.165}] [expr {$copy_pad - 0.115}] [exp
 up3 [expr {[strip tail_copy 0] + 1.0}] $copy_pad
 hwire metal3 $copy_pad [margin ncopy] [expr {[strip tail_copy 0] + 1.0}]
 to_margin ncopy $copy_pad
-set copy_vss [expr {[top tail_copy] - 2.0}]
+set copy_vss [expr {$pref_y + 4.0}]
 up3 [strip tail_copy $copy_stack] $copy_vss
 hwire metal3 $copy_vss [margin vss] [strip tail_copy $copy_stack]
 tie [left tail_copy] $copy_vss
 to_margin vss $copy_vss
 
 # Run stage nets out
-to_margin n1 $track(n1)
-lappend track_x(n1) [margin n1]
 to_margin vss $track(vss)
 lappend track_x(vss) [margin vss]
-to_margin nbias $track(nbias_low)
-lappend track_x(nbias_low) [margin nbias]
 hwire metal3 $mirror_y(upper,vdd) [margin vdd] 0
 to_margin vdd $mirror_y(upper,vdd)
 link [expr {$axis - 2}] $pair_y(lower,diode) $track(diode_dac)
-lappend track_x(diode_dac) [expr {$axis - 2}] [margin diode]
-to_margin diode $track(diode_dac)
+lappend track_x(diode_dac) [expr {$axis - 2}]
 
 # Draw the start-up block left of the pair
 # Row A has its gate contacts on top and runs its strips down to bus 0. Rows B and C have them below and run their strips up to buses 2 and 3.
