@@ -532,3 +532,9 @@ on 25 December 2026. The other benches were not run again at the crossings, beca
      - 49.5
 
 Three cases miss on the extraction: the unity-gain frequency at ff_rc_high_hot (1.87 MHz) and at sf_rc_high_hot (1.93 MHz), and the phase margin at sf_rc_low_cold (49.5 degrees). The stretch gain at fs_rc_high_hot is 99.3 dB. These three corners are held in ``signoff/buffer_rc.toml``, which CI runs, and the misses stand in ``signoff/pending``.
+
+After the second attempt in the design notes (Cc of 21 x 21 um, 32 copies in the third stage and a fourth-stage pair of L=0.26), the loop bench on the extracted core gave 2.03 MHz at ff_rc_high_hot, 2.09 MHz at sf_rc_high_hot and 50.4 degrees at sf_rc_low_cold::
+
+   signoff sim signoff/buffer_rc.toml loop --corner ff_rc_high_hot,sf_rc_high_hot,sf_rc_low_cold --samples 0 -j 2
+
+The other 21 crossings were not run again after that change.

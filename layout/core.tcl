@@ -13,7 +13,7 @@ set second_load_l 4
 set second_load_w 0.42
 set n2_cap_l 10
 set n2_cap_w 10
-set fourth_l 0.5
+set fourth_l 0.26
 set fourth_finger 10
 set fourth_nf 4
 set fourth_tail_l 4
@@ -23,11 +23,11 @@ set load_l 0.5
 set load_w 7
 set source_l 0.5
 set source_finger 7
-set source_nf 30
+set source_nf 32
 set sink_l 0.5
 set sink_finger 1
-set sink_nf 30
-set cc_size 22
+set sink_nf 32
+set cc_size 21
 set unit_w 0.5
 set unit_l 20
 set unit_stack 10
@@ -189,6 +189,25 @@ proc strips {name list y} {
 proc gates {name list side} {
     set y [pad $name $side]
     join3 [lmap k $list {finger $name $k}] $y
+    return $y
+}
+
+# Join short gates along their contact row
+# Under L=0.3 a square via1 pad ends 0.12 um from the strips' metal1 (met1.2), so its metal1 is cut to the via's height.
+# The unused row's contact pads are joined in metal1, because a pad alone is under the minimum area (met1.6).
+proc short_gates {name list side} {
+    set other [dict get {n s s n} $side]
+    set y [pad $name $other]
+    rect metal1 [expr {[finger $name [lindex $list 0]] - 0.145}] [expr {$y - 0.115}] [expr {[finger $name [lindex $list end]] + 0.145}] [expr {$y + 0.115}]
+    set y [pad $name $side]
+    set xs [lmap k $list {finger $name $k}]
+    foreach x $xs {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        square metal2 $x $y 0.19
+        square via1 $x $y 0.13
+        via2 $x $y
+    }
+    hwire metal3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     return $y
 }
 
@@ -378,8 +397,9 @@ proc strap {x y1 y2} {
 }
 
 # Draw the sink, its diode amid it
+# The row starts 0.42 um from the margin, so that the second-stage load and the nbias link beyond its right end keep their places.
 set row_y [expr {$nmos_top - [height $nfet $sink_finger]}]
-set x [device sink_left $nfet 2 $row_y w $sink_finger l $sink_l nf [expr {$sink_nf / 2}]]
+set x [device sink_left $nfet 0.42 $row_y w $sink_finger l $sink_l nf [expr {$sink_nf / 2}]]
 set x [device sink_diode $nfet $x $row_y w $sink_finger l $sink_l nf 1]
 device sink_right $nfet $x $row_y w $sink_finger l $sink_l nf [expr {$sink_nf - $sink_nf / 2}]
 set sink_vss [bottom sink_left]
@@ -395,12 +415,12 @@ foreach {name count} [list sink_left [expr {$sink_nf / 2}] sink_right [expr {$si
 strap [strip sink_diode 0] $cy $sink_vss
 diode sink_diode
 hwire metal3 $cy [strip sink_left 1] [strip sink_right [expr {$sink_nf - $sink_nf / 2}]]
-to_track out [strip sink_left 5] $cy
+to_track out [strip sink_left 7] $cy
 set y [gates sink_left [range [expr {$sink_nf / 2}]] n]
 gates sink_diode 0 n
 gates sink_right [range [expr {$sink_nf - $sink_nf / 2}]] n
 hwire metal3 $y [finger sink_left 0] [finger sink_right 0]
-to_track sink_gate [finger sink_left 0] $y
+to_track sink_gate [finger sink_left 2] $y
 
 # Draw the second-stage load
 set x [expr {[right sink_right] + 1.5}]
@@ -497,10 +517,10 @@ strips fourth_tail [evens [expr {$fourth_tail_nf + 1}]] $fourth_vss
 strips n2_cap {0 1} $fourth_vss
 hwire metal3 $fourth_vss [left fourth_a] [strip n2_cap 1]
 tie [left fourth_a] $fourth_vss
-set y [gates fourth_a [range $fourth_nf] n]
+set y [short_gates fourth_a [range $fourth_nf] n]
 to_track n1 [finger fourth_a 0] $y
 to_track drive_b [strip fourth_a [expr {$fourth_nf - 1}]] $fourth_drain
-set y [gates fourth_b [range $fourth_nf] s]
+set y [short_gates fourth_b [range $fourth_nf] s]
 to_track n2 [finger fourth_b [expr {$fourth_nf - 1}]] $y
 to_track drive [strip fourth_b 1] $fourth_drain
 set y [gates fourth_tail [range $fourth_tail_nf] s]

@@ -8,8 +8,8 @@ xfourth vdd vss n1 n2 drive drive_b nbias fourth_stage
 xthird vdd vss drive drive_b out third_stage
 xdac vdd vss trim5 trim4 trim3 trim2 trim1 trim0 trim_mode n1 diode nbias trim_dac
 
-* Cc, 22 x 22 um, about 1.0 pF, with its top plate on n1
-xcc cc_plate out sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+* Cc, 21 x 21 um, about 0.9 pF, with its top plate on n1
+xcc cc_plate out sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1
 
 * Wire loads, estimated
 * Floorplan of about 190 x 190 um: the DAC's unit array (40 stacks of ten W=0.5 L=20 devices,

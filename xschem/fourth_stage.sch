@@ -14,7 +14,7 @@ C {opin.sym} -160 40 0 0 {name=p6 lab=drive_b}
 C {ipin.sym} -160 80 0 0 {name=p7 lab=nbias}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -160 0 0 {name=M4a
 W=40
-L=0.5
+L=0.26
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,12 +30,12 @@ C {lab_pin.sym} 180 -160 0 0 {name=l8 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 220 -190 0 1 {name=l9 sig_type=std_logic lab=drive_b}
 C {lab_pin.sym} 220 -130 0 1 {name=l10 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 220 -160 0 1 {name=l11 sig_type=std_logic lab=vss}
-T {W/L 80 keeps 14 uA in weak inversion with a small gate on n1,
+T {W/L 154 keeps 14 uA in weak inversion with a small gate on n1,
 which sets the inner loop's crossover.
 lvt for headroom at 1.62 V.} 330 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -160 0 0 {name=M4b
 W=40
-L=0.5
+L=0.26
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,7 +51,7 @@ C {lab_pin.sym} 1080 -160 0 0 {name=l12 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1120 -190 0 1 {name=l13 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 1120 -130 0 1 {name=l14 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 1120 -160 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {W/L 80 keeps 14 uA in weak inversion with a small gate on n1,
+T {W/L 154 keeps 14 uA in weak inversion with a small gate on n1,
 which sets the inner loop's crossover.
 lvt for headroom at 1.62 V.} 1230 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 40 0 0 {name=M5a
