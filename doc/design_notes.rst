@@ -111,10 +111,10 @@ Operating points of the larger DAC
    The trim_dac bench now walks the codes in one DC sweep of a code level, which B-sources decode into the six trim inputs. Each point still falls back to gmin stepping, but from the previous code's solution, and a run at tt on the extraction took 6.3 minutes against about 8.5, with the same 63 offsets to the printed digit.
 
 Crossings of the passives missed on the extraction
-   The sizes chosen for margin met every row at ff_rc_high_hot and sf_rc_low_cold on the schematic with the estimated wire loads (2.09 MHz and 51.3 degrees). On the extracted core the loop bench gave 1.87 MHz and 49.5 degrees there, while every locked corner kept at least 2.35 MHz and 56.3 degrees. The two corners were moved from ``signoff/buffer.toml`` into ``signoff/buffer_rc.toml``, so that their misses can be listed without hiding the locked rows, and both stand in ``signoff/pending``. Not fixed.
+   The sizes chosen for margin met every row at ff_rc_high_hot and sf_rc_low_cold on the schematic with the estimated wire loads (2.09 MHz and 51.3 degrees). On the extracted core the loop bench gave 1.87 MHz and 49.5 degrees there, while every locked corner kept at least 2.35 MHz and 56.3 degrees. The two corners were moved from ``signoff/buffer.toml`` into ``signoff/buffer_rc.toml``, so that their misses can be listed without hiding the locked rows, and both stood in ``signoff/pending``. Attempt 2 below mends them.
 
 Crossings, attempt 2: smaller Cc, 32 copies and a shorter fourth-stage pair
-   The unity-gain frequency at high R and C asks for a smaller Cc, and the margin at sf with low R and C then asks for a faster inner loop. Each change was first run with the loop bench on the schematic with the estimated wire loads, which now gives 1.97 MHz at ff_rc_high_hot and 50.95 degrees at sf_rc_low_cold with the thermometer DAC. Cc of 21 x 21 um alone gave 2.14 MHz there and 48.90 degrees. The third stage now carries 32 copies of the side currents in place of 30, which gave 1.2 degrees at sf_rc_low_cold, and the fourth-stage pair is L=0.26 in place of 0.5, which gave 1.7 degrees at L=0.25 and no change in frequency. A fourth-stage tail of W=44 gave 1.5 degrees but would have taken the supply power over its limit, and a pair of W=20 or W=60 changed nothing. L=0.26 is the shortest gate that the kit's generator still contacts on every finger. Below it the contacts alternate between the rows.
+   The unity-gain frequency at high R and C asks for a smaller Cc, and the margin at sf with low R and C then asks for a faster inner loop. Each change was first run on the schematic with the estimated wire loads, in a copy of the loop bench that instantiates core_estimated, which now gives 1.97 MHz at ff_rc_high_hot and 50.95 degrees at sf_rc_low_cold with the thermometer DAC. Cc of 21 x 21 um alone gave 2.14 MHz there and 48.90 degrees. The third stage now carries 32 copies of the side currents in place of 30, which gave 1.2 degrees at sf_rc_low_cold, and the fourth-stage pair is L=0.26 in place of 0.5, which gave 1.7 degrees at L=0.25 and no change in frequency. A fourth-stage tail of W=44 gave 1.5 degrees but would have taken the supply power over its limit, and a pair of W=20 or W=60 changed nothing. L=0.26 is the shortest gate that the kit's generator still contacts on every finger. Below it the contacts alternate between the rows.
 
    The sink row grew by two fingers. At first the nbias link beyond its right end came within 0.3 um of another metal4 line and the second-stage load's gate lost nbias, so the row now starts 0.42 um from the margin in place of 2 um and its out and sink_gate links moved by two strips. The square via pads on the short gates ended 0.12 um from the strips' metal1 (met1.2), and the generator's pads on the unused gate row were under the minimum area (met1.6), so those gates take pads cut to the via's height and a metal1 bar joins the unused row. The core's DRC and LVS are clean.
 
@@ -166,7 +166,12 @@ Crossings, attempt 2: smaller Cc, 32 copies and a shorter fourth-stage pair
         - 37 nV/rtHz
         - 37.0 nV/rtHz
 
-   The inner loop kept at least 10.3 MHz and 65.4 degrees over the locked corners and the three crossings, and the steps at the locked corners took at most 1.12 us. Both rows are met, with 0.03 MHz and 0.4 degrees to spare on the extraction.
+   The inner loop kept at least 10.3 MHz and 65.4 degrees over the locked corners and the three crossings, and the steps at the locked corners took at most 1.12 us. Both rows are met, with 0.03 MHz and 0.4 degrees to spare on the extraction, and ``signoff run signoff/buffer_rc.toml`` passes, so they are off the pending list. The start-up row gave 9.20 us at ss and 7.65 us at fs on the extraction (9.23 and 7.69 us before).
+
+Crossings, attempt 3: capacitor on the mirror's diode node (not adopted)
+   The first-stage mirror's pole lies below the unity-gain frequency, and its doublet costs phase (note "Unity-gain frequency half of gm1/Cc"). The pole follows R but not C, while the unity-gain frequency follows both, so the doublet costs most with low C. An NMOS capacitor from the diode node to vss lowers the pole. On the schematic with the estimated wire loads and the sizes of attempt 2, a device of W=20 L=20 (about 3.4 pF) gave 2.21 MHz at ff_rc_high_hot, 2.31 MHz at sf_rc_high_hot and 54.4 degrees at sf_rc_low_cold, against 2.14 MHz, 2.24 MHz and 51.9 degrees without it. The doublet then settles slowly, and the rising step at ff_rc_high_hot took 1.85 us against the 1.5 us limit (1.38 us without it). W=10 L=10 still took 1.503 us, with 52.8 degrees. The capacitor was not drawn.
+
+   A third stage and fourth-stage loads of L=0.35 in place of 0.5 were also run on the schematic. They gave 1.2 degrees more at sf_rc_low_cold and 3% less unity-gain frequency, but the output devices' shorter channels raised the supply power at tt to 1.19 mW (1.11 mW with W scaled to keep W/L), so they were not adopted either.
 
 Power-up benches stalled on the extraction
    In the first clean-clone CI run on the extracted core, the follower and start-up benches ran into their 30-minute limit at tt and ff, while ss and fs took 5 to 10 minutes. The extraction leaves many nodes of a few attofarads, most of them inside the DAC's stacks. While the supply ramps through the range where every device is off, ngspice took 1523 steps of about 1 ns, with near 27 Newton iterations each, for the first 1.5 us of one buffer at tt, against 84 steps on the schematic. Without the capacitors under 0.1 fF it took 96 steps. Both power-up benches now set cshunt to 1 fF, which puts that capacitor from every node to ground. Both then finished at every corner in the sign-off command's runs, the start-up bench within about 11 minutes. The follower's errors moved by less than 1 uV at ss, sf and fs, and the start-up time by less than 0.1 us at ss and fs, where the benches had also run without it. With 10 fF the start-up ramps at ff and sf still ran for more than 27 minutes, and 100 fF moved the start-up time by up to 2.4 us (at fs), so 1 fF is kept. Note that the command's runs set ngbehavior=hsa in their init file. ngspice run without it gave other step counts, and it stalled with 1 fF at tt, so such trials must be run with the command's init file or with ``signoff sim``.
