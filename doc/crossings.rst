@@ -533,7 +533,7 @@ on 25 December 2026. The other benches were not run again at the crossings, beca
 
 Three cases miss on the extraction: the unity-gain frequency at ff_rc_high_hot (1.87 MHz) and at sf_rc_high_hot (1.93 MHz), and the phase margin at sf_rc_low_cold (49.5 degrees). The stretch gain at fs_rc_high_hot is 99.3 dB. These three corners are held in ``signoff/buffer_rc.toml``, which CI runs, and the misses stood in ``signoff/pending`` until attempt 2.
 
-After attempt 2 of the design notes (Cc of 21 x 21 um, 32 copies in the third stage and a fourth-stage pair of L=0.26), the loop bench ran again at the 24 crossings on the extracted core, with the same command, on 25 December 2026.
+After attempt 2 of the design notes (Cc of 21 x 21 um, 32 copies in the third stage and a fourth-stage pair of L=0.26), and after the DAC's part of the layout was compacted (design notes, core area), the loop bench ran again at the 24 crossings on the extracted core of commit a17abbb, with the same command, on 25 December 2026.
 
 .. list-table::
    :header-rows: 1
@@ -545,99 +545,99 @@ After attempt 2 of the design notes (Cc of 21 x 21 um, 32 copies in the third st
      - Phase margin (deg)
    * - ss_hot
      - 107.8
-     - 2.98
-     - 59.1
+     - 3.00
+     - 59.6
    * - ff_hot_low
      - 104.0
      - 2.49
-     - 61.6
+     - 62.1
    * - ff_cold_low
      - 107.6
-     - 2.70
-     - 59.5
+     - 2.71
+     - 60.0
    * - ff_cold_high
      - 109.8
-     - 2.83
-     - 61.6
+     - 2.84
+     - 62.1
    * - tt_rc_high_cold
      - 107.4
-     - 2.46
-     - 59.2
+     - 2.47
+     - 59.6
    * - tt_rc_high_hot
      - 106.5
      - 2.23
-     - 61.8
+     - 62.2
    * - tt_rc_low_cold
      - 107.9
-     - 3.75
-     - 55.8
+     - 3.77
+     - 56.4
    * - tt_rc_low_hot
      - 107.1
-     - 3.44
-     - 58.4
+     - 3.45
+     - 59.0
    * - ss_rc_high_cold
      - 107.1
-     - 2.72
-     - 57.2
+     - 2.73
+     - 57.6
    * - ss_rc_high_hot
      - 107.5
      - 2.45
-     - 60.6
+     - 61.0
    * - ss_rc_low_cold
      - 107.8
-     - 4.12
-     - 53.4
+     - 4.14
+     - 54.0
    * - ss_rc_low_hot
      - 108.1
-     - 3.75
-     - 56.9
+     - 3.77
+     - 57.5
    * - ff_rc_high_cold
      - 107.4
-     - 2.21
-     - 60.8
+     - 2.22
+     - 61.2
    * - ff_rc_low_cold
      - 107.9
-     - 3.40
-     - 57.7
+     - 3.42
+     - 58.3
    * - ff_rc_low_hot
      - 104.4
-     - 3.14
-     - 59.8
+     - 3.15
+     - 60.3
    * - sf_rc_high_cold
      - 106.4
-     - 2.27
-     - 54.6
+     - 2.28
+     - 55.0
    * - sf_rc_high_hot
      - 107.0
-     - 2.09
-     - 60.4
+     - 2.10
+     - 60.8
    * - sf_rc_low_hot
      - 107.6
-     - 3.19
-     - 57.2
+     - 3.21
+     - 57.7
    * - fs_rc_high_cold
      - 107.9
-     - 2.60
-     - 61.3
+     - 2.61
+     - 61.7
    * - fs_rc_high_hot
      - 99.3
-     - 2.33
-     - 63.0
+     - 2.34
+     - 63.4
    * - fs_rc_low_cold
      - 108.4
-     - 3.96
-     - 57.8
+     - 3.98
+     - 58.4
    * - fs_rc_low_hot
      - 100.6
-     - 3.58
-     - 59.4
+     - 3.59
+     - 60.0
    * - ff_rc_high_hot
      - 103.6
      - 2.03
-     - 62.9
+     - 63.3
    * - sf_rc_low_cold
      - 106.9
-     - 3.43
-     - 50.4
+     - 3.46
+     - 51.0
 
-Every crossing now meets the three loop rows. The edges are the unity-gain frequency at ff_rc_high_hot (2.03 MHz) and the phase margin at sf_rc_low_cold (50.4 degrees). The stretch gain at fs_rc_high_hot is 99.3 dB. The other benches were not run again at the crossings.
+Every crossing now meets the three loop rows. The edges are the unity-gain frequency at ff_rc_high_hot (2.03 MHz) and the phase margin at sf_rc_low_cold (51.0 degrees). The stretch gain at fs_rc_high_hot is 99.3 dB. The other benches were not run again at the crossings.

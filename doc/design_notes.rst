@@ -166,7 +166,7 @@ Crossings, attempt 2: smaller Cc, 32 copies and a shorter fourth-stage pair
         - 37 nV/rtHz
         - 37.0 nV/rtHz
 
-   The inner loop kept at least 10.3 MHz and 65.4 degrees over the locked corners and the three crossings, and the steps at the locked corners took at most 1.12 us. Both rows are met, with 0.03 MHz and 0.4 degrees to spare on the extraction, and ``signoff run signoff/buffer_rc.toml`` passes, so they are off the pending list. The start-up row gave 9.20 us at ss and 7.65 us at fs on the extraction (9.23 and 7.69 us before).
+   The inner loop kept at least 10.3 MHz and 65.4 degrees over the locked corners and the three crossings, and the steps at the locked corners took at most 1.12 us. Both rows are met, with 0.03 MHz and 0.4 degrees to spare on the extraction, and ``signoff run signoff/buffer_rc.toml`` passes, so they are off the pending list. The start-up row gave 9.20 us at ss and 7.65 us at fs on the extraction (9.23 and 7.69 us before). These figures are from the layout before the DAC's part was compacted (core area, attempt 3). With both in the core, the loop bench gave 2.03 MHz at ff_rc_high_hot, 2.10 MHz at sf_rc_high_hot and 51.0 degrees at sf_rc_low_cold, because the shorter wires took about 50 fF off n1.
 
 Crossings, attempt 3: capacitor on the mirror's diode node (not adopted)
    The first-stage mirror's pole lies below the unity-gain frequency, and its doublet costs phase (note "Unity-gain frequency half of gm1/Cc"). The pole follows R but not C, while the unity-gain frequency follows both, so the doublet costs most with low C. An NMOS capacitor from the diode node to vss lowers the pole. On the schematic with the estimated wire loads and the sizes of attempt 2, a device of W=20 L=20 (about 3.4 pF) gave 2.21 MHz at ff_rc_high_hot, 2.31 MHz at sf_rc_high_hot and 54.4 degrees at sf_rc_low_cold, against 2.14 MHz, 2.24 MHz and 51.9 degrees without it. The doublet then settles slowly, and the rising step at ff_rc_high_hot took 1.85 us against the 1.5 us limit (1.38 us without it). W=10 L=10 still took 1.503 us, with 52.8 degrees. The capacitor was not drawn.

@@ -70,7 +70,7 @@ The plan of the buffer was reviewed by working concrete cases through it, and th
    * - 12
      - Above the mirror's pole only half of the pair's current reaches n1, so the unity-gain frequency was half of gm1/Cc.
      - serious
-     - Cc of 1.2 pF in the first cut, 1.0 pF since the margin was raised for the layout, with the mirror's pole near a tenth of the unity-gain frequency.
+     - Cc of 1.2 pF in the first cut, 1.0 pF since the margin was raised for the layout and about 0.9 pF since the crossings of the passives were met on the extraction, with the mirror's pole near a tenth of the unity-gain frequency.
      - Row ugb at every corner.
    * - 13
      - With the second stage at 0.2 uA, n1 sat only 0.26 V below vdd at fs and 85 C, and the mirror's output left saturation. The offset then moved by 2 mV between 27 and 85 C.
