@@ -6,7 +6,7 @@ Trimmed unity-gain output buffer for SKY130
 
 reach-buffer is a hard macro that drives the voltage of an on-chip DAC onto a pin loaded with up to 100 pF. It works from a supply of 1.62 to 1.98 V and from -40 to 85 C. Its offset is trimmed once in production by a 6-bit signed current DAC, and after trim it stays within ±1.5 mV over temperature and supply.
 
-The amplifier has four gain stages and one compensation capacitor. A fully differential fourth stage takes the first stage's output (n1) and the slow second stage's inverted copy of it (n2), and its two outputs drive a push-pull third stage at the pin. Cc, a single cap_mim_m3_1 of about 1 pF from the pin to n1, therefore sits inside two Miller loops. The outer loop passes the second stage and sets the DC gain, and the inner loop bypasses it and carries the loop at high frequency. This keeps 56 degrees of phase margin with 100 pF at ss, 1.62 V and -40 C, where a two-stage Miller buffer needs a large capacitor and loses gain and margin.
+The amplifier has four gain stages and one compensation capacitor. A fully differential fourth stage takes the first stage's output (n1) and the slow second stage's inverted copy of it (n2), and its two outputs drive a push-pull third stage at the pin. Cc, a single cap_mim_m3_1 of about 0.9 pF from the pin to n1, therefore sits inside two Miller loops. The outer loop passes the second stage and sets the DC gain, and the inner loop bypasses it and carries the loop at high frequency. This keeps 57 degrees of phase margin with 100 pF at ss, 1.62 V and -40 C, where a two-stage Miller buffer needs a large capacitor and loses gain and margin.
 
 Block diagram
 -------------
@@ -103,55 +103,55 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - Run
    * - DC open-loop gain
      - 106.0
-     - 108.7
-     - 108.7
+     - 108.9
+     - 108.9
      - ≥ 85
      - dB
      - extracted
      - A
    * - Unity-gain bandwidth, 100 pF
-     - 2.35
-     - 2.70
-     - 2.98
+     - 2.56
+     - 2.95
+     - 3.25
      - ≥ 2
      - MHz
      - extracted
      - A
    * - Phase margin
-     - 56.3
-     - 60.2
-     - 61.3
+     - 57.6
+     - 61.1
+     - 61.8
      - ≥ 50
      - deg
      - extracted
      - A
    * - Phase margin, 30 samples at ss
-     - 54.9
+     - 56.2
      -
-     - 57.4
+     - 58.6
      - ≥ 50
      - deg
      - extracted
      - A
    * - Settling of a 0.7 to 1.1 V step to 0.1%
-     - 0.94
-     - 1.08
-     - 1.15
+     - 0.87
+     - 1.03
+     - 1.11
      - ≤ 1.5
      - us
      - extracted
      - A
    * - Settling of a 1.1 to 0.7 V step to 0.1%
-     - 0.74
-     - 0.99
-     - 1.08
+     - 0.68
+     - 0.90
+     - 1.02
      - ≤ 1.5
      - us
      - extracted
      - A
    * - Offset before trim, standard deviation at ss
      -
-     - 0.71
+     - 0.69
      -
      - reported
      - mV
@@ -160,7 +160,7 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
    * - Offset after trim, worst of 150 samples over temperature and supply
      -
      -
-     - 0.557
+     - 0.526
      - ≤ 1.5
      - mV
      - extracted
@@ -182,7 +182,7 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - extracted
      - A
    * - Largest trim step, 30 samples at tt
-     - 0.341
+     - 0.340
      -
      - 0.346
      - ≤ 0.35
@@ -190,9 +190,9 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - extracted
      - A
    * - Trim range, 30 samples at tt
-     - 10.16
+     - 10.15
      -
-     - 10.31
+     - 10.29
      - ≥ 10
      - mV
      - extracted
@@ -206,7 +206,7 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - extracted and RTL
      - A
    * - Follower error after power-up, untrimmed, 0.7 to 1.1 V
-     - 0.34
+     - 0.35
      - 0.71
      - 1.21
      - ≤ 3
@@ -214,16 +214,16 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - extracted
      - A
    * - Start-up after a 10 us or 1 ms supply ramp, to 1 mV
-     - 4.34
-     - 7.39
-     - 90.1 (unmet)
+     - 0.82
+     - 3.61
+     - 9.57
      - ≤ 10
      - us
      - extracted
-     - E
+     - A
    * - Supply power, tt
      -
-     - 0.929
+     - 0.985
      -
      - ≤ 1.0
      - mW
@@ -239,19 +239,19 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - A
    * - Model against transistors, unity-gain bandwidth, tt
      -
-     - 1.18
+     - 1.17
      -
      - ≤ 10
      - %
      - model and extracted
-     - B
+     - A
 
-Run A is ``signoff run signoff/buffer.toml`` in the ``.ci/run`` of a clean clone on 25 December 2026, on commit 238e924, whose circuits and layout are those of this release. Run E is ``signoff sim signoff/buffer.toml startup`` at the five corners on commit 557e01b, 25 December 2026. The start-up time misses its limit at ss (13.5 us) and fs (90.1 us) in the cold, because the trim DAC's reference settles slowly after the ramp (``signoff/pending``). Run B is ``make production-model`` on commit 314a63f, 25 December 2026, whose first step runs the model bench at tt (``signoff sim signoff/buffer.toml model trim_dac --corner tt``). Both the bandwidth and the phase margin miss at some crossings of the passives against the transistors, which ``doc/crossings.rst`` lists: 1.87 MHz at ff, 1.62 V and 85 C with high R and C, and 49.5 degrees at sf, 1.62 V and -40 C with low R and C.
+Run A is ``signoff run signoff/buffer.toml`` in the ``.ci/run`` of a clean clone on 25 December 2026, on commit a17abbb, whose circuits and layout are those of this release. Its start-up bench ramps the supply in 10 us and in 1 ms at each corner, and the figures above are those of the 10 us ramp, because the pin has settled by the end of the 1 ms ramp. The bandwidth and the phase margin are lowest at the crossings of the passives, which ``doc/crossings.rst`` lists: 2.03 MHz at ff, 1.62 V and 85 C with high R and C, and 51.0 degrees at sf, 1.62 V and -40 C with low R and C (``signoff run signoff/buffer_rc.toml`` in the same CI run).
 
 Main curves
 -----------
 
-The curves are drawn by ``scripts/datasheet_plots.tcl`` from the folders of a sign-off run, which the loop and step benches fill with their curves (``make datasheet-plots`` after ``make test``). The loop, step and trim DAC curves come from ``signoff sim signoff/buffer.toml loop step trim_dac --corner tt,ss,ff,sf,fs --samples 0`` on commit bc1745d, 25 December 2026, and the offsets from the trim_offset bench of run A.
+The curves are drawn by ``scripts/datasheet_plots.tcl`` from the folders of a sign-off run, which the loop and step benches fill with their curves (``make datasheet-plots`` after ``make test``). Every curve below comes from the folders of run A.
 
 .. figure:: plots/loop_gain.png
 
@@ -319,35 +319,35 @@ A rising edge of start begins a search, and another during a search starts it ag
      - 0.018 mV
      - 0.114 mV
 
-Run C is ``make production`` on commit 8000505, 25 December 2026, on the extracted core with the bias block and the trim switch on their schematics. The search and its 63-code check took about 17 minutes a corner.
+Run C is ``make production`` on commit fc6c86b, 25 December 2026, whose core is drawn as in this release, on the extracted core with the bias block and the trim switch on their schematics. The search and its 63-code check took about 17 minutes a corner.
 
-``make production-model`` runs the same procedure, with the same logic through d_cosim, on the Verilog-A model with the model's parameters at tt (run B). The trim DAC and the trim switch are modelled around it: the code adds its number of steps to the input, trim mode ties both inputs to in and adds half a step against the code's sign, and decision compares the pin with 0.9 V. The step is the mean step of the trim_dac bench at tt, 0.3341 mV. The offsets are 300 draws of a normal distribution with a seeded generator, centred on the model's offset of 0.674 mV with the 0.70 mV standard deviation of the extracted core's pre-trim offset over 30 samples at tt. The draws ran from -1.58 to +2.69 mV and gave codes from -8 to +5. Every draw returned its rounded code, none missed the post-trim limit, and the worst residual was 0.166 mV at any of the three inputs, just under half a step. The model has no temperature or supply dependence, so these residuals hold at the trim condition only; the drift over temperature and supply is the offset_trimmed row's.
+``make production-model`` runs the same procedure, with the same logic through d_cosim, on the Verilog-A model with the model's parameters at tt (run B). The trim DAC and the trim switch are modelled around it: the code adds its number of steps to the input, trim mode ties both inputs to in and adds half a step against the code's sign, and decision compares the pin with 0.9 V. The step is the mean step of the trim_dac bench at tt, 0.3341 mV. The offsets are 300 draws of a normal distribution with a seeded generator, centred on the model's offset of 0.674 mV with a standard deviation of 0.70 mV, close to the extracted core's pre-trim spread (0.69 mV over 30 samples at ss in run A). The draws ran from -1.58 to +2.69 mV and gave codes from -8 to +5. Every draw returned its rounded code, none missed the post-trim limit, and the worst residual was 0.166 mV at any of the three inputs, just under half a step. The model has no temperature or supply dependence, so these residuals hold at the trim condition only; the drift over temperature and supply is the offset_trimmed row's. Run B is ``tclsh scripts/production_model.tcl`` on the model card and the tt trim_dac log of run A, which is the second step of ``make production-model``, on commit c21f2e9, 25 December 2026.
 
 Model
 -----
 
-The Verilog-A model ``model/buffer.va`` (``doc/model.rst``) is compiled by OpenVAF and stands in for the bias and the core in ngspice. Its parameters come from block benches on the transistors at the same corner, never from the follower's own loop. At tt (run B) its unity-gain frequency is 2.67 MHz against the transistors' 2.70 MHz, an error of 1.18% against the 10% limit, and its phase margin 66.6 degrees against 60.2. The difference in margin comes mostly from the extraction's parasitics, which the block benches on the schematic leaves do not carry, and from the first stage's own lag above its doublet, which the model leaves out.
+The Verilog-A model ``model/buffer.va`` (``doc/model.rst``) is compiled by OpenVAF and stands in for the bias and the core in ngspice. Its parameters come from block benches on the transistors at the same corner, never from the follower's own loop. At tt (run A) its unity-gain frequency is 2.91 MHz against the transistors' 2.95 MHz, an error of 1.17% against the 10% limit, and its phase margin 67.7 degrees against 61.1. The difference in margin comes mostly from the extraction's parasitics, which the block benches on the schematic leaves do not carry, and from the first stage's own lag above its doublet, which the model leaves out.
 
-.. list-table:: Model parameters at tt (run B)
+.. list-table:: Model parameters at tt (run A)
    :header-rows: 1
 
    * - Parameter
      - Value
      - Block bench
    * - DC gain
-     - 108.7 dB
+     - 108.9 dB
      - first, second, fourth and third stages, A1·A43·(1 + A2)
    * - Dominant pole
-     - 22.8 Hz
-     - gm1 (40.5 uS) over Cc (1.039 pF) and the DC gain
+     - 24.3 Hz
+     - gm1 (40.5 uS) over Cc (0.948 pF) and the DC gain
    * - Mirror pole, zero
-     - 344 kHz, 821 kHz
+     - 346 kHz, 826 kHz
      - first stage
    * - Pole pair, fourth and third stages
-     - 24.7 MHz, damping 1.06
-     - fourth and third stages (poles at 333 kHz and 52.2 MHz, gain 43.3) with the Cc divider (0.789)
+     - 26.2 MHz, damping 0.99
+     - fourth and third stages (poles at 355 kHz and 51.7 MHz, gain 44.5) with the Cc divider (0.819)
    * - Slew rate, rising and falling
-     - 1.51 V/us, 1.90 V/us
+     - 1.66 V/us, 2.06 V/us
      - 0.7 to 1.1 V step on the extracted core
    * - Input offset
      - 0.674 mV
@@ -362,7 +362,7 @@ The Verilog-A model ``model/buffer.va`` (``doc/model.rst``) is compiled by OpenV
 Trim logic
 ----------
 
-The search's RTL passes its self-checking testbench around an open-loop model of the amplifier (520 searches, none failed, including both sides of every half step and both ends of the range) and the reset test in Icarus with no unknown output, both in the CI run of 25 December 2026 on commit bc954db (RTL). It was taken through the stock OpenROAD flow on sky130hd with a 5% derate at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners. The fast Liberty is characterised at 1.95 V, 30 mV under the 1.98 V maximum supply. The flow (``doc/flow.rst``) gives a worst setup slack of 7997 ns (slow), a worst hold slack of 0.105 ns (fast) and no routing or antenna violation (``signoff sim signoff/buffer.toml flow --corner tt``, 25 December 2026).
+The search's RTL passes its self-checking testbench around an open-loop model of the amplifier (520 searches, none failed, including both sides of every half step and both ends of the range) and the reset test in Icarus with no unknown output, both in run A (RTL). It was taken through the stock OpenROAD flow on sky130hd with a 5% derate at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners. The fast Liberty is characterised at 1.95 V, 30 mV under the 1.98 V maximum supply. The flow (``doc/flow.rst``) gives a worst setup slack of 7997 ns (slow), a worst hold slack of 0.105 ns (fast) and no routing or antenna violation (the flow bench of run A).
 
 Layout
 ------
@@ -378,7 +378,7 @@ The core is drawn by ``layout/core.tcl`` in Magic from the kit's device generato
 
    * - Figure
      - Value
-   * - Core area (``signoff run signoff/core.toml`` in run A)
-     - 56633 um² (264 um high), over the 40000 um² goal
+   * - Core area (``signoff run signoff/core.toml`` in the CI run of run A)
+     - 47837 um² (211.7 x 226.0 um), over the 40000 um² goal
    * - Trim logic, routed (``tclsh scripts/flow.tcl``, 25 December 2026)
      - 61.0 x 61.0 um, 176 cells

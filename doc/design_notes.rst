@@ -189,7 +189,7 @@ Production deck lost its search to a measure
    The first run of the production procedure measured the offset as ``find v(out,in)``, which ngspice's measure does not accept, so both corners failed after the nine-minute search. The deck now measures the pin and the input apiece and the script subtracts them.
 
 Faults checked alone repeat the whole specification
-   ``signoff run signoff/buffer.toml --only faults`` first runs every row of the specification on a clean copy, on one core, to know what passes, which would take hours here. In a whole run the spec check's results serve, and the three faults took 453 s in CI. Check a new fault in a patched copy with ``signoff sim`` on its row, as was done for the Cc and half-step faults.
+   ``signoff run signoff/buffer.toml --only faults`` first runs every row of the specification on a clean copy, on one core, to know what passes, which would take hours here. In a whole run the spec check's results serve, and the three faults took 453 s and 460 s in the CI runs on bc954db and a17abbb. Check a new fault in a patched copy with ``signoff sim`` on its row, as was done for the Cc and half-step faults.
 
 Core area, attempt 1: decoder outputs lifted into the middle channel
    The drawn core was 57158 um2 (217.7 by 262.6 um) against the goal of 40000 um2, and the DAC took 186 um of its height. The decoder row sent its 14 outputs down into its own channel and back up the right edge into the middle channel, so its channel held 26 tracks. Each output now rises from its gate straight into the middle channel, crossing it in metal2, which the even slices' metal4 drops leave free. The decoder channel keeps only its own 12 nets. The margin columns moved to a pitch of 0.8 um, and the copy and mirror 1.8 um to the left, inside the first-stage mirror's width. The core came to 53986 um2 (214.1 by 252.2 um), with DRC and LVS clean.

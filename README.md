@@ -48,38 +48,38 @@ The trim DAC's schematic is typed out by `scripts/trim_dac_schematic.tcl` (`tcls
 
 ## Results
 
-The figures below come from the runs of `.ci/run` in a clean clone on 25 December 2026, which run `signoff run` on each configuration in `signoff/`. The first run stalled on the follower and start-up benches at tt and ff. The follower row comes from the last of these runs, the start-up row from `signoff sim signoff/buffer.toml startup` at all five corners after that bench's last change, and every other row from the first run. The core is simulated from its extraction (Source "extracted"), while the bias block and the trim switch, which are not drawn, stay on their schematics. The sign-off command therefore marks every row "on the schematic". The locked corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). ff_rc_high_hot (ff, 1.62 V, 85 C, high R and C), sf_rc_high_hot and sf_rc_low_cold (sf, 1.62 V, -40 C, low R and C) are project corners from the corner crossings, in `signoff/buffer_rc.toml`. The full tables of the run are written to `build/signoff/buffer/spec/table.md` and `build/signoff/buffer_rc/spec/table.md`.
+The figures below come from the run of `.ci/run` in a clean clone on 25 December 2026, on commit a17abbb, which runs `signoff run` on each configuration in `signoff/`. The core is simulated from its extraction (Source "extracted"), while the bias block and the trim switch, which are not drawn, stay on their schematics. The sign-off command therefore marks every row "on the schematic". The locked corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). ff_rc_high_hot (ff, 1.62 V, 85 C, high R and C), sf_rc_high_hot and sf_rc_low_cold (sf, 1.62 V, -40 C, low R and C) are project corners from the corner crossings, in `signoff/buffer_rc.toml`. The full tables of the run are written to `build/signoff/buffer/spec/table.md` and `build/signoff/buffer_rc/spec/table.md`.
 
 | Row | Limit | Worst (where) | Source |
 |---|---|---|---|
-| DC open-loop gain | at least 85 dB | 106.0 dB (ff), 103.7 dB (ff_rc_high_hot) | extracted |
-| Unity-gain bandwidth, 100 pF | at least 2 MHz | 2.35 MHz (sf); 1.87 MHz at ff_rc_high_hot, unmet | extracted |
-| Follower phase margin | at least 50 deg | 56.3 deg (ss); 49.5 deg at sf_rc_low_cold, unmet | extracted |
-| Phase margin, 30 mismatch samples at ss | at least 50 deg | 54.9 deg | extracted |
-| 0.7 to 1.1 V step, settling to 0.1% | at most 1.5 us | 1.15 us (ff), 1.45 us (ff_rc_high_hot) | extracted |
-| 1.1 to 0.7 V step, settling to 0.1% | at most 1.5 us | 1.08 us (ff), 1.32 us (ff_rc_high_hot) | extracted |
-| Post-trim offset, 30 samples, every corner | at most 1.5 mV | 0.557 mV (ss) | extracted |
-| Pre-trim offset, standard deviation at ss | reported | 0.709 mV | extracted |
+| DC open-loop gain | at least 85 dB | 106.0 dB (ff), 103.6 dB (ff_rc_high_hot) | extracted |
+| Unity-gain bandwidth, 100 pF | at least 2 MHz | 2.56 MHz (sf), 2.03 MHz (ff_rc_high_hot) | extracted |
+| Follower phase margin | at least 50 deg | 57.6 deg (ss), 51.0 deg (sf_rc_low_cold) | extracted |
+| Phase margin, 30 mismatch samples at ss | at least 50 deg | 56.2 deg | extracted |
+| 0.7 to 1.1 V step, settling to 0.1% | at most 1.5 us | 1.11 us (ff), 1.41 us (ff_rc_high_hot) | extracted |
+| 1.1 to 0.7 V step, settling to 0.1% | at most 1.5 us | 1.02 us (ff), 1.26 us (ff_rc_high_hot) | extracted |
+| Post-trim offset, 30 samples, every corner | at most 1.5 mV | 0.526 mV (ss) | extracted |
+| Pre-trim offset, standard deviation at ss | reported | 0.691 mV | extracted |
 | Trim range, each sign | at least 10 mV | 10.17 mV (sf) | extracted |
 | Largest trim step | at most 0.35 mV | 0.345 mV (fs) | extracted |
 | Co-simulated search against the best code | at most 1 LSB | 0 LSB (tt, ss) | extracted and RTL |
-| Supply power at tt | at most 1.0 mW | 0.929 mW | schematic |
+| Supply power at tt | at most 1.0 mW | 0.985 mW | schematic |
 | Follower error after power-up, untrimmed | at most 3 mV | 1.21 mV (fs) | extracted |
-| Start-up after 10 us and 1 ms supply ramps | at most 10 us | 90.1 us (fs) and 13.5 us (ss), unmet; 7.39 us (tt) | extracted |
+| Start-up after 10 us and 1 ms supply ramps | at most 10 us | 9.57 us (ss), 7.74 us (fs), 3.61 us (tt) | extracted |
 | Trim logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
-| Model against transistors, unity-gain bandwidth at tt | at most 10% | 1.18% (2.67 against 2.70 MHz); phase margin 66.6 against 60.2 deg | model and extracted |
+| Model against transistors, unity-gain bandwidth at tt | at most 10% | 1.17% (2.91 against 2.95 MHz); phase margin 67.7 against 61.1 deg | model and extracted |
 | Trim logic setup and hold slack, slow and fast, 5% derate | at least 0 ns | 7997 ns and 0.105 ns | OpenROAD flow |
 | Trim logic routing violations | 0 | 0 | OpenROAD flow |
-| DC gain, stretch | at least 100 dB | 108.7 dB (tt) | extracted |
+| DC gain, stretch | at least 100 dB | 108.9 dB (tt) | extracted |
 | Input noise at 10 kHz, stretch | at most 40 nV/rtHz | 37.0 nV/rtHz (tt) | extracted |
-| Inner Miller loop crossover | at least 6 MHz | 10.5 MHz (sf), 9.56 MHz (sf_rc_high_hot) | schematic |
-| Inner Miller loop phase margin | at least 45 deg | 66.8 deg (ff) | schematic |
+| Inner Miller loop crossover | at least 6 MHz | 11.4 MHz (sf), 10.4 MHz (sf_rc_high_hot) | schematic |
+| Inner Miller loop phase margin | at least 45 deg | 65.4 deg (ff) | schematic |
 | Residuals of +1.4, -1.4, -2.3, +2.4, -2.4, +2.6 and -2.6 steps not rounded to the nearest code | 0 | 0 (every corner) | extracted |
 | Trim steps that do not raise the offset | 0 | 0 (every process at 27 C, 1.8 V) | extracted |
 | Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.346 mV (tt) | extracted |
-| Trim range, 30 mismatch samples | at least 10 mV | 10.16 mV (tt) | extracted |
+| Trim range, 30 mismatch samples | at least 10 mV | 10.15 mV (tt) | extracted |
 
-The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The inner loop is measured with Cc broken at n1, which the drawn core cannot offer, so those two rows stay on the schematic with estimated wire loads, and supply power is taken from the schematic as the specification sets it. The start-up bench first trims the buffer at 27 C and 1.8 V as production does, then ramps the supply at the corner and counts the time from the end of the ramp to the last exit from 1 mV of the input. The start-up row misses in the cold at ss and fs, because the trim DAC's reference settles about 100 us after the ramp (design notes). The unity-gain bandwidth and the phase margin miss at the crossings of the passives (`doc/crossings.rst`). The model row comes from `signoff sim signoff/buffer.toml model --corner tt`, and the flow rows from `signoff sim signoff/buffer.toml flow --corner tt`, both on 25 December 2026 before they were merged. `signoff/pending` lists each open item with its reason, and CI prints that list.
+The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The inner loop is measured with Cc broken at n1, which the drawn core cannot offer, so those two rows stay on the schematic with estimated wire loads, and supply power is taken from the schematic as the specification sets it. The start-up bench first trims the buffer at 27 C and 1.8 V as production does, then ramps the supply at the corner and counts the time from the end of the ramp to the last exit from 1 mV of the input. The slowest start-up is at ss in the cold, where a start-up path charges the trim DAC's reference during the ramp (design notes). The unity-gain bandwidth and the phase margin are lowest at the crossings of the passives (`doc/crossings.rst`). `signoff/pending` lists each open item with its reason, and CI prints that list.
 
 ## Drawn core
 
@@ -97,24 +97,24 @@ The core (first, second, fourth and third stages, the trim DAC and Cc) is drawn 
 
 The array's dummy rows share the units' gate, so their diffusions are tied to nunit and LVS drops them. A planted fault (`tests/faults/cc_plates_swapped.patch`) draws Cc with its plates swapped, and LVS catches it.
 
-The figures below come from `signoff run signoff/core.toml` in the same clean-clone CI runs of 25 December 2026, which gave the same values in each.
+The figures below come from `signoff run signoff/core.toml` in the same run of `.ci/run`.
 
 | Figure | Value | Source |
 |---|---|---|
 | DRC errors, KLayout deck and Magic | 0 | layout |
 | LVS | match | layout |
-| Area | 56633 um2, against a goal of 40000 um2 (unmet) | layout |
+| Area | 47837 um2 (211.7 x 226.0 um), against a goal of 40000 um2, unmet after three attempts (design notes) | layout |
 | Follower error, 0.9 V through 10 kohm, 100 pF, untrimmed | 0.67 mV (tt), 0.89 mV (ss), 0.54 mV (ff), 0.37 mV (sf), 1.14 mV (fs), at most 3 mV | extracted |
 
 The follower row takes the operating point, because a transient from a supply ramp runs for several minutes a corner on the extracted DAC.
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that the sign-off command applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each must turn a passing item into a failing one. The figures in the table come from the faults check of the last CI run below, on commit bc954db.
+Each planted fault is a patch in `tests/faults/` that the sign-off command applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each must turn a passing item into a failing one. The figures in the table come from the faults check of the last CI run below, on commit a17abbb, where the three faults of the buffer took 460 s.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `cc_half_size.patch` | Cc drawn at half its area, which moves the model's and the transistors' unity-gain frequency | row phase_margin (41.4 deg at ss) |
+| `cc_half_size.patch` | Cc drawn at half its area, which moves the model's and the transistors' unity-gain frequency | row phase_margin (43.9 deg at ss) |
 | `half_step_reversed.patch` | the half-step cell steered to the same node as the code's sign | row trim_rounding (14 errors at every corner) |
 | `keep_wrong_sign.patch` | the search keeps a trial bit against the wrong sign | row logic_bench (520 failures of 520 searches, RTL) |
 | `cc_plates_swapped.patch` | Cc drawn with its plates swapped | LVS of the core |
@@ -136,7 +136,7 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 | `make datasheet-plots` | redraws the datasheet's curves in `doc/plots/` from the last `signoff run` of the buffer, installing gnuplot if it is missing |
 | `make crossings` | runs the loop, inner-loop, step, follower, start-up and rounding benches once at the corner crossings, outside CI (`doc/crossings.rst`) |
 
-`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 25 December 2026, on commit bc954db, took 6561 s (109 minutes), with every configuration at SIGNOFF OPEN and the own tests passing (82 of 82). It holds the model and flow benches and the four planted faults. The earlier runs of that day took 99 and 92 minutes. The whole run is meant to stay under 25 minutes on 8 cores, and CI is meant to stay under 30, and neither does, which `signoff/pending` lists as cpu_budget.
+`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 25 December 2026, on commit a17abbb, took 5244 s (87 minutes). buffer and buffer_rc came out SIGNOFF PASS, core SIGNOFF OPEN on its area goal alone, and the own tests passed (82 of 82). The run holds the model and flow benches and the four planted faults. The whole run is meant to stay under 25 minutes on 8 cores, and CI is meant to stay under 30, and neither does, which `signoff/pending` lists as cpu_budget.
 
 ## Documents
 
