@@ -101,6 +101,17 @@ trim[4:3] selects a row R and trim[2:0] a column C, and unit k = 8·R + C is on 
 
 Column 7 is never above its column, so units 7, 15 and 23 follow the row alone, and there is no unit 31.
 
+Start-up
+--------
+
+After a supply ramp the trimmed code takes effect only once nunit, the gate line of the unit reference, the units and the half cell, has reached its final value. The mirror's output of about 0.22 uA alone took about 100 us to charge it in the cold, so a start-up path charges it during the ramp:
+
+- A latch is set while pref lies above nunit, which happens only before the mirror conducts. It clears once a copy of the mirror current beats a reference taken from ncopy, and start then falls over several microseconds, because a fast edge steps nbias through the replica's gate.
+- While the latch is set, a follower lifts nunit during the ramp to 10 to 140 mV under its final value, and a holder compares nunit with a replica of the unit reference fed from nbias and charges it from vdd.
+- The copy's gates hang on nbias through two long low-threshold devices, and their own follower charges them from vdd, so nbias carries none of their charge.
+
+Once the latch has cleared, no device of the path carries current. In the clean-clone CI run on commit a17abbb, the pin came within 1 mV of the input 9.57 us after a 10 us ramp at ss, 7.74 us at fs, 3.61 us at tt, 2.50 us at sf and 0.82 us at ff, against the 10 us limit. The design notes give the attempts that led to it.
+
 Scale error
 -----------
 

@@ -36,7 +36,7 @@ The trim code runs from -31 to +31. trim[5] is the sign and trim[4:0] the magnit
 | second_stage | `xschem/second_stage.sch` | pfet_01v8_lvt common source at 0.2 uA, MOS capacitor on n2 |
 | fourth_stage | `xschem/fourth_stage.sch` | nfet_01v8_lvt pair with diode-connected pfet_01v8_lvt loads |
 | third_stage | `xschem/third_stage.sch` | push-pull output, 32 copies of the fourth stage's side currents |
-| trim_dac | `xschem/trim_dac.sch` | sign-and-magnitude current DAC of 31 thermometer-coded unit sinks into n1 or the mirror's diode node, with the half-step cell |
+| trim_dac | `xschem/trim_dac.sch` | sign-and-magnitude current DAC of 31 thermometer-coded unit sinks into n1 or the mirror's diode node, with the half-step cell and a start-up path that charges the unit reference during a supply ramp |
 | trim_switch | `xschem/trim_switch.sch` | transmission gates that open the loop in trim mode, inverter chain to decision |
 | core | `spice/core.spice`, `layout/core.tcl` | hand-written SPICE above the stages and the trim DAC, with Cc; drawn in Magic, and simulated from its extraction |
 | core_open | `spice/core_open.spice` | the core's schematic with Cc broken at n1 and estimated wire loads, for the benches that stay on the schematic |
