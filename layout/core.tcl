@@ -211,6 +211,15 @@ proc short_gates {name list side} {
     return $y
 }
 
+# Span each net's points on its metal3 line
+proc span_lines {points_name lines_name} {
+    upvar $points_name points $lines_name lines
+    foreach net [array names points] {
+        set xs $points($net)
+        hwire metal3 $lines($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+}
+
 # Give a guarded device's height
 proc height {type w} {
     if {[string match *pfet* $type]} {
@@ -1008,10 +1017,7 @@ foreach name $decoder_names {
         }
     }
 }
-foreach net [array names low_x] {
-    set xs $low_x($net)
-    hwire metal3 $low($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-}
+span_lines low_x low
 
 # Draw the sign block right of the tail, over the lower channel
 # Its rails tie to the vss track below and to the odd slices' vdd rail at the row's end.
@@ -1070,10 +1076,7 @@ foreach name $block_names {
         }
     }
 }
-foreach net [array names local_x] {
-    set xs $local_x($net)
-    hwire metal3 $local($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-}
+span_lines local_x local
 to_margin gh $track(gh_dac)
 lappend track_x(gh_dac) [margin gh]
 
