@@ -136,7 +136,7 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 | `make datasheet-plots` | redraws the datasheet's curves in `doc/plots/` from the last `signoff run` of the buffer, installing gnuplot if it is missing |
 | `make crossings` | runs the loop, inner-loop, step, follower, start-up and rounding benches once at the corner crossings, outside CI (`doc/crossings.rst`) |
 
-`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 25 December 2026, on commit a17abbb, took 5244 s (87 minutes). buffer and buffer_rc came out SIGNOFF PASS, core SIGNOFF OPEN on its area goal alone, and the own tests passed (82 of 82). The run holds the model and flow benches and the four planted faults. The whole run is meant to stay under 25 minutes on 8 cores, and CI is meant to stay under 30, and neither does, which `signoff/pending` lists as cpu_budget.
+`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 25 December 2026, on commit 15bbc5d, took 4085 s (68 minutes), and the run on a17abbb, whose figures the results above quote, took 5244 s (87 minutes) on a busier machine. Both gave the same figures to the last digit. buffer and buffer_rc came out SIGNOFF PASS, core SIGNOFF OPEN on its area goal alone, and the own tests passed (82 of 82). The run holds the model and flow benches and the four planted faults. The whole run is meant to stay under 25 minutes on 8 cores, and CI is meant to stay under 30, and neither does, which `signoff/pending` lists as cpu_budget.
 
 ## Documents
 
