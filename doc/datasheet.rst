@@ -6,7 +6,7 @@ Trimmed unity-gain output buffer for SKY130
 
 reach-buffer is a hard macro that drives the voltage of an on-chip DAC onto a pin loaded with up to 100 pF. It works from a supply of 1.62 to 1.98 V and from -40 to 85 C. Its offset is trimmed once in production by a 6-bit signed current DAC, and after trim it stays within ±1.5 mV over temperature and supply.
 
-The amplifier has four gain stages and one compensation capacitor. A fully differential fourth stage takes the first stage's output (n1) and the slow second stage's inverted copy of it (n2), and its two outputs drive a push-pull third stage at the pin. Cc, a single cap_mim_m3_1 of about 0.9 pF from the pin to n1, therefore sits inside two Miller loops. The outer loop passes the second stage and sets the DC gain, and the inner loop bypasses it and carries the loop at high frequency. This keeps 57 degrees of phase margin with 100 pF at ss, 1.62 V and -40 C, where a two-stage Miller buffer needs a large capacitor and loses gain and margin.
+The amplifier has four gain stages and one compensation capacitor. A fully differential fourth stage takes the first stage's output (n1) and the slow second stage's inverted copy of it (n2), and its two outputs drive a push-pull third stage at the pin. Cc, a single cap_mim_m3_1 of about 0.9 pF from the pin to n1, therefore sits inside two Miller loops. The outer loop passes the second stage and sets the DC gain, and the inner loop bypasses it and carries the loop at high frequency. This keeps 57 degrees of phase margin with 100 pF at ss, 1.62 V and -40 C (extracted, run A), where a two-stage Miller buffer needs a large capacitor and loses gain and margin.
 
 Block diagram
 -------------

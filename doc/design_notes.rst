@@ -199,3 +199,6 @@ Core area, attempt 2: decoder row beside the mirror
 
 Core area, attempt 3: copy and mirror under the channels (kept)
    The copy's and the mirror's lines to the margin columns left near their tops, so the channels above had to clear them. They now leave in the lower half of the copy, and the mirror's vdd tie sits on its lower ring, so the decoder channel runs over the copy's top and the middle channel over the output's top ring. The sign gate's n1 joins the first stage's n1 link under the pair in metal3, which removed a lower-channel track and the n1 margin column, and the nbias margin column, which held only the end of its track, went too. The core came to 47837 um2 (211.7 by 226.0 um), with DRC and LVS clean and the planted Cc fault still failing LVS. Magic's extraction (``signoff extract signoff/core.toml core``) gave 157 fF of wiring on n1 against 206 fF before attempt 1, and 269 fF on the diode node against 338 fF. The goal stays out of reach with the stages' band as drawn, as the pending list states.
+
+Fault patches lost to the layout changes
+   After the crossings' attempt 2 and the area attempts were merged, two planted faults no longer applied. The Cc patch carried ``cc_size 22`` and ``sink_nf 30`` as its context, and the half-step patch the sign gate's columns at their old place in the decoder row, which the area work moved into the sign block. The faults check would have failed on the patch step rather than on the rows they aim at. Both patches were made again from the merged ``layout/core.tcl``, and each was run with ``signoff sim`` in a patched copy before CI: the Cc typed as 15 um in place of 21 um gave 43.9 degrees at ss, and the reversed half step 14 rounding errors at tt. Run ``git apply --check`` on every patch in ``tests/faults`` after a change to the files they touch.

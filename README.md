@@ -25,7 +25,7 @@ The amplifier has four gain stages and a single compensation capacitor. A fully 
 | trim_mode | input | high opens the loop for the trim search |
 | decision | output | high when the pin rose during a compare window |
 
-The trim code runs from -31 to +31. trim[5] is the sign and trim[4:0] the magnitude. A positive code raises the output by one step of about 0.34 mV a code, and a negative code lowers it. In trim mode both amplifier inputs sit at in, the loop is open, and half a step of current is added against the sign that the code selects, so that the search returns the rounded code.
+The trim code runs from -31 to +31. trim[5] is the sign and trim[4:0] the magnitude. A positive code raises the output by one step of about 0.34 mV a code (extracted, trim rows under Results), and a negative code lowers it. In trim mode both amplifier inputs sit at in, the loop is open, and half a step of current is added against the sign that the code selects, so that the search returns the rounded code.
 
 ## Blocks
 
