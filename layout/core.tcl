@@ -985,10 +985,7 @@ foreach name $decoder_names {
         }
     }
 }
-foreach net [array names deep_x] {
-    set xs $deep_x($net)
-    hwire metal3 $deep($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-}
+span_lines deep_x deep
 
 # Lift decoder outputs to the middle channel
 # A lift crosses its channel in metal2, because the slices' metal4 drops share its columns there.
@@ -1405,10 +1402,7 @@ foreach net [array names margin_y] {
 }
 
 # Draw the channel tracks
-foreach net [array names track_x] {
-    set xs $track_x($net)
-    hwire metal3 $track($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-}
+span_lines track_x track
 
 # Label the ports
 proc pin {name x y} {
