@@ -246,7 +246,7 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - model and extracted
      - A
 
-Run A is ``signoff run signoff/buffer.toml`` in the ``.ci/run`` of a clean clone on 25 December 2026, on commit a17abbb, whose circuits and layout are those of this release. Its start-up bench ramps the supply in 10 us and in 1 ms at each corner, and the figures above are those of the 10 us ramp, because the pin has settled by the end of the 1 ms ramp. The bandwidth and the phase margin are lowest at the crossings of the passives, which ``doc/crossings.rst`` lists: 2.03 MHz at ff, 1.62 V and 85 C with high R and C, and 51.0 degrees at sf, 1.62 V and -40 C with low R and C (``signoff run signoff/buffer_rc.toml`` in the same CI run).
+Run A is ``signoff run signoff/buffer.toml`` in the ``.ci/run`` of a clean clone on 25 December 2026, on commit a17abbb, whose circuits and layout are those of this release. Its start-up bench ramps the supply in 10 us and in 1 ms at each corner, and the figures above are those of the 10 us ramp, because the pin has settled by the end of the 1 ms ramp. The start-up time counts from the end of the ramp to the pin's last exit from 1 mV, and says nothing about the path. In the waveform of the 10 us ramp at ss, written out from a copy of the start-up deck on commit 15bbc5d (core as in run A), the pin stays near 0.8 V until about 2.7 us after the ramp, runs to the 1.62 V supply from about 3.5 to 5.4 us after it, and then settles. A load that must not see the supply on the pin during power-up must be held off for about 10 us after the ramp. The bandwidth and the phase margin are lowest at the crossings of the passives, which ``doc/crossings.rst`` lists: 2.03 MHz at ff, 1.62 V and 85 C with high R and C, and 51.0 degrees at sf, 1.62 V and -40 C with low R and C (``signoff run signoff/buffer_rc.toml`` in the same CI run).
 
 Main curves
 -----------

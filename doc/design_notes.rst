@@ -202,3 +202,6 @@ Core area, attempt 3: copy and mirror under the channels (kept)
 
 Fault patches lost to the layout changes
    After the crossings' attempt 2 and the area attempts were merged, two planted faults no longer applied. The Cc patch carried ``cc_size 22`` and ``sink_nf 30`` as its context, and the half-step patch the sign gate's columns at their old place in the decoder row, which the area work moved into the sign block. The faults check would have failed on the patch step rather than on the rows they aim at. Both patches were made again from the merged ``layout/core.tcl``, and each was run with ``signoff sim`` in a patched copy before CI: the Cc typed as 15 um in place of 21 um gave 43.9 degrees at ss, and the reversed half step 14 rounding errors at tt. Run ``git apply --check`` on every patch in ``tests/faults`` after a change to the files they touch.
+
+Pin at the supply during the cold start-up
+   The start-up row measures only the time to the last exit from 1 mV. The waveform of the 10 us ramp at ss, written out from a copy of the CI run's start-up deck on commit 15bbc5d with a ``wrdata`` line added, shows the pin near 0.8 V until about 2.7 us after the ramp, at the 1.62 V supply from about 3.5 to 5.4 us after it, and settled 9.57 us after it. The excursion most likely comes from the loop closing while n1 and n2 are still away from their working points once the bias arrives; this was not run further. Not fixed. The datasheet states it, and no row of the specification covers the path.
