@@ -1,6 +1,9 @@
 * Trim DAC transfer, closed loop
 .include ../spice/buffer.spice
 
+* Tolerances for offsets read as differences of operating points
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+
 vdd vdd 0 {vdd}
 vin src 0 0.9
 rsource src in 10k

@@ -1,6 +1,9 @@
 * Offset after trim over temperature and supply
 .include ../spice/buffer.spice
 
+* Tolerances for offsets read as differences of operating points
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+
 vdd vdd 0 {vdd}
 vin src 0 0.9
 rsource src in 10k
@@ -27,26 +30,14 @@ cload out 0 100p
 * Trim condition: 27 C, 1.8 V, 0.9 V input
 option temp=27
 alter vdd dc = 1.8
+set trim_level = 1.8
+.endc
+
+.control
+* Offset before trim
 op
 let offset_pretrim_mv = 1000*(v(out)-v(in))
 print offset_pretrim_mv
-
-set trim_level = 1.8
 .endc
 .include trim_rule.inc
-
-.control
-let trim_code = $trim_code
-print trim_code
-
-* Sweep temperature and supply
-foreach temperature -40 27 85
-  option temp=$temperature
-  foreach supply 1.62 1.8 1.98
-    alter vdd dc = $supply
-    op
-    let offset = v(out)-v(in)
-    echo "trim_condition $temperature $supply $&offset"
-  end
-end
-.endc
+.include trim_conditions.inc

@@ -104,7 +104,7 @@ plot '$work/step_tt.dat' using 1:2 with lines dashtype 2 lc 'black' title 'sourc
 # Plot the trim DAC's transfer at every corner
 set dac_lines {}
 foreach corner $corners {
-    set records [trim_figures::read_records [need [file join $spec trim_dac ${corner}_temp_27_vdd_1.8 run.log]] trim_code 2]
+    set records [trim_figures::read_records [need [file join $spec trim_dac ${corner}_temp_27_vdd_1.8 trim_dac.log]] trim_code 2]
     write_data [file join $work dac_$corner.dat] [lmap record $records {
         list [lindex $record 0] [expr {1000.0 * [lindex $record 1]}]
     }]
@@ -121,14 +121,14 @@ set rows {}
 set count 0
 foreach corner $corners {
     foreach folder [lsort -dictionary [glob -nocomplain -directory [file join $spec trim_offset] ${corner}_sample_*]] {
-        set log [file join $folder run.log]
+        set log [file join $folder command.log]
         set handle [open [need $log] r]
         set text [read $handle]
         close $handle
         if {![regexp -line {^offset_pretrim_mv\s*=\s*(\S+)} $text -> before]} {
             error "no pre-trim offset in $log"
         }
-        set after [trim_figures::worst_offset [trim_figures::read_records $log trim_condition 3]]
+        set after [trim_figures::worst_offset [trim_figures::read_records [need [file join $folder conditions.log]] trim_condition 3]]
         lappend rows [list [incr count] $before $after]
     }
 }

@@ -1,5 +1,7 @@
 # Trim search co-simulated with the buffer
 
+source [file join [file dirname [info script]] seeded_ops.tcl]
+
 # Buffer with the search through Icarus, 100 pF on the pin
 # The input source and the control lines after the search are the caller's, and so is the
 # buffer itself where it is not the transistors' subcircuit.
@@ -45,13 +47,8 @@ proc link_logic {root folder} {
 
 # Closed-loop offset at every code, from the trim DAC bench
 proc sweep_codes {root folder header} {
-    set handle [open [file join $root benches trim_dac.sp] r]
-    set sweep [read $handle]
-    close $handle
-    set sweep [regsub {^[^\n]*\n} $sweep ""]
-    set sweep [string map [list "../spice/buffer.spice" "$root/spice/buffer.spice"] $sweep]
-    run_deck $folder sweep "* trim sweep\n$header$sweep\n.end"
-    set records [trim_figures::read_records [file join $folder sweep.log] trim_code 2]
+    set log [seeded::closed_loop $folder $header [file join $root benches trim_dac.sp]]
+    set records [trim_figures::read_records [file join $folder trim_dac.log] trim_code 2]
     if {[llength $records] != 63} {
         error "the sweep gave [llength $records] codes, not 63"
     }

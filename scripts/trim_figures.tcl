@@ -87,6 +87,23 @@ proc trim_figures::best_code {records} {
     return $best
 }
 
+# Searches that missed their code, or left more than half a step with it applied
+proc trim_figures::rounding_errors {codes expected residuals} {
+    if {[llength $codes] == 0 || [llength $codes] != [llength $expected] || [llength $codes] != [llength $residuals]} {
+        error "codes, expected codes and residuals do not pair up"
+    }
+    set errors 0
+    foreach code $codes want $expected residual $residuals {
+        if {![string is integer -strict $code] || ![string is double -strict $residual]} {
+            error "garbled search result: code $code, residual $residual"
+        }
+        if {$code != $want || abs($residual) > 0.5} {
+            incr errors
+        }
+    }
+    return $errors
+}
+
 # Signed code from the six trim levels, sign first
 proc trim_figures::code_from_levels {levels supply} {
     if {[llength $levels] != 6} {

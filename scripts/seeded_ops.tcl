@@ -1,0 +1,170 @@
+# Seeded operating points of the buffer
+
+source [file join [file dirname [info script]] ngspice_run.tcl]
+
+namespace eval seeded {
+    # Nets that place the closed loop: the feedback input, the bias and each gain stage's output
+    variable loop_nets {inn nbias pbias xbias.vn xcore.diode xcore.drive xcore.drive_b xcore.n1 xcore.n2}
+
+    # Nets that keep their place in trim mode, where the open loop's own outputs sit at a rail
+    variable trim_nets {nbias pbias xbias.vn xcore.diode}
+}
+
+# Run folder and the sign-off's header and netlist as includes
+proc seeded::context {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    return [list $env(SIGNOFF_DIR) ".include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"]
+}
+
+# A deck without its title, with the buffer's netlist included by its whole path and the
+# bench's own include files written out
+proc seeded::expand {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set folder [file dirname $path]
+    set lines {}
+    foreach line [lrange [split $text "\n"] 1 end] {
+        if {![regexp -nocase {^\.include\s+(\S+)\s*$} $line -> name]} {
+            lappend lines $line
+            continue
+        }
+        set name [file normalize [file join $folder [string trim $name {"'}]]]
+        if {[file extension $name] eq ".spice"} {
+            lappend lines ".include \"$name\""
+        } else {
+            lappend lines [seeded::expand_include $name]
+        }
+    }
+    return [join $lines "\n"]
+}
+
+proc seeded::expand_include {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Cards of a deck outside its control sections
+proc seeded::circuit {text} {
+    set kept {}
+    set control 0
+    foreach line [split $text "\n"] {
+        set word [string tolower [lindex [regexp -inline {\S+} $line] 0]]
+        if {$word eq ".control"} {
+            set control 1
+        } elseif {$word eq ".endc"} {
+            set control 0
+        } elseif {!$control} {
+            lappend kept $line
+        }
+    }
+    return [join $kept "\n"]
+}
+
+# Hierarchy prefix of the buffer's nets in a deck, and the net on its output
+proc seeded::level {circuit} {
+    foreach line [split $circuit "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [string tolower [lindex $words 0]]
+        set cell [string tolower [lindex $words end]]
+        if {[string index $name 0] ne "x"} {
+            continue
+        }
+        if {$cell eq "buffer" && [llength $words] == 14} {
+            return [list "$name." [lindex $words 4]]
+        }
+        if {$cell eq "core" && [llength $words] == 15} {
+            return [list "" [lindex $words 5]]
+        }
+    }
+    error "the deck holds neither a buffer nor a core"
+}
+
+# Nets of one kind, loop or trim, at a level
+proc seeded::nets {kind level output} {
+    set nets [expr {$kind eq "loop" ? [list $output] : {}}]
+    foreach net [set seeded::${kind}_nets] {
+        lappend nets "$level$net"
+    }
+    return $nets
+}
+
+# Control lines that print every net of the loop kind
+proc seeded::printing {level output} {
+    set lines ""
+    foreach net [seeded::nets loop $level $output] {
+        append lines "print v($net)\n"
+    }
+    return $lines
+}
+
+# Nodeset card of one kind from a log that printed the nets
+proc seeded::nodeset {log kind level output} {
+    set card ".nodeset"
+    foreach net [seeded::nets $kind $level $output] {
+        append card " v($net)=[figure $log "v\\([string map {. \\.} $net]\\)"]"
+    }
+    return $card
+}
+
+# Run one deck and report how many of its operating points fell back to gmin stepping
+proc seeded::run {folder name text} {
+    set log [run_deck $folder $name $text]
+    if {[string first "Transient op" $log] >= 0} {
+        error "$name: an operating point converged only by the transient fallback"
+    }
+    puts "$name: [regexp -all {Starting dynamic gmin stepping} $log] operating points needed gmin stepping"
+    return $log
+}
+
+# Control sections of a deck, each with its .control and .endc lines, in order
+proc seeded::sections {text} {
+    set sections {}
+    set control 0
+    foreach line [split $text "\n"] {
+        set word [string tolower [lindex [regexp -inline {\S+} $line] 0]]
+        if {$word eq ".control"} {
+            set control 1
+            set lines {}
+        }
+        if {$control} {
+            lappend lines $line
+        }
+        if {$word eq ".endc"} {
+            set control 0
+            lappend sections [join $lines "\n"]
+        }
+    }
+    return $sections
+}
+
+# Control lines that set the six trim sources to a signed code at a logic level
+proc seeded::code_sources {code level} {
+    set magnitude [expr {abs($code)}]
+    set lines "alter vtrim5 dc = [expr {$code < 0 ? $level : 0}]\n"
+    foreach bit {4 3 2 1 0} {
+        append lines "alter vtrim$bit dc = [expr {($magnitude >> $bit) & 1 ? $level : 0}]\n"
+    }
+    return $lines
+}
+
+# A closed-loop deck run with its loop held at the solution of its first point, returning the log
+proc seeded::closed_loop {folder includes path} {
+    set name [file rootname [file tail $path]]
+    set deck [seeded::expand $path]
+    set circuit [seeded::circuit $deck]
+    lassign [seeded::level $circuit] level output
+
+    set control ".control\nop\n[seeded::printing $level $output].endc\n"
+    set log [seeded::run $folder ${name}_seed "* $name, first point\n$includes$circuit\n$control.end"]
+
+    set nodeset [seeded::nodeset $log loop $level $output]
+    return [seeded::run $folder $name "* $name\n$includes$deck\n$nodeset\n.end"]
+}

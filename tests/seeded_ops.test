@@ -1,0 +1,76 @@
+# Tests of the seeded operating points and the rounding count
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. scripts seeded_ops.tcl]
+source [file join [file dirname [info script]] .. scripts trim_figures.tcl]
+
+test level-buffer {a deck with a buffer puts the nets below it, and its fourth node is the output} -body {
+    seeded::level "vdd vdd 0 1.8\nxbuffer vdd 0 in pin t5 t4 t3 t2 t1 t0 mode decision buffer\ncload pin 0 100p"
+} -result {xbuffer. pin}
+
+test level-core {a deck with the core's blocks at its top level takes its fifth node as the output} -body {
+    seeded::level "xbias vdd 0 nbias pbias bias\nxcore vdd 0 inp inn pin t5 t4 t3 t2 t1 t0 mode nbias core"
+} -result {{} pin}
+
+test level-none {a deck with neither is refused} -body {
+    seeded::level "xbias vdd 0 nbias pbias bias"
+} -returnCodes error -match glob -result {*neither a buffer nor a core*}
+
+test nets-kinds {the trim kind holds only the bias and the mirror, the loop kind the pin too} -body {
+    list [llength [seeded::nets loop xb. out]] [seeded::nets trim xb. out]
+} -result {10 {xb.nbias xb.pbias xb.xbias.vn xb.xcore.diode}}
+
+test nodeset-values {the nodeset card takes each net's printed value} -body {
+    set log ""
+    foreach net [seeded::nets trim x. out] value {0.68 0.56 0.48 1.18} {
+        append log "v($net) = $value\n"
+    }
+    seeded::nodeset $log trim x. out
+} -result {.nodeset v(x.nbias)=0.68 v(x.pbias)=0.56 v(x.xbias.vn)=0.48 v(x.xcore.diode)=1.18}
+
+test nodeset-missing {a net that the log did not print fails} -body {
+    seeded::nodeset "v(x.nbias) = 0.68\nv(x.pbias) = 0.56\n" trim x. out
+} -returnCodes error -match glob -result {*no figure*}
+
+test nodeset-dot-literal {a dot in a net name matches only a dot} -body {
+    seeded::nodeset "v(xanbias) = 0.68\nv(x.pbias) = 0.56\nv(x.xbias.vn) = 0.48\nv(x.xcore.diode) = 1.18\n" trim x. out
+} -returnCodes error -match glob -result {*no figure*}
+
+test code-sources-negative {code -5 sets the sign, bit 2 and bit 0} -body {
+    seeded::code_sources -5 1.8
+} -result "alter vtrim5 dc = 1.8\nalter vtrim4 dc = 0\nalter vtrim3 dc = 0\nalter vtrim2 dc = 1.8\nalter vtrim1 dc = 0\nalter vtrim0 dc = 1.8\n"
+
+test code-sources-positive {code +18 leaves the sign low and sets bits 4 and 1} -body {
+    string map {"\n" ;} [seeded::code_sources 18 1.62]
+} -result {alter vtrim5 dc = 0;alter vtrim4 dc = 1.62;alter vtrim3 dc = 0;alter vtrim2 dc = 0;alter vtrim1 dc = 1.62;alter vtrim0 dc = 0;}
+
+test sections-order {control sections come back in order, outside lines dropped} -body {
+    llength [seeded::sections "v1 a 0 1\n.control\nop\n.endc\nr1 a b 1k\n.control\nprint v(a)\n.endc"]
+} -result 2
+
+test circuit-cards {the circuit keeps no control lines} -body {
+    seeded::circuit "v1 a 0 1\n.control\nop\n.endc\nr1 a b 1k"
+} -result "v1 a 0 1\nr1 a b 1k"
+
+test rounding-clean {right codes with residuals under half a step count nothing} -body {
+    trim_figures::rounding_errors {-1 1 2} {-1 1 2} {0.41 -0.39 0.28}
+} -result 0
+
+test rounding-wrong-code {a code off by one counts once} -body {
+    trim_figures::rounding_errors {-1 2 2} {-1 1 2} {0.41 0.2 0.28}
+} -result 1
+
+test rounding-residual-sign {a residual past half a step counts, whichever its sign} -body {
+    list [trim_figures::rounding_errors {-1 1} {-1 1} {0.6 0.1}] [trim_figures::rounding_errors {-1 1} {-1 1} {0.1 -0.6}]
+} -result {1 1}
+
+test rounding-unpaired {lists that do not pair up fail} -body {
+    trim_figures::rounding_errors {-1 1} {-1 1 2} {0.1 0.1}
+} -returnCodes error -match glob -result {*do not pair up*}
+
+test rounding-garbled {a garbled residual fails} -body {
+    trim_figures::rounding_errors {-1} {-1} {abc}
+} -returnCodes error -match glob -result {*garbled*}
+
+cleanupTests
