@@ -8,6 +8,11 @@ namespace eval seeded {
 
     # Nets that keep their place in trim mode, where the open loop's own outputs sit at a rail
     variable trim_nets {nbias pbias xbias.vn xcore.diode}
+
+    # The DAC's reference, held in both kinds, and the DAC's place in the core: a subcircuit on the
+    # schematic, labelled nets of the core in the extraction
+    variable dac_nets {nunit pref ncopy}
+    variable dac xcore.xdac.
 }
 
 # Run folder and the sign-off's header and netlist as includes
@@ -18,6 +23,10 @@ proc seeded::context {} {
             error "$name is not set"
         }
     }
+    set handle [open $env(SIGNOFF_NETLIST) r]
+    set netlist [read $handle]
+    close $handle
+    set seeded::dac [expr {[regexp -nocase -line {^\.subckt\s+trim_dac\s} $netlist] ? "xcore.xdac." : "xcore.xdac_"}]
     return [list $env(SIGNOFF_DIR) ".include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"]
 }
 
@@ -92,6 +101,9 @@ proc seeded::nets {kind level output} {
     set nets [expr {$kind eq "loop" ? [list $output] : {}}]
     foreach net [set seeded::${kind}_nets] {
         lappend nets "$level$net"
+    }
+    foreach net $seeded::dac_nets {
+        lappend nets "$level$seeded::dac$net"
     }
     return $nets
 }

@@ -17,17 +17,24 @@ test level-none {a deck with neither is refused} -body {
     seeded::level "xbias vdd 0 nbias pbias bias"
 } -returnCodes error -match glob -result {*neither a buffer nor a core*}
 
-test nets-kinds {the trim kind holds only the bias and the mirror, the loop kind the pin too} -body {
+test nets-kinds {the trim kind holds the bias, the mirror and the DAC's reference, the loop kind the pin and the stages too} -body {
     list [llength [seeded::nets loop xb. out]] [seeded::nets trim xb. out]
-} -result {10 {xb.nbias xb.pbias xb.xbias.vn xb.xcore.diode}}
+} -result {13 {xb.nbias xb.pbias xb.xbias.vn xb.xcore.diode xb.xcore.xdac.nunit xb.xcore.xdac.pref xb.xcore.xdac.ncopy}}
+
+test nets-extracted {in the extraction the DAC's nets are the core's labels} -body {
+    set seeded::dac xcore.xdac_
+    set nets [seeded::nets trim "" out]
+    set seeded::dac xcore.xdac.
+    lrange $nets end-2 end
+} -result {xcore.xdac_nunit xcore.xdac_pref xcore.xdac_ncopy}
 
 test nodeset-values {the nodeset card takes each net's printed value} -body {
     set log ""
-    foreach net [seeded::nets trim x. out] value {0.68 0.56 0.48 1.18} {
+    foreach net [seeded::nets trim x. out] value {0.68 0.56 0.48 1.18 0.78 0.42 0.68} {
         append log "v($net) = $value\n"
     }
     seeded::nodeset $log trim x. out
-} -result {.nodeset v(x.nbias)=0.68 v(x.pbias)=0.56 v(x.xbias.vn)=0.48 v(x.xcore.diode)=1.18}
+} -result {.nodeset v(x.nbias)=0.68 v(x.pbias)=0.56 v(x.xbias.vn)=0.48 v(x.xcore.diode)=1.18 v(x.xcore.xdac.nunit)=0.78 v(x.xcore.xdac.pref)=0.42 v(x.xcore.xdac.ncopy)=0.68}
 
 test nodeset-missing {a net that the log did not print fails} -body {
     seeded::nodeset "v(x.nbias) = 0.68\nv(x.pbias) = 0.56\n" trim x. out
