@@ -211,7 +211,7 @@ Closed-loop operating points fell back to gmin stepping
 
    The kit's HSPICE-compatible mode adds the rest. In that mode ngspice solves each point of a DC sweep as a new operating point from the initial junction guess, where its default mode starts Newton from the previous point. A 37-point supply sweep of the schematic's closed loop needed gmin stepping at every point, 16263 iterations in all, with the mode set, and only at its first point, 666 iterations, without it. An operating point after an alter starts from the initial guess in both modes.
 
-   The fix is in the benches. trim_dac, trim_offset, trim_rounding and the search bench's code sweep first solve one operating point with gmin stepping, then run their later points from a nodeset of the loop's nets (out, inn, nbias, pbias, the bias's vn, the mirror's diode node, drive, drive_b, n1 and n2) and the DAC's reference (nunit, pref and ncopy) taken from it. Without the DAC's reference, sample 7 of the mismatch run at tt fell back at every code, because Newton placed the DAC's start-up path elsewhere from the initial guess, while the other samples converged. In trim mode the open loop's outputs sit at a rail, and the loop's nodeset made about half of the decisions fall back, so the searches run separately with only the bias, the diode node and the DAC's reference held. On the extraction at tt the 63 codes then converged directly, 2584 iterations in all, and the bench took 40 s in place of 325 s. A seeded point takes 40 to 90 iterations, 0.3 to 0.5 s of CPU. With the default reltol of 1e-3 the seeded offsets differed from the gmin-stepped ones by up to 64 uV at codes -31 and +31, because Newton stops as soon as the mirror's diode node moves by less than 1.2 mV. The seeded benches therefore set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, and their offsets then agree with the gmin-stepped ones within 0.2 uV at every code, which is their resolution. The gmin-stepped points did not move when those tolerances were tightened.
+   The fix is in the benches. trim_dac, trim_offset, trim_rounding and the search bench's code sweep first solve one operating point with gmin stepping, then run their later points from a nodeset of the loop's nets (out, inn, nbias, pbias, the bias's vn, the mirror's diode node, drive, drive_b, n1 and n2) and the DAC's reference (nunit, pref and ncopy) taken from it. Without the DAC's reference, sample 7 of the mismatch run at tt fell back at every code, because Newton placed the DAC's start-up path elsewhere from the initial guess, while the other samples converged. In trim mode the open loop's outputs sit at a rail, and the loop's nodeset made about half of the decisions fall back, so the searches run separately with only the bias, the diode node and the DAC's reference held. On the extraction at tt the 63 codes then converged directly, 2584 iterations in all, and the bench took 40 s in place of 325 s. A seeded point takes 40 to 90 iterations, 0.3 to 0.5 s of CPU. With the default reltol of 1e-3 the seeded offsets differed from the gmin-stepped ones by up to 64 uV at codes -31 and +31, because Newton stops as soon as the mirror's diode node moves by less than 1.2 mV. The seeded benches therefore set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, and their offsets then agree with the gmin-stepped ones within 0.2 uV at every code, which is their resolution. The gmin-stepped points did not move when those tolerances were tightened. The nine conditions of trim_offset still fall back at two to four points, mostly at 1.62 V, because they start from the trim condition's solution. Seeding each temperature's other supplies from its own 1.8 V point, in four runs in place of one, still fell back at 1.62 V and took 44 s at tt against 38 s, so it was not kept.
 
 Source-stepped operating point with the DAC's start-up latch set
    An earlier note records an operating point found by source stepping with an offset of +0.90 mV where gmin stepping gave -9.60 mV. On the schematic at tt and code -30 the same kind of run gave -13.98 mV against -9.22 mV. Source stepping had failed, and ngspice's transient fallback returned a state with the DAC's start-up latch still set (start at 1.799 V, ready at 0.54 V) and the holder driving nunit to 0.834 V against 0.780 V. A transient started from that state, with every one of its 720 nets given as an initial condition, cleared the latch within 20 us and settled nunit at 0.7799 V and the pin at 0.890778 V, the gmin-stepped solution. It is therefore the start-up path caught part way, not a second state that the buffer can hold. No bench uses source stepping or the transient fallback, and the seeded benches fail when an operating point converges only by the latter.
