@@ -14,8 +14,12 @@ cwire_inn inn 0 10f
 cwire_nbias nbias 0 20f
 cload out 0 100p
 
+* Average the settled supply current over the last 10 us
+* The step is capped at 100 ns, where 20 ns held it over the whole settled tail, and only the
+* supply is saved.
 .control
-tran 20n 60u 0 20n
+save i(vdd) vdd
+tran 100n 60u 0 100n
 meas tran supply_current avg i(vdd) from=50u to=60u
 meas tran supply_voltage avg v(vdd) from=50u to=60u
 let power_mw = -supply_current*supply_voltage*1000

@@ -8,8 +8,12 @@ xbuffer vdd 0 in out 0 0 0 0 0 0 0 decision buffer
 cload out 0 100p
 
 * Settle to 0.4 mV, 0.1% of the step, judged over 10 us each way
+* The step is capped at 10 ns, a ninth of the inner loop's period near 11 MHz, and the error
+* control takes it lower on the edges. A 2 ns cap took four times the CPU time and moved the
+* settling by at most 2.4 ns. Only the input and the pin are saved.
 .control
-tran 2n 22u 0 2n
+save in out
+tran 10n 22u 0 10n
 set settle_band = 0.4m
 set settle_names = ( settle_rise_us settle_fall_us )
 set settle_nodes = ( out out )

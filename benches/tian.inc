@@ -1,9 +1,11 @@
 * Loop gain by double injection
 .control
 ac dec 20 0.01 1e9
-alterparam loop_v=0
-alterparam loop_i=1
-reset
+
+* Swap the injections on the same circuit
+* alter needs no reset, which would parse the whole netlist again.
+alter vloop acmag=0
+alter iloop acmag=1
 ac dec 20 0.01 1e9
 
 * Combine the voltage and the current injection

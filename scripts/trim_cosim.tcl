@@ -2,9 +2,17 @@
 
 # Buffer with the search through Icarus, 100 pF on the pin
 # The input source and the control lines after the search are the caller's, and so is the
-# buffer itself where it is not the transistors' subcircuit.
-proc cosim_deck {header input stop measures {buffer "xbuffer vdd 0 in out trim5 trim4 trim3 trim2 trim1 trim0 trim_mode decision buffer"}} {
-    return [string map [list @HEADER@ $header @INPUT@ $input @STOP@ $stop @MEASURES@ $measures @BUFFER@ $buffer] {@HEADER@
+# buffer itself where it is not the transistors' subcircuit (an empty buffer). A caller can
+# also set the step ceiling and the vectors saved, which default to 50 ns and every node.
+proc cosim_deck {header input stop measures {buffer ""} {ceiling 50n} {saves {}}} {
+    if {$buffer eq ""} {
+        set buffer "xbuffer vdd 0 in out trim5 trim4 trim3 trim2 trim1 trim0 trim_mode decision buffer"
+    }
+    set transient "tran $ceiling $stop 0 $ceiling"
+    if {[llength $saves] > 0} {
+        set transient "save [join $saves]\n$transient"
+    }
+    return [string map [list @HEADER@ $header @INPUT@ $input @TRANSIENT@ $transient @MEASURES@ $measures @BUFFER@ $buffer] {@HEADER@
 vdd vdd 0 {vdd}
 vin src 0 @INPUT@
 rsource src in 10k
@@ -25,7 +33,7 @@ alogic_out [dtrim_mode ddone dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] [trim_mo
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=20n t_fall=20n
 
 .control
-tran 50n @STOP@ 0 50n
+@TRANSIENT@
 @MEASURES@
 .endc
 .end

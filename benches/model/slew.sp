@@ -7,8 +7,9 @@ rsource src in 10k
 xbuffer vdd 0 in out 0 0 0 0 0 0 0 decision buffer
 cload out 0 100p
 
+* The step is capped at 10 ns as in the step bench, a ninth of the inner loop's period
 .control
 save out
-tran 2n 3u 0 2n
+tran 10n 3u 0 10n
 wrdata slew_step.txt v(out)
 .endc
