@@ -9,7 +9,7 @@ cload out 0 100p
 
 * Settle to 0.4 mV, 0.1% of the step, judged over 10 us each way
 * The step is capped at 10 ns, a ninth of the inner loop's period near 11 MHz, and the error
-* control takes it lower on the edges. A 2 ns cap took four times the CPU time and moved the
+* control takes it lower on the edges. A 2 ns cap took about four times the CPU time and moved the
 * settling by at most 2.4 ns. Only the input and the pin are saved.
 .control
 save in out

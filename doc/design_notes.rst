@@ -205,3 +205,129 @@ Fault patches lost to the layout changes
 
 Pin at the supply during the cold start-up
    The start-up row measures only the time to the last exit from 1 mV. The waveform of the 10 us ramp at ss, written out from a copy of the CI run's start-up deck on commit 15bbc5d with a ``wrdata`` line added, shows the pin near 0.8 V until about 2.7 us after the ramp, at the 1.62 V supply from about 3.5 to 5.4 us after it, and settled 9.57 us after it. The excursion most likely comes from the loop closing while n1 and n2 are still away from their working points once the bias arrives; this was not run further. Not fixed. The datasheet states it, and no row of the specification covers the path.
+
+Bench run times
+   The whole sign-off run must stay within 200 CPU-minutes, faults included, and took more than an hour on 8 cores. The step, follower, power and slew benches held their time step at a fixed ceiling of 2 to 20 ns over long stretches in which the pin is settled. The follower ramped three buffers in one matrix, so that each took the time steps and Newton iterations of all three, and the co-simulated search kept every node of the extraction for 0.95 ms at steps of 50 ns. These benches were shortened without a change to a corner, sample, code, input, ramp, judging window or simulator tolerance. The reason for each ceiling is given in its deck. The search's 63-code sweep and the operating-point benches are not part of this note.
+
+   Each figure below comes from ``signoff sim signoff/buffer.toml BENCH --corner tt -j 1 --samples 0`` on the extraction, before the change on commit c6c3332 and after it on commit 668e8fe, on a machine shared with other runs. CPU time is the user time of the whole command, including about 10 s for extracting the core, so two runs of the same deck can differ by a few seconds. The search deck was also run alone with ngspice in the command's own run folder and with its init file, because the bench's other half, the sweep, is not changed here.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Change
+        - CPU before
+        - CPU after
+        - Figures before
+        - Figures after
+      * - step
+        - ceiling 2 ns to 10 ns, input and pin saved
+        - 229.6 s
+        - 66.0 s
+        - 1.034911 and 0.90363 us
+        - 1.035383 and 0.90127 us
+      * - follower
+        - one buffer ramped for each input, ceiling 20 ns to 100 ns, pin saved
+        - 343.8 s
+        - 58.7 s
+        - 0.6479, 0.6788 and 0.7130 mV
+        - 0.6479, 0.6788 and 0.7130 mV
+      * - loop
+        - injections swapped with alter, no reset
+        - 23.0 s
+        - 22.5 s
+        - 108.8829 dB, 2.945256 MHz, 61.131 deg
+        - the same, and the same curve
+      * - noise
+        - none
+        - 18.5 s
+        - 18.5 s
+        - 37.0062 nV/rtHz
+        - 37.0062 nV/rtHz
+      * - power
+        - ceiling 20 ns to 100 ns, supply saved
+        - 30.3 s
+        - 21.3 s
+        - 0.9850901 mW
+        - 0.9850876 mW
+      * - model
+        - slew ceiling 2 ns to 10 ns, and the loop's change
+        - 97.9 s
+        - 93.0 s
+        - 1.17012 %, slew 1.66494 and 2.05917 V/us
+        - 1.17012 %, slew 1.66501 and 2.05747 V/us
+      * - trim_search, search deck alone
+        - ceiling 50 ns to 500 ns, nine lines saved
+        - 363.2 s
+        - 113.9 s
+        - code -2
+        - code -2
+
+   The whole trim_search bench gave found and best code -2 at tt and -3 at ss after the change (627 s and 540 s, of which the sweep took about 480 s and 400 s). A ceiling of 200 ns took 158.3 s for the search deck alone at tt and found the same code. The noise bench is one operating point and one frequency. The loop bench spends about 4 s on each of its two operating points, one for each injection, and about 1 s on each sweep of 221 points, whose whole range the datasheet's curve reads (a run of the tt deck with rusage lines added). The swap with alter saves only the second parse of the netlist. The errors of the follower and every figure of the loop and inner_loop benches kept all their printed digits, and at fs the follower's old deck, run alone, took 359.2 s and gave the same three errors as the new one (1.0786, 1.1421 and 1.2130 mV).
+
+   The step's settling moved by 0.47 ns rising and 2.4 ns falling. It is read where the pin's error last crosses 0.4 mV, and near the falling exit the pin approaches at about 4 uV/ns, so the 10 uV by which the waveforms of the two ceilings differ there move the crossing by 2.4 ns. That is far inside the 0.7 mV that reltol allows on the pin. A ceiling of 5 ns gave 1.034783 and 0.90223 us, 0.13 and 1.4 ns from the 2 ns figures, for 86 s of ngspice alone, so the difference shrinks with the ceiling as an integration error does. The moves are under 0.3% of the figure, with 0.4 us left to the limit, so 10 ns is kept.
+
+   The supply power moved by 2.5 nW, a current 1.4 nA lower in 547 uA, which is a four-hundredth of what reltol allows on that current. The model's slew rates moved by 0.004% rising and 0.08% falling. They are read between the 20% and 80% crossings of each edge, interpolated between time points, and the falling edge takes about 120 ns between them. The slew rates enter only the large-signal part of the model card, so the unity-gain bandwidths, the phase margins and the model row did not move.
+
+   The changed benches were run once at the other corners, after the change only, with the same command. The search deck was run from the bench's run folder at each corner with both ceilings. Supply power has its row at tt only.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - ss
+        - ff
+        - sf
+        - fs
+      * - step, rise and fall
+        - 0.871325, 0.67391 us
+        - 1.112054, 1.01814 us
+        - 1.100671, 0.94903 us
+        - 0.943897, 0.78708 us
+      * - step, CPU
+        - 57.0 s
+        - 44.0 s
+        - 56.9 s
+        - 46.6 s
+      * - follower, 0.7, 0.9 and 1.1 V
+        - 0.8374, 0.8954, 0.9810 mV
+        - 0.5201, 0.5398, 0.5590 mV
+        - 0.3479, 0.3708, 0.4130 mV
+        - 1.0786, 1.1421, 1.2130 mV
+      * - follower, CPU
+        - 82.8 s
+        - 74.6 s
+        - 80.7 s
+        - 64.8 s
+      * - loop, gain, bandwidth and margin
+        - 107.1344 dB, 2.731706 MHz, 57.6361 deg
+        - 106.0084 dB, 3.254505 MHz, 61.7981 deg
+        - 107.246 dB, 2.55702 MHz, 59.5448 deg
+        - 108.1099 dB, 3.173345 MHz, 60.3614 deg
+      * - inner_loop, crossover and margin
+        - 13.02272 MHz, 70.4511 deg
+        - 14.2837 MHz, 65.4311 deg
+        - 11.39114 MHz, 68.5468 deg
+        - 14.85997 MHz, 67.8276 deg
+      * - power
+        - 0.6507109 mW
+        - 1.391552 mW
+        - 0.8054496 mW
+        - 0.801246 mW
+      * - model, error of the bandwidth
+        - 1.11549 %
+        - 1.17557 %
+        - 0.883216 %
+        - 0.121355 %
+      * - search code, 50 and 500 ns
+        - code -3 with both
+        - code -1 with both
+        - code -1 with both
+        - code -4 with both
+      * - search deck, CPU at 50 ns and wall time at 500 ns
+        - 399.4 s, 132 s
+        - 429.7 s, 141 s
+        - 390.9 s, 129 s
+        - 326.1 s, 150 s
+
+   Not run: the whole sign-off run and its faults, the loop's 30 mismatch samples, the old decks at the other corners except the follower at fs and the search deck, the sweep at ff, sf and fs, and the production decks, which keep the search deck's old ceiling of 50 ns and every node.
