@@ -205,3 +205,177 @@ Fault patches lost to the layout changes
 
 Pin at the supply during the cold start-up
    The start-up row measures only the time to the last exit from 1 mV. The waveform of the 10 us ramp at ss, written out from a copy of the CI run's start-up deck on commit 15bbc5d with a ``wrdata`` line added, shows the pin near 0.8 V until about 2.7 us after the ramp, at the 1.62 V supply from about 3.5 to 5.4 us after it, and settled 9.57 us after it. The excursion most likely comes from the loop closing while n1 and n2 are still away from their working points once the bias arrives; this was not run further. Not fixed. The datasheet states it, and no row of the specification covers the path.
+
+Systematic offset from the drains' imbalance
+   Without mismatch the extracted buffer showed a pre-trim offset of +0.38 to +1.01 mV at the five corners, as large as the standard deviation of the mismatch samples (0.691 mV at ss in the CI run on a17abbb). In the closed loop n1 settles where the second stage trips, one gate voltage of its device below vdd, while the mirror's diode node sits one gate voltage of the mirror below vdd. Since the first fix of the unity-gain frequency at high R and C, the second stage's device was W=1 L=2, whose threshold lies well below that of the mirror's W=7 L=20 fingers (83 mV lower at the same current at tt, in a deck of the two devices alone). Its W=0.42 L=4 load did not follow the first-stage tail (W=20 L=20) either, and carried from 0.87 (fs) to 1.57 (ff) times a mirror finger's current. The mirror runs in moderate inversion, where its gate voltage rises by about 90 mV for each factor of e in current, so both effects reached the drains. The operating points put the input pair's drains 33 to 102 mV apart, and each millivolt gave about 11 uV of offset.
+
+   The second stage's device is now a pfet_01v8_lvt of W=1.3 and L=4, and its load an nfet_01v8 of W=2 and L=20, the tail's length, which carries 1.26 to 1.45 times a finger's current at every corner. At that current W/L 0.33 puts the device's gate voltage within 15 mV of the mirror's at the five corners, ff_rc_high_hot and sf_rc_low_cold, and the nominal pre-trim offset lies between -0.07 and +0.05 mV. The trim search now returns code 0 at every corner, and without trim the offset stays within 0.17 mV from -40 to 85 C and from 1.62 to 1.98 V. Before the change the worst trimmed offset over the same sweep was 0.31 mV (ss). The drawn load is 20 um long, so the nbias link to the lower channel is placed over the start-up replica's gate by its own coordinate rather than from the load's edge. The core's DRC and LVS are clean, its area is unchanged, and every planted fault still applies.
+
+   In the table, the gate voltages come from the operating point of the follower at 0.9 V at each corner's own supply and temperature, and the offsets from the trim_offset bench at 27 C and 1.8 V, which is the figure of the offset_mean row.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Second stage, before
+        - Mirror, before
+        - Second stage, after
+        - Mirror, after
+        - Pre-trim offset, before
+        - Pre-trim offset, after
+      * - tt
+        - 556.6 mV
+        - 621.0 mV
+        - 621.6 mV
+        - 620.9 mV
+        - +0.674 mV
+        - -0.006 mV
+      * - ss
+        - 719.8 mV
+        - 793.8 mV
+        - 784.5 mV
+        - 793.8 mV
+        - +0.747 mV
+        - -0.006 mV
+      * - ff
+        - 417.4 mV
+        - 469.1 mV
+        - 478.6 mV
+        - 469.0 mV
+        - +0.593 mV
+        - -0.017 mV
+      * - sf
+        - 622.7 mV
+        - 655.5 mV
+        - 667.8 mV
+        - 655.5 mV
+        - +0.381 mV
+        - -0.071 mV
+      * - fs
+        - 491.5 mV
+        - 593.2 mV
+        - 578.2 mV
+        - 593.1 mV
+        - +1.005 mV
+        - +0.047 mV
+      * - ff_rc_high_hot
+        - 382.9 mV
+        - 437.2 mV
+        - 439.4 mV
+        - 437.1 mV
+        - not run
+        - not run
+      * - sf_rc_low_cold
+        - 809.2 mV
+        - 848.5 mV
+        - 847.0 mV
+        - 848.4 mV
+        - not run
+        - not run
+
+   Gate area on n1 and the lower level of n1 both cost loop margin, and the unity-gain frequency at ff_rc_high_hot and the phase margin at sf_rc_low_cold had little to spare. The attempts below were run on the extracted core with the two devices resized in its netlist, at the corners' own supply and temperature. A second-stage device of the mirror fingers' own size (W=7 L=20) tracks them best, but its 140 um2 gate on n1 took the phase margin to 42.9 degrees. The cost does not follow the gate area alone. W=0.6 L=2, with less gate than before, still lost 0.6 degrees and 0.012 MHz once n1 sat at the diode node's level, while the old device with a W=2.25 L=20 load, which left n1 31 mV above the diode node, lost 0.3 degrees. The fourth stage's tail current at sf_rc_low_cold moved by only 0.4% between the old sizes and W=1.5 L=4, and the cause of this part was not run down. The MOS capacitor on n2 trades about 0.04 MHz at ff_rc_high_hot for each degree at sf_rc_low_cold (10 x 8 um gave 2.048 MHz and 49.6 degrees with W=1.5 L=4, and 10 x 12 um gave 2.015 MHz and 50.4 degrees), so it stays at 10 x 10 um.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Second-stage device
+        - Load
+        - Offset over the five corners
+        - Unity-gain frequency, ff_rc_high_hot
+        - Phase margin, sf_rc_low_cold
+      * - W=1 L=2 (before)
+        - W=0.42 L=4
+        - +0.37 to +1.14 mV
+        - 2.033 MHz
+        - 51.0 deg
+      * - W=7 L=20
+        - W=1.25 L=20
+        - not run
+        - 1.958 MHz
+        - 42.9 deg
+      * - W=3.5 L=20
+        - two of W=1.25 L=20 in series
+        - not run
+        - 1.947 MHz
+        - 48.2 deg
+      * - W=1 L=2
+        - W=2.25 L=20
+        - not run
+        - 2.037 MHz
+        - 50.7 deg
+      * - W=0.6 L=2
+        - W=2.25 L=20
+        - -0.25 to +0.13 mV
+        - 2.021 MHz
+        - 50.4 deg
+      * - W=1 L=4
+        - W=1.5 L=20
+        - -0.01 to +0.36 mV
+        - 1.999 MHz
+        - 50.9 deg
+      * - W=1.5 L=4
+        - W=2.25 L=20
+        - -0.14 to +0.13 mV
+        - 2.029 MHz
+        - 50.1 deg
+      * - W=1.3 L=4 (drawn)
+        - W=2 L=20
+        - -0.14 to +0.17 mV
+        - 2.018 MHz
+        - 50.3 deg
+
+   The loop and the other rows near their limits, before (commit c6c3332) and after (commit 1b862a4), all nominal on the extracted core with ``signoff sim ... --samples 0``:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Before
+        - After
+      * - DC loop gain
+        - tt, ss, ff, sf, fs
+        - 108.9, 107.1, 106.0, 107.2, 108.1 dB
+        - 114.8, 113.9, 110.9, 113.3, 113.9 dB
+      * - Unity-gain frequency
+        - tt, ss, ff, sf, fs
+        - 2.945, 2.732, 3.255, 2.557, 3.173 MHz
+        - 2.937, 2.741, 3.231, 2.515, 3.184 MHz
+      * - Phase margin
+        - tt, ss, ff, sf, fs
+        - 61.1, 57.6, 61.8, 59.5, 60.4 deg
+        - 60.8, 57.2, 61.6, 58.2, 59.9 deg
+      * - Unity-gain frequency
+        - ff_rc_high_hot
+        - 2.033 MHz
+        - 2.018 MHz
+      * - Unity-gain frequency
+        - sf_rc_high_hot
+        - 2.099 MHz
+        - 2.068 MHz
+      * - Phase margin
+        - sf_rc_low_cold
+        - 51.0 deg
+        - 50.3 deg
+      * - DC loop gain
+        - ff_rc_high_hot
+        - 103.6 dB
+        - 108.5 dB
+      * - Rising and falling step
+        - ff_rc_high_hot
+        - 1.406 and 1.256 us
+        - 1.396 and 1.243 us
+      * - Supply power, schematic
+        - tt
+        - 0.9851 mW
+        - 0.9829 mW
+      * - Inner loop, lowest crossover, schematic
+        - sf, sf_rc_high_hot
+        - 11.39, 10.35 MHz
+        - 11.19, 10.18 MHz
+      * - Inner loop, lowest margin, schematic
+        - ff
+        - 65.4 deg
+        - 66.0 deg
+
+   Every row keeps its limit, but the unity-gain frequency at ff_rc_high_hot keeps only 0.018 MHz and the phase margin at sf_rc_low_cold 0.3 degrees. The gate voltages come from operating points run with ngspice and the command's init file on the loop bench's extracted netlist, and the attempts from the same netlist with the devices resized.
