@@ -378,6 +378,6 @@ Systematic offset from the drains' imbalance
         - 65.4 deg
         - 66.0 deg
 
-   A run of 30 mismatch samples at tt (trim_offset bench, commit 1b862a4) gave a mean pre-trim offset of +0.055 mV, which meets the offset_mean row there, with a standard deviation of 0.76 mV and at most 0.37 mV after trim over temperature and supply. The 30-sample runs at the other corners were not made. The start-up bench gave 7.33 us at ss and 6.10 us at fs (9.57 and 7.74 us in the CI run on a17abbb), and the trim_dac bench a largest step of 0.344 mV at fs and a range of 10.17 mV at sf (0.345 mV and 10.17 mV in that run). The trim_rounding bench found no rounding errors at tt and fs.
+   A run of 30 mismatch samples at tt (trim_offset bench, commit 1b862a4) gave a mean pre-trim offset of +0.055 mV, which meets the offset_mean row there, with a standard deviation of 0.76 mV and at most 0.37 mV after trim over temperature and supply. The 30-sample runs at the other corners were not made. The start-up bench gave 7.33 us at ss and 6.10 us at fs (9.57 and 7.74 us in the CI run on a17abbb), and the trim_dac bench a largest step of 0.344 mV at fs and a range of 10.17 mV at sf (0.345 mV and 10.17 mV in that run). The trim_rounding bench found no rounding errors at tt and fs. With the L=20 load the second stage's gain rose to 130 and its pole fell to 3.6 kHz at tt, still far above the dominant pole of 12 Hz (model bench), and the model row gave 0.94% (2.909 against 2.937 MHz). The noise bench gave 36.9 nV/rtHz at tt.
 
    Every row keeps its limit, but the unity-gain frequency at ff_rc_high_hot keeps only 0.018 MHz and the phase margin at sf_rc_low_cold 0.3 degrees. The gate voltages come from operating points run with ngspice and the command's init file on the loop bench's extracted netlist, and the attempts from the same netlist with the devices resized.
