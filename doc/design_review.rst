@@ -107,3 +107,23 @@ CPU time of the larger DAC
 --------------------------
 
 The review could not show the CPU time of the thermometer DAC's netlist, which is about six times the first cut's, so it was measured in the first ``.ci/run`` of a clean clone on 25 December 2026, on 8 cores with the core extracted. The trim_offset bench, 5 corners of 30 samples, took 150 runs and 188 CPU-minutes, about 75 s a run. The trim_dac bench took 35 runs and 297 CPU-minutes, about 8.5 minutes a run on the extraction against about 170 s on the schematic. The co-simulated search at tt and ss ran beside them within its 40-minute limit. The sign-off of the buffer took 94 minutes and the whole CI run 99 minutes, against the 25 minutes set for the whole ``signoff run``, so the budget is not met and stands as cpu_budget in ``signoff/pending``. In that run the follower and start-up benches also ran into their 30-minute limit at tt and ff, which the design notes describe.
+
+Review of the revision after the drawn core
+-------------------------------------------
+
+The revision that follows the drawn core (sign-off time, margins, a power-down with a defined wake-up, the whole macro) was reviewed by reading, from the side of limits, errors and mode changes, with leakage and charge estimated by hand from the kit's model cards. The rows below are those that the work on sign-off time and start-up covers. The power-down findings (P1, P2 and P4) come with the power-down mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P5
+     - The CPU budget counted operating points only. At 1 s a point they take about 90 of the 200 CPU-minutes, and step, start-up, follower and the co-simulated search are transients of minutes each on the extraction.
+     - serious
+     - Every closed-loop operating point needed gmin stepping from the initial guess, so the operating-point benches seed their later points from a first solution (design notes, closed-loop operating points). The transient benches hold their time step to what the waveform needs, and the follower ramps one buffer for each input (design notes, bench run times).
+     - The table of each bench's run time in the README, from the CI run's own folders, and the CI time recorded there.

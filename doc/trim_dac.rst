@@ -112,6 +112,44 @@ After a supply ramp the trimmed code takes effect only once nunit, the gate line
 
 Once the latch has cleared, no device of the path carries current. In the clean-clone CI run on commit a17abbb, the pin came within 1 mV of the input 9.57 us after a 10 us ramp at ss, 7.74 us at fs, 3.61 us at tt, 2.50 us at sf and 0.82 us at ff, against the 10 us limit. The design notes give the attempts that led to it.
 
+At the full-scale codes the path is too slow, and the start-up row is not met there. A version of the start-up bench ran the code that the trim rule finds, +31 and -31, each after a 10 us and a 1 ms ramp. The sign-off's start-up bench runs the trimmed code alone, and the full-scale times stand in ``signoff/pending`` (design notes, start-up bench for three codes). For +31 and -31 the band is centred on the pin's own settled value, since such a code moves the pin about 10 mV off the input. The table gives the times after the 10 us ramp on the extraction, from ``signoff sim signoff/buffer.toml startup --corner tt,ss,ff,fs -j 2`` with that version of the bench on the core of commit c6c3332. At sf the 10 us ramps were run from the command's deck with the 1 ms ramps taken out, because each 1 ms ramp takes 15 to 18 minutes there. The pin was within the band by the end of every 1 ms ramp that was run (0 us, all codes at tt, ss, ff and fs, the trimmed code at sf).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trimmed code
+     - Trimmed code (us)
+     - +31 (us)
+     - -31 (us)
+   * - tt
+     - -2
+     - 3.15
+     - 37.27
+     - 37.15
+   * - ss
+     - -2
+     - 7.72
+     - 34.73
+     - 34.93
+   * - ff
+     - -2
+     - 0.81
+     - 35.67
+     - 35.77
+   * - sf
+     - -1
+     - 2.41
+     - 53.50
+     - 53.56
+   * - fs
+     - -3
+     - 7.70
+     - 34.73
+     - 35.21
+
+The trimmed code's times differ from those of the CI run (7.72 against 9.57 us at ss). That version took steps of at most 100 ns, and at tt the ceiling of 200 ns was shown to raise a bump of 1.1 mV near the band's edge. That cause was not checked at ss. The design notes give the causes of the full-scale times and two attempts to shorten them. The better one gave 5.9 to 13.6 us at the full-scale codes, but 10.77 us at the trimmed code at fs, so neither was adopted.
+
 Scale error
 -----------
 

@@ -13,6 +13,10 @@ namespace eval seeded {
     # schematic, labelled nets of the core in the extraction
     variable dac_nets {nunit pref ncopy}
     variable dac xcore.xdac.
+
+    # Net names of the netlist in use, where known, and of its core alone
+    variable names {}
+    variable core_names {}
 }
 
 # Run folder and the sign-off's header and netlist as includes
@@ -23,11 +27,28 @@ proc seeded::context {} {
             error "$name is not set"
         }
     }
-    set handle [open $env(SIGNOFF_NETLIST) r]
+    seeded::labels $env(SIGNOFF_NETLIST)
+    return [list $env(SIGNOFF_DIR) ".include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"]
+}
+
+# The DAC's place in a netlist and the net names that it holds
+# An extraction under a layout fault keeps only the top cell's labels, so its inner nets go unnamed
+# and the seeds fall back to the nets that remain.
+proc seeded::labels {path} {
+    set handle [open $path r]
     set netlist [read $handle]
     close $handle
     set seeded::dac [expr {[regexp -nocase -line {^\.subckt\s+trim_dac\s} $netlist] ? "xcore.xdac." : "xcore.xdac_"}]
-    return [list $env(SIGNOFF_DIR) ".include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"]
+    set seeded::names [dict create]
+    foreach word [regexp -all -inline {[^\s=()]+} [string tolower $netlist]] {
+        dict set seeded::names $word 1
+    }
+    set seeded::core_names [dict create]
+    if {[regexp -nocase {\n\.subckt\s+core\s(.*?)\n\.ends} "\n$netlist" -> core]} {
+        foreach word [regexp -all -inline {[^\s=()]+} [string tolower $core]] {
+            dict set seeded::core_names $word 1
+        }
+    }
 }
 
 # A deck without its title, with the buffer's netlist included by its whole path and the
@@ -96,7 +117,7 @@ proc seeded::level {circuit} {
     error "the deck holds neither a buffer nor a core"
 }
 
-# Nets of one kind, loop or trim, at a level
+# Nets of one kind, loop or trim, at a level, that the netlist in use names
 proc seeded::nets {kind level output} {
     set nets [expr {$kind eq "loop" ? [list $output] : {}}]
     foreach net [set seeded::${kind}_nets] {
@@ -105,7 +126,17 @@ proc seeded::nets {kind level output} {
     foreach net $seeded::dac_nets {
         lappend nets "$level$seeded::dac$net"
     }
-    return $nets
+    if {[dict size $seeded::names] == 0} {
+        return $nets
+    }
+    return [lmap net $nets {
+        set path [split [string tolower $net] .]
+        set known [expr {[lindex $path end-1] eq "xcore" ? $seeded::core_names : $seeded::names}]
+        if {![dict exists $known [lindex $path end]]} {
+            continue
+        }
+        set net
+    }]
 }
 
 # Control lines that print every net of the loop kind
@@ -127,12 +158,22 @@ proc seeded::nodeset {log kind level output} {
 }
 
 # Run one deck and report how many of its operating points fell back to gmin stepping
-proc seeded::run {folder name text} {
+# A decision in trim mode whose trial lies close to the comparator's threshold can leave the open
+# loop's outputs between the rails, where only the transient fallback settles it. Such a decision may
+# go either way, so a search allows it and says so, and every other run fails on it.
+proc seeded::run {folder name text {decisions 0}} {
     set log [run_deck $folder $name $text]
-    if {[string first "Transient op" $log] >= 0} {
+    set settled [regexp -all {Transient op finished successfully} $log]
+    if {[regexp -all {Transient op started} $log] != $settled} {
+        error "$name: the transient fallback did not finish"
+    }
+    if {$settled > 0 && !$decisions} {
         error "$name: an operating point converged only by the transient fallback"
     }
     puts "$name: [regexp -all {Starting dynamic gmin stepping} $log] operating points needed gmin stepping"
+    if {$settled > 0} {
+        puts "note: $name: $settled decisions converged only by the transient fallback, so they may have gone either way"
+    }
     return $log
 }
 
@@ -169,6 +210,8 @@ proc seeded::code_sources {code level} {
 
 # A closed-loop deck run with its loop held at the solution of its first point, returning the log
 proc seeded::closed_loop {folder includes path} {
+    global env
+    seeded::labels $env(SIGNOFF_NETLIST)
     set name [file rootname [file tail $path]]
     set deck [seeded::expand $path]
     set circuit [seeded::circuit $deck]

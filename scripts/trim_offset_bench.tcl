@@ -23,7 +23,7 @@ if {[catch {
     # Search in trim mode, where the open loop's outputs sit at a rail, so only the bias and the mirror are held
     set rule [seeded::expand_include [file join $benches trim_rule.inc]]
     set control "$condition\n$rule\n.control\necho \"trim_found \$trim_code\"\n.endc\n"
-    set log [seeded::run $folder search "* trim search\n$circuit\n$trim\n$control.end"]
+    set log [seeded::run $folder search "* trim search\n$circuit\n$trim\n$control.end" 1]
     if {![regexp -line {^trim_found (-?\d+)\s*$} $log -> code]} {
         error "the search printed no code"
     }

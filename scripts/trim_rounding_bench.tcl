@@ -47,7 +47,7 @@ if {[catch {
         set shift [expr {$residual * $step / 1000 - $zero}]
         append control ".control\nalter vshift dc = $shift\n.endc\n$rule\n.control\necho \"trim_found \$trim_code\"\n.endc\n"
     }
-    set log [seeded::run $folder search "* trim searches\n$circuit\n$trim\n$control.end"]
+    set log [seeded::run $folder search "* trim searches\n$circuit\n$trim\n$control.end" 1]
     set codes [regexp -all -inline -line {^trim_found (-?\d+)\s*$} $log]
     set codes [lmap {line code} $codes {set code}]
     if {[llength $codes] != [llength $residuals]} {

@@ -80,4 +80,31 @@ test rounding-garbled {a garbled residual fails} -body {
     trim_figures::rounding_errors {-1} {-1} {abc}
 } -returnCodes error -match glob -result {*garbled*}
 
+test labels-fault {under a layout fault the core's unnamed nets drop out of the seeds} -body {
+    set path [file join [temporaryDirectory] seeded_fault.spice]
+    set handle [open $path w]
+    puts $handle ".subckt core vdd vss inp inn out nbias\nX0 net_1_4 inn net_2_7 vss nfet\n.ends\n.subckt bias vdd vss nbias pbias\nX1 vn vn vss vss nfet\n.ends"
+    close $handle
+    seeded::labels $path
+    set nets [seeded::nets loop xb. out]
+    set seeded::names {}
+    set seeded::core_names {}
+    file delete $path
+    set nets
+} -result {out xb.inn xb.nbias xb.pbias xb.xbias.vn}
+
+test labels-extracted {a labelled extraction keeps the core's nets and the DAC's labels} -body {
+    set path [file join [temporaryDirectory] seeded_labels.spice]
+    set handle [open $path w]
+    puts $handle ".subckt core vdd vss inp inn out nbias\nX0 xdac_nunit xdac_nunit xdac_pref vss nfet\nX1 n1 diode n2 vss nfet\nX2 drive drive_b xdac_ncopy vss nfet\n.ends\n.subckt bias vdd vss nbias pbias\nX1 vn vn vss vss nfet\n.ends"
+    close $handle
+    seeded::labels $path
+    set nets [seeded::nets loop xb. out]
+    set seeded::names {}
+    set seeded::core_names {}
+    set seeded::dac xcore.xdac.
+    file delete $path
+    llength $nets
+} -result 13
+
 cleanupTests
