@@ -216,6 +216,9 @@ Closed-loop operating points fell back to gmin stepping
 Trim decisions settled only by the transient fallback
    In the first whole sign-off run with seeded operating points, sample 23 of the mismatch run at fs stopped its trim_offset bench, because four decisions of its search converged neither by gmin stepping nor by source stepping, only by ngspice's transient fallback, and the bench failed on that. The same search without the nodeset needed the fallback at the same four decisions and returned code -11, against -10 with it. The sample's offset lies near the edge between those two codes, where the comparator's open-loop outputs sit between the rails and the decision may go either way, so both codes are within the search's own resolution. The searches of trim_offset and trim_rounding now accept a decision settled by the transient fallback and print a note with their count, while the seed, the code sweep and every closed-loop point still fail on it.
 
+Netlist scan stalled on the extraction
+   The seeded benches read the sign-off netlist to learn which of the loop's nets it names. The first version found the core's block with one regular expression that mixed a greedy and a lazy quantifier, which Tcl's engine takes far too slowly on the 300 kB extraction, so the first clean-clone CI run held every trim_offset run at full CPU in Tcl for minutes and was stopped. The block is now found with two string searches, and reading the labels takes about 0.2 s.
+
 Source-stepped operating point with the DAC's start-up latch set
    An earlier note records an operating point found by source stepping with an offset of +0.90 mV where gmin stepping gave -9.60 mV. On the schematic at tt and code -30 the same kind of run gave -13.98 mV against -9.22 mV. Source stepping had failed, and ngspice's transient fallback returned a state with the DAC's start-up latch still set (start at 1.799 V, ready at 0.54 V) and the holder driving nunit to 0.834 V against 0.780 V. A transient started from that state, with every one of its 720 nets given as an initial condition, cleared the latch within 20 us and settled nunit at 0.7799 V and the pin at 0.890778 V, the gmin-stepped solution. It is therefore the start-up path caught part way, not a second state that the buffer can hold. No bench uses source stepping or the transient fallback, and the seeded benches fail when an operating point converges only by the latter.
 

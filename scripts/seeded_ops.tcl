@@ -44,8 +44,11 @@ proc seeded::labels {path} {
         dict set seeded::names $word 1
     }
     set seeded::core_names [dict create]
-    if {[regexp -nocase {\n\.subckt\s+core\s(.*?)\n\.ends} "\n$netlist" -> core]} {
-        foreach word [regexp -all -inline {[^\s=()]+} [string tolower $core]] {
+    set text [string tolower "\n$netlist"]
+    set start [string first "\n.subckt core " $text]
+    if {$start >= 0} {
+        set end [string first "\n.ends" $text $start]
+        foreach word [regexp -all -inline {[^\s=()]+} [string range $text $start $end]] {
             dict set seeded::core_names $word 1
         }
     }
