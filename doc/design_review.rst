@@ -111,7 +111,7 @@ The review could not show the CPU time of the thermometer DAC's netlist, which i
 Review of the revision after the drawn core
 -------------------------------------------
 
-The revision that follows the drawn core (sign-off time, margins, a power-down with a defined wake-up, the whole macro) was reviewed by reading, from the side of limits, errors and mode changes, with leakage and charge estimated by hand from the kit's model cards. The rows below are those that the work on sign-off time and start-up covers. The power-down findings (P1, P2 and P4) come with the power-down mode.
+The revision that follows the drawn core (sign-off time, margins, a power-down with a defined wake-up, the whole macro) was reviewed by reading, from the side of limits, errors and mode changes, with leakage and charge estimated by hand from the kit's model cards. The rows below are those that the work on sign-off time and on start-up at every code covers. The power-down findings (P1, P2 and P4) come with the power-down mode.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,11 @@ The revision that follows the drawn core (sign-off time, margins, a power-down w
      - Severity
      - Fix
      - Covered by
+   * - P3
+     - The start-up path leaves nunit 10 to 140 mV under its final value at the end of a 10 us ramp. That is harmless at the trimmed code of the nominal sample, near -2, but at +31 and -31 it needs 20 to 56 us to come within 1 mV.
+     - serious
+     - Not fixed. Two attempts on the DAC's start-up path, a holder that stops near the final value and a sense pair drawn as one stack, brought the full-scale codes to 5.9 to 13.6 us on the extraction, but the better one took the trimmed code at fs to 10.77 us, so neither was adopted (design notes, start-up at the full-scale codes).
+     - A three-code version of the start-up bench on the extraction of commit c6c3332, which gave 34.7 to 37.3 us at +31 and -31 at tt, ss, ff and fs and 53.5 us at sf against 10 us (trim DAC, start-up). The sign-off's start-up bench runs the trimmed code, and item startup_full_scale of ``signoff/pending`` holds the miss.
    * - P5
      - The CPU budget counted operating points only. At 1 s a point they take about 90 of the 200 CPU-minutes, and step, start-up, follower and the co-simulated search are transients of minutes each on the extraction.
      - serious
