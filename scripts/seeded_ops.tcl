@@ -57,9 +57,7 @@ proc seeded::labels {path} {
 # A deck without its title, with the buffer's netlist included by its whole path and the
 # bench's own include files written out
 proc seeded::expand {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [seeded::expand_include $path]
     set folder [file dirname $path]
     set lines {}
     foreach line [lrange [split $text "\n"] 1 end] {
@@ -86,19 +84,7 @@ proc seeded::expand_include {path} {
 
 # Cards of a deck outside its control sections
 proc seeded::circuit {text} {
-    set kept {}
-    set control 0
-    foreach line [split $text "\n"] {
-        set word [string tolower [lindex [regexp -inline {\S+} $line] 0]]
-        if {$word eq ".control"} {
-            set control 1
-        } elseif {$word eq ".endc"} {
-            set control 0
-        } elseif {!$control} {
-            lappend kept $line
-        }
-    }
-    return [join $kept "\n"]
+    return [lindex [seeded::split_deck $text] 0]
 }
 
 # Hierarchy prefix of the buffer's nets in a deck, and the net on its output
@@ -182,6 +168,12 @@ proc seeded::run {folder name text {decisions 0}} {
 
 # Control sections of a deck, each with its .control and .endc lines, in order
 proc seeded::sections {text} {
+    return [lindex [seeded::split_deck $text] 1]
+}
+
+# A deck's cards outside its control sections, and the sections themselves
+proc seeded::split_deck {text} {
+    set kept {}
     set sections {}
     set control 0
     foreach line [split $text "\n"] {
@@ -192,13 +184,15 @@ proc seeded::sections {text} {
         }
         if {$control} {
             lappend lines $line
+        } else {
+            lappend kept $line
         }
         if {$word eq ".endc"} {
             set control 0
             lappend sections [join $lines "\n"]
         }
     }
-    return $sections
+    return [list [join $kept "\n"] $sections]
 }
 
 # Control lines that set the six trim sources to a signed code at a logic level
