@@ -518,6 +518,8 @@ Systematic offset from the drains' imbalance
 
    Every row keeps its limit, but the unity-gain frequency at ff_rc_high_hot keeps only 0.018 MHz and the phase margin at sf_rc_low_cold 0.3 degrees. The gate voltages come from operating points run with ngspice and the command's init file on the loop bench's extracted netlist, and the attempts from the same netlist with the devices resized.
 
+   Not adopted. The first clean-clone CI run with these sizes, on commit 5924371, missed the row offset_trimmed at fs sample 23 with 4.41 mV. That sample's pre-trim offset is -0.61 mV, so its best code is near +2, but in trim mode at 27 C and 1.8 V its open loop gave the pin high and decision high at codes 0, +2 and +16 alike, with n2 near vdd (1.71 to 1.77 V), and three of the search's operating points converged only by the transient fallback. The search returned -10. At the corner's own 1.62 V the same sample decided low at code 0, as it should. The cause was not run down, and it is not known whether a transient search on the transistors would decide the same way. The second stage and the core are back to the sizes of commit c6c3332, and the stretch row offset_mean stands in ``signoff/pending`` with this attempt.
+
 Start-up at the full-scale codes
    The start-up row was met only at the trimmed code of the nominal sample. Run at +31 and -31 as well, the start-up bench gave 34.7 to 37.3 us after the 10 us ramp at tt, ss, ff and fs, and 53.5 us at sf (+31), on the extraction, against 10 us (table in the trim DAC document). Transients of the schematic at +31 showed three causes. Once the bias had arrived, the holder lifted nunit 40 to 75 mV above its final value, so that the units carried 1.5 to 1.8 times their current. pref, the mirror's gate line, fell from vdd on the copy's 0.7 uA alone and came within 10 mV of its final value only 20 to 40 us after the bias, and the latch cleared when the mirror carried about a tenth of its current, after which nunit relaxed through the reference with a time constant near 7 us at tt and 20 us at 85 C. The follower that lifts nunit during the ramp also rose with ready whenever the latch's pull-down won, and at tt it lifted nunit a further 35 mV near 25 us. At the trimmed code these errors stay well under a millivolt at the pin, which is why the row was met there. Not fixed after the two attempts below, and listed in ``signoff/pending``.
 

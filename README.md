@@ -33,7 +33,7 @@ The trim code runs from -31 to +31. trim[5] is the sign and trim[4:0] the magnit
 |---|---|---|
 | bias | `xschem/bias.sch` | beta multiplier in weak inversion with res_high_po, start-up that injects current only at zero bias |
 | first_stage | `xschem/first_stage.sch` | nfet_01v8_lvt pair in weak inversion, pfet_01v8_lvt mirror |
-| second_stage | `xschem/second_stage.sch` | pfet_01v8_lvt common source at about 0.27 uA from an L=20 load, sized so that n1 sits at the mirror's diode voltage, MOS capacitor on n2 |
+| second_stage | `xschem/second_stage.sch` | pfet_01v8_lvt common source at 0.2 uA, MOS capacitor on n2 |
 | fourth_stage | `xschem/fourth_stage.sch` | nfet_01v8_lvt pair with diode-connected pfet_01v8_lvt loads |
 | third_stage | `xschem/third_stage.sch` | push-pull output, 32 copies of the fourth stage's side currents |
 | trim_dac | `xschem/trim_dac.sch` | sign-and-magnitude current DAC of 31 thermometer-coded unit sinks into n1 or the mirror's diode node, with the half-step cell and a start-up path that charges the unit reference during a supply ramp |
