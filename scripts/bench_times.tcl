@@ -50,12 +50,30 @@ proc bench_times::table {rows} {
     return [join $lines "\n"]
 }
 
+# The same as a Markdown table, for the README
+proc bench_times::markdown {rows} {
+    set lines [list "| Bench | Runs | Longest run (s) | All runs (min) |" "|---|---|---|---|"]
+    set sum 0
+    foreach row $rows {
+        lassign $row bench runs longest total
+        lappend lines [format "| %s | %d | %d | %.1f |" $bench $runs $longest [expr {$total / 60.0}]]
+        incr sum $total
+    }
+    lappend lines [format "| all | | | %.1f |" [expr {$sum / 60.0}]]
+    return [join $lines "\n"]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: bench_times.tcl SPEC_FOLDER"
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "--markdown"} {
+        set format markdown
+        set argv [lrange $argv 1 end]
+    } elseif {[llength $argv] == 1} {
+        set format table
+    } else {
+        puts stderr "usage: bench_times.tcl ?--markdown? SPEC_FOLDER"
         exit 2
     }
-    if {[catch {puts [bench_times::table [bench_times::collect [lindex $argv 0]]]} message]} {
+    if {[catch {puts [bench_times::$format [bench_times::collect [lindex $argv 0]]]} message]} {
         puts stderr "Error: $message"
         exit 1
     }

@@ -33,6 +33,11 @@ test table-sum {the table sums every run in minutes} -body {
     lindex [split [bench_times::table [bench_times::collect $spec]] "\n"] end-1
 } -match glob -result {all* 15.5}
 
+test markdown-sum {the Markdown table has a row a bench and the sum of every run} -body {
+    set lines [split [bench_times::markdown [bench_times::collect $spec]] "\n"]
+    list [llength $lines] [lindex $lines 2] [lindex $lines end]
+} -result {5 {| long | 2 | 600 | 15.0 |} {| all | | | 15.5 |}}
+
 test run-too-few {a run folder with one file cannot be timed} -body {
     make_run [file join $spec lone tt] {1000}
     bench_times::run_seconds [file join $spec lone tt]
