@@ -214,7 +214,7 @@ Closed-loop operating points fell back to gmin stepping
    The fix is in the benches. trim_dac, trim_offset, trim_rounding and the search bench's code sweep first solve one operating point with gmin stepping, then run their later points from a nodeset of the loop's nets (out, inn, nbias, pbias, the bias's vn, the mirror's diode node, drive, drive_b, n1 and n2) and the DAC's reference (nunit, pref and ncopy) taken from it. Without the DAC's reference, sample 7 of the mismatch run at tt fell back at every code, because Newton placed the DAC's start-up path elsewhere from the initial guess, while the other samples converged. In trim mode the open loop's outputs sit at a rail, and the loop's nodeset made about half of the decisions fall back, so the searches run separately with only the bias, the diode node and the DAC's reference held. On the extraction at tt the 63 codes then converged directly, 2584 iterations in all, and the bench took 40 s in place of 325 s. A seeded point takes 40 to 90 iterations, 0.3 to 0.5 s of CPU. With the default reltol of 1e-3 the seeded offsets differed from the gmin-stepped ones by up to 64 uV at codes -31 and +31, because Newton stops as soon as the mirror's diode node moves by less than 1.2 mV. The seeded benches therefore set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, and their offsets then agree with the gmin-stepped ones within 0.2 uV at every code, which is their resolution. The gmin-stepped points did not move when those tolerances were tightened. The nine conditions of trim_offset still fall back at two to four points, mostly at 1.62 V, because they start from the trim condition's solution. Seeding each temperature's other supplies from its own 1.8 V point, in four runs in place of one, still fell back at 1.62 V and took 44 s at tt against 38 s, so it was not kept.
 
 Trim decisions settled only by the transient fallback
-   In the first whole sign-off run with seeded operating points, sample 23 of the mismatch run at fs stopped its trim_offset bench, because four decisions of its search converged neither by gmin stepping nor by source stepping, only by ngspice's transient fallback, and the bench failed on that. The same search without the nodeset needed the fallback at the same four decisions and returned code -11, against -10 with it. The sample's offset lies near the edge between those two codes, where the comparator's open-loop outputs sit between the rails and the decision may go either way, so both codes are within the search's own resolution. The searches of trim_offset and trim_rounding now accept a decision settled by the transient fallback and print a note with their count, while the seed, the code sweep and every closed-loop point still fail on it.
+   In the first whole sign-off run with seeded operating points, on commit 12ec5aa with the tracking second stage described below, sample 23 of the mismatch run at fs stopped its trim_offset bench, because four decisions of its search converged neither by gmin stepping nor by source stepping, only by ngspice's transient fallback, and the bench failed on that. The same search without the nodeset needed the fallback at the same decisions and returned code -11, against -10 with it. The sample's offset before trim was -0.61 mV, so neither code is right, and the cause lay in that second stage (see its note). The searches of trim_offset and trim_rounding now take a decision settled by the transient fallback, as the sign-off command takes such a point in a deck bench, and print a note with their count, while the seed, the code sweep and every closed-loop point still fail on it. A search whose note counts such decisions must be read with care, because that case shows that they can be wrong.
 
 Netlist scan stalled on the extraction
    The seeded benches read the sign-off netlist to learn which of the loop's nets it names. The first version found the core's block with one regular expression that mixed a greedy and a lazy quantifier, which Tcl's engine takes far too slowly on the 300 kB extraction, so the first clean-clone CI run held every trim_offset run at full CPU in Tcl for minutes and was stopped. The block is now found with two string searches, and reading the labels takes about 0.2 s.

@@ -147,9 +147,8 @@ proc seeded::nodeset {log kind level output} {
 }
 
 # Run one deck and report how many of its operating points fell back to gmin stepping
-# A decision in trim mode whose trial lies close to the comparator's threshold can leave the open
-# loop's outputs between the rails, where only the transient fallback settles it. Such a decision may
-# go either way, so a search allows it and says so, and every other run fails on it.
+# A search takes a trim-mode decision that converged only by the transient fallback, as the sign-off
+# command takes such a point in a deck bench, and prints how many there were. Every other run fails on it.
 proc seeded::run {folder name text {decisions 0}} {
     set log [run_deck $folder $name $text]
     set settled [regexp -all {Transient op finished successfully} $log]
@@ -161,7 +160,7 @@ proc seeded::run {folder name text {decisions 0}} {
     }
     puts "$name: [regexp -all {Starting dynamic gmin stepping} $log] operating points needed gmin stepping"
     if {$settled > 0} {
-        puts "note: $name: $settled decisions converged only by the transient fallback, so they may have gone either way"
+        puts "note: $name: $settled decisions converged only by the transient fallback"
     }
     return $log
 }
