@@ -246,7 +246,16 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - model and extracted
      - A
 
-Run A is ``signoff run signoff/buffer.toml`` in the ``.ci/run`` of a clean clone on 25 December 2026, on commit a17abbb, whose circuits and layout are those of this release. Its start-up bench ramps the supply in 10 us and in 1 ms at each corner, and the figures above are those of the 10 us ramp, because the pin has settled by the end of the 1 ms ramp. The start-up time counts from the end of the ramp to the pin's last exit from 1 mV, and says nothing about the path. In the waveform of the 10 us ramp at ss, written out from a copy of the start-up deck on commit 15bbc5d (core as in run A), the pin stays near 0.8 V until about 2.7 us after the ramp, runs to the 1.62 V supply from about 3.5 to 5.4 us after it, and then settles. A load that must not see the supply on the pin during power-up must be held off for about 10 us after the ramp. The bandwidth and the phase margin are lowest at the crossings of the passives, which ``doc/crossings.rst`` lists: 2.03 MHz at ff, 1.62 V and 85 C with high R and C, and 51.0 degrees at sf, 1.62 V and -40 C with low R and C (``signoff run signoff/buffer_rc.toml`` in the same CI run).
+Run A is ``signoff run signoff/buffer.toml`` in the ``.ci/run`` of a clean clone on 25 December 2026, on commit a17abbb, whose circuits and layout are those of this release. The benches have been changed since (seeded operating points and shorter step ceilings, design notes, bench run times), and run A has not been made again with them. The bandwidth and the phase margin are lowest at the crossings of the passives, which the corner crossings document lists: 2.03 MHz at ff, 1.62 V and 85 C with high R and C, and 51.0 degrees at sf, 1.62 V and -40 C with low R and C (``signoff run signoff/buffer_rc.toml`` in the same CI run).
+
+The offset before trim has a systematic part, because the second stage's gate voltage sits 33 to 102 mV below that of the first-stage mirror and holds the input pair's drains apart. Without mismatch it is +0.38 to +1.01 mV at the five corners (trim_offset bench at 27 C and 1.8 V on commit c6c3332, design notes, systematic offset from the drains' imbalance). The trim removes it together with the mismatch, but the stretch row on the mean offset before trim (within ±0.2 mV) is not met.
+
+Start-up
+--------
+
+The start-up bench of run A ramps the supply in 10 us and in 1 ms at each corner, with the buffer at its trimmed code. The table gives the 10 us ramp, because the pin has settled by the end of the 1 ms ramp. The start-up time counts from the end of the ramp to the pin's last exit from 1 mV, and says nothing about the path. In the waveform of the 10 us ramp at ss, written out from a copy of the start-up deck on commit 15bbc5d (core as in run A), the pin stays near 0.8 V until about 2.7 us after the ramp, runs to the 1.62 V supply from about 3.5 to 5.4 us after it, and then settles. A load that must not see the supply on the pin during power-up must be held off for about 10 us after the ramp.
+
+The start-up row is met at the trimmed code only. At the full-scale codes (+31 and -31) it is missed, because the trim DAC's mirror settles 20 to 40 us after the bias: a three-code version of the bench gave 34.7 to 53.5 us after the 10 us ramp on the extraction of commit c6c3332 (trim DAC document, start-up).
 
 Main curves
 -----------
@@ -326,7 +335,7 @@ Run C is ``make production`` on commit fc6c86b, 25 December 2026, whose core is 
 Model
 -----
 
-The Verilog-A model ``model/buffer.va`` (``doc/model.rst``) is compiled by OpenVAF and stands in for the bias and the core in ngspice. Its parameters come from block benches on the transistors at the same corner, never from the follower's own loop. At tt (run A) its unity-gain frequency is 2.91 MHz against the transistors' 2.95 MHz, an error of 1.17% against the 10% limit, and its phase margin 67.7 degrees against 61.1. The difference in margin comes mostly from the extraction's parasitics, which the block benches on the schematic leaves do not carry, and from the first stage's own lag above its doublet, which the model leaves out.
+The Verilog-A model ``model/buffer.va``, which the model document describes, is compiled by OpenVAF and stands in for the bias and the core in ngspice. Its parameters come from block benches on the transistors at the same corner, never from the follower's own loop. At tt (run A) its unity-gain frequency is 2.91 MHz against the transistors' 2.95 MHz, an error of 1.17% against the 10% limit, and its phase margin 67.7 degrees against 61.1. The difference in margin comes mostly from the extraction's parasitics, which the block benches on the schematic leaves do not carry, and from the first stage's own lag above its doublet, which the model leaves out.
 
 .. list-table:: Model parameters at tt (run A)
    :header-rows: 1
@@ -362,7 +371,7 @@ The Verilog-A model ``model/buffer.va`` (``doc/model.rst``) is compiled by OpenV
 Trim logic
 ----------
 
-The search's RTL passes its self-checking testbench around an open-loop model of the amplifier (520 searches, none failed, including both sides of every half step and both ends of the range) and the reset test in Icarus with no unknown output, both in run A (RTL). It was taken through the stock OpenROAD flow on sky130hd with a 5% derate at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners. The fast Liberty is characterised at 1.95 V, 30 mV under the 1.98 V maximum supply. The flow (``doc/flow.rst``) gives a worst setup slack of 7997 ns (slow), a worst hold slack of 0.105 ns (fast) and no routing or antenna violation (the flow bench of run A).
+The search's RTL passes its self-checking testbench around an open-loop model of the amplifier (520 searches, none failed, including both sides of every half step and both ends of the range) and the reset test in Icarus with no unknown output, both in run A (RTL). It was taken through the stock OpenROAD flow on sky130hd with a 5% derate at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners. The fast Liberty is characterised at 1.95 V, 30 mV under the 1.98 V maximum supply. The flow (trim search flow document) gives a worst setup slack of 7997 ns (slow), a worst hold slack of 0.105 ns (fast) and no routing or antenna violation (the flow bench of run A).
 
 Layout
 ------

@@ -20,7 +20,7 @@ The model takes the input difference plus its offset, v = v(inp) - v(inn) + offs
 
    A_0 = A_1 A_{43} (1 + A_2), \qquad \omega_d = \frac{g_{m1}}{C_c A_0}, \qquad \omega_0^2 = (1 + k A_{43})\,\omega_1 \omega_2, \qquad 2\zeta\omega_0 = \omega_1 + \omega_2
 
-The doublet is the first-stage mirror. Half of the input pair's current reaches n1 through the mirror, so the transconductance falls from gm1 to about gm1·ωp/ωz above the mirror's pole. Above the dominant pole the gain is therefore gm1/(s·Cc) times the doublet, and the crossover sits near gm1·ωp/(ωz·Cc), about half of gm1/Cc. The pole pair is the inner Miller loop closed around the fourth and third stages. Cc feeds the pin back to n1 through the divider k = Cc/(Cc + C_n1), and the two poles ω1 and ω2 of the stages from n1 to the pin close to a pair at ω0 with damping ζ. The second stage's pole (near 3.63 kHz at tt in run A, below) lies far above the dominant pole (near 12 Hz) and its contribution to the inner loop is small at ω0, so the second stage enters the model through A0 alone.
+The doublet is the first-stage mirror. Half of the input pair's current reaches n1 through the mirror, so the transconductance falls from gm1 to about gm1·ωp/ωz above the mirror's pole. Above the dominant pole the gain is therefore gm1/(s·Cc) times the doublet, and the crossover sits near gm1·ωp/(ωz·Cc), about half of gm1/Cc. The pole pair is the inner Miller loop closed around the fourth and third stages. Cc feeds the pin back to n1 through the divider k = Cc/(Cc + C_n1), and the two poles ω1 and ω2 of the stages from n1 to the pin close to a pair at ω0 with damping ζ. The second stage's pole (near 7.7 kHz in the results at tt below, on an earlier circuit) lies far above the dominant pole (near 23 Hz) and its contribution to the inner loop is small at ω0, so the second stage enters the model through A0 alone.
 
 The large signal acts on the same sections. The dominant pole is an integrator whose rate is limited to slew_rise·tanh(e/slew_rise) when rising and to slew_fall·tanh(e/slew_fall) when falling. tanh has unit slope at zero, so the limit leaves the small signal alone. The integrator and the output are held between v(vss) + headroom_low and v(vdd) - headroom_high by a softplus term with a 1 mV knee. Its slope 0.7 V inside a limit is about e^-700, so the small signal is untouched, and the integrator does not wind up while the loop is open in trim mode.
 
@@ -102,7 +102,7 @@ The transistors' loop is ``benches/loop.sp`` on the sign-off netlist. The model'
 Results at tt
 -------------
 
-The figures below come from the model bench of run A, the ``.ci/run`` of a clean clone on 26 December 2026 on commit 96e7ae6, at tt on the extracted core at 1.8 V and 27 C. The bench's run folder is ``build/signoff/buffer/spec/model/tt``. Alone, ``signoff sim signoff/buffer.toml model --corner tt --samples 0 -j 1`` runs the same bench.
+The figures below come from ``signoff sim signoff/buffer.toml model --corner tt --samples 0 -j 1``, on the extracted core at 1.8 V and 27 C. The command took about 2 minutes on one core. They were made when the model was written (commit 37668a1), on an earlier circuit whose Cc measured 1.039 pF and whose fourth stage, third stage, trim DAC and layout have changed since, and were not made again on this release. The datasheet's model section gives the model bench's figures at tt from the sign-off run on commit a17abbb, whose circuit is that of this release.
 
 .. list-table::
    :header-rows: 1
@@ -112,17 +112,17 @@ The figures below come from the model bench of run A, the ``.ci/run`` of a clean
      - Model
      - Transistors
    * - Unity-gain frequency
-     - 2.909 MHz
-     - 2.937 MHz
+     - 2.666 MHz
+     - 2.698 MHz
    * - ugb_error_pct (row model_ugb, at most 10%)
-     - 0.94%
+     - 1.18%
      -
    * - Phase margin
-     - 67.5 deg
-     - 60.8 deg
+     - 66.6 deg
+     - 60.2 deg
    * - Loop gain at 0.01 Hz
-     - 114.9 dB
-     - 114.8 dB
+     - 108.7 dB
+     - 108.7 dB
 
 .. list-table::
    :header-rows: 1
@@ -131,30 +131,30 @@ The figures below come from the model bench of run A, the ``.ci/run`` of a clean
    * - Parameter or block figure
      - Value at tt
    * - gm1, A1
-     - 40.5 uS, 39.6 dB
+     - 40.5 uS, 39.7 dB
    * - A2, its pole
-     - 130, 3.63 kHz
+     - 64.4, 7.74 kHz
    * - A43, ω1/2π, ω2/2π
-     - 44.4, 355 kHz, 51.6 MHz
+     - 43.3, 333 kHz, 52.2 MHz
    * - Cc, k
-     - 0.948 pF, 0.808
+     - 1.039 pF, 0.789
    * - gain
-     - 114.9 dB
+     - 108.7 dB
    * - dominant_pole
-     - 12.3 Hz
+     - 22.8 Hz
    * - mirror_pole, mirror_zero
-     - 346 kHz, 826 kHz
+     - 344 kHz, 821 kHz
    * - pair_frequency, pair_damping
-     - 26.0 MHz, 1.00
+     - 24.7 MHz, 1.06
    * - slew_rise, slew_fall
-     - 1.65 V/us, 2.06 V/us
+     - 1.51 V/us, 1.90 V/us
    * - offset
-     - -0.006 mV
+     - 0.674 mV
    * - headroom_high, headroom_low
      - 2.6 uV, 2.3 uV
    * - input_capacitance
-     - 340 fF
+     - 339 fF
 
-The product A1·A43·(1 + A2) of the block benches, 114.9 dB, is the loop gain that the transistors' loop bench measures (114.8 dB). The model's phase margin is 6.7 degrees above the transistors'.
+The product A1·A43·(1 + A2) of the block benches, 108.7 dB, is the loop gain that the transistors' loop bench measures. The model's phase margin is 6.4 degrees above the transistors'. Combined without approximation, the block records of the same run give 2.74 MHz and 63.0 degrees, so about 3 degrees lie between the schematic leaves and the extraction. Most of the rest is the first stage's own lag above its doublet (about 3 degrees at the crossover), which the doublet leaves out, and about 1 degree is the two-pole reading of the inner loop.
 
-The breakdown of that difference and the runs of the model's loop with a section removed were made when the model was written (commit 37668a1), on an earlier circuit whose Cc measured 1.039 pF and whose second stage was not yet sized to track the mirror. They were not made again on this release. There, the block records combined without approximation gave 2.74 MHz and 63.0 degrees against the transistors' 2.698 MHz and 60.2 degrees, so about 3 degrees lay between the schematic leaves and the extraction. Most of the rest was the first stage's own lag above its doublet (about 3 degrees at the crossover), which the doublet leaves out, and about 1 degree was the two-pole reading of the inner loop. With mirror_zero set equal to mirror_pole, which removes the doublet, the model crossed at 5.81 MHz, and with the pole pair moved to 1 THz its phase margin was 79.7 degrees. With the model in place of bias and core, the step of ``slew.sp`` gave 1.50 and 1.87 V/us, against 1.51 and 1.90 V/us on the transistors.
+With the tt parameters, two runs of the model's loop show what each section carries. With mirror_zero set equal to mirror_pole, which removes the doublet, the model crosses at 5.81 MHz. With the pole pair moved to 1 THz, its phase margin is 79.7 degrees. With the model in place of bias and core, the step of ``slew.sp`` gives 1.50 and 1.87 V/us, against 1.51 and 1.90 V/us on the transistors.

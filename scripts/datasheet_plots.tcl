@@ -138,7 +138,7 @@ if {$count == 0} {
 write_data [file join $work offset.dat] $rows
 plot offset_trim "set xlabel 'Sample (30 a corner: tt, ss, ff, sf, fs)'
 set ylabel 'Offset (mV)'
-set key top left
+set key top right
 plot '$work/offset.dat' using 1:2 with points pointtype 7 pointsize 0.5 title 'before trim, 27 C, 1.8 V', \\
      '$work/offset.dat' using 1:3 with points pointtype 5 pointsize 0.5 title 'after trim, worst of 9 conditions', \\
      1.5 with lines dashtype 2 lc 'black' title 'limit', -1.5 with lines dashtype 2 lc 'black' notitle"
