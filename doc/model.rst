@@ -20,7 +20,7 @@ The model takes the input difference plus its offset, v = v(inp) - v(inn) + offs
 
    A_0 = A_1 A_{43} (1 + A_2), \qquad \omega_d = \frac{g_{m1}}{C_c A_0}, \qquad \omega_0^2 = (1 + k A_{43})\,\omega_1 \omega_2, \qquad 2\zeta\omega_0 = \omega_1 + \omega_2
 
-The doublet is the first-stage mirror. Half of the input pair's current reaches n1 through the mirror, so the transconductance falls from gm1 to about gm1·ωp/ωz above the mirror's pole. Above the dominant pole the gain is therefore gm1/(s·Cc) times the doublet, and the crossover sits near gm1·ωp/(ωz·Cc), about half of gm1/Cc. The pole pair is the inner Miller loop closed around the fourth and third stages. Cc feeds the pin back to n1 through the divider k = Cc/(Cc + C_n1), and the two poles ω1 and ω2 of the stages from n1 to the pin close to a pair at ω0 with damping ζ. The second stage's pole (near 7.7 kHz) lies far above the dominant pole (near 23 Hz) and its contribution to the inner loop is small at ω0, so the second stage enters the model through A0 alone.
+The doublet is the first-stage mirror. Half of the input pair's current reaches n1 through the mirror, so the transconductance falls from gm1 to about gm1·ωp/ωz above the mirror's pole. Above the dominant pole the gain is therefore gm1/(s·Cc) times the doublet, and the crossover sits near gm1·ωp/(ωz·Cc), about half of gm1/Cc. The pole pair is the inner Miller loop closed around the fourth and third stages. Cc feeds the pin back to n1 through the divider k = Cc/(Cc + C_n1), and the two poles ω1 and ω2 of the stages from n1 to the pin close to a pair at ω0 with damping ζ. The second stage's pole (near 7.7 kHz in the results at tt below, on an earlier circuit) lies far above the dominant pole (near 23 Hz) and its contribution to the inner loop is small at ω0, so the second stage enters the model through A0 alone.
 
 The large signal acts on the same sections. The dominant pole is an integrator whose rate is limited to slew_rise·tanh(e/slew_rise) when rising and to slew_fall·tanh(e/slew_fall) when falling. tanh has unit slope at zero, so the limit leaves the small signal alone. The integrator and the output are held between v(vss) + headroom_low and v(vdd) - headroom_high by a softplus term with a 1 mV knee. Its slope 0.7 V inside a limit is about e^-700, so the small signal is untouched, and the integrator does not wind up while the loop is open in trim mode.
 
@@ -102,7 +102,7 @@ The transistors' loop is ``benches/loop.sp`` on the sign-off netlist. The model'
 Results at tt
 -------------
 
-The figures below come from ``signoff sim signoff/buffer.toml model --corner tt --samples 0 -j 1``, on the extracted core at 1.8 V and 27 C. The command took about 2 minutes on one core.
+The figures below come from ``signoff sim signoff/buffer.toml model --corner tt --samples 0 -j 1``, on the extracted core at 1.8 V and 27 C. The command took about 2 minutes on one core. They were made when the model was written (commit 37668a1), on an earlier circuit whose Cc measured 1.039 pF and whose fourth stage, third stage, trim DAC and layout have changed since, and were not made again on this release. The datasheet's model section gives the model bench's figures at tt from the sign-off run on commit a17abbb, whose circuit is that of this release.
 
 .. list-table::
    :header-rows: 1
