@@ -123,9 +123,25 @@ Each planted fault is a patch in `tests/faults/` that the sign-off command appli
 
 A closed-loop operating point of the buffer cannot be found by Newton's method from the simulator's initial guess, because the pin and n2 sit behind stages whose transfer saturates within a few tens of millivolts, so every such point needs gmin stepping, about 5 s on the extraction. The kit's HSPICE-compatible mode, which the sign-off command sets, starts every point of a DC sweep from that guess too. The operating-point benches therefore run as command benches that solve their first point once with gmin stepping and then hold the loop's nets and the DAC's reference at that solution with a nodeset for the points that follow (`scripts/seeded_ops.tcl`). A seeded point takes 0.3 to 0.5 s of CPU. Trim-mode decisions run in a separate ngspice run with only the bias, the mirror's diode node and the DAC's reference held, because the open loop's outputs then sit at a rail. These benches set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, so that offsets and steps taken as differences of operating points resolve 0.2 uV. The design notes give the cause in full (closed-loop operating points fell back to gmin stepping) and the step ceilings of the transient benches (bench run times).
 
-The table gives each bench's runs in the buffer's sign-off, its longest run and the sum of its runs, from the CI run named below (`tclsh scripts/bench_times.tcl build/signoff/buffer/spec`). A run's time is the time between the first and the last file written in its folder. With eight runs on eight cores it is close to the run's CPU time.
+The table gives each bench's runs in the buffer's sign-off, its longest run and the sum of its runs, from the buffer's sign-off in the clean-clone CI run on commit 0df16ba, 26 December 2026 (`tclsh scripts/bench_times.tcl --markdown build/signoff/buffer/spec`). A run's time is the time between the first and the last file written in its folder. With eight runs on eight cores it is close to the run's CPU time.
 
-@BENCH_TABLE@
+| Bench | Runs | Longest run (s) | All runs (min) |
+|---|---|---|---|
+| trim_offset | 150 | 70 | 127.9 |
+| trim_dac | 35 | 73 | 32.1 |
+| startup | 5 | 388 | 30.7 |
+| loop | 35 | 21 | 9.2 |
+| trim_rounding | 5 | 126 | 9.0 |
+| trim_search | 2 | 194 | 6.1 |
+| follower | 5 | 61 | 4.8 |
+| step | 5 | 44 | 3.5 |
+| model | 1 | 80 | 1.3 |
+| flow | 1 | 62 | 1.0 |
+| inner_loop | 5 | 8 | 0.6 |
+| power | 1 | 23 | 0.4 |
+| noise | 1 | 6 | 0.1 |
+| logic | 1 | 1 | 0.0 |
+| all | | | 226.7 |
 
 ## Use
 
@@ -144,7 +160,7 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 | `make datasheet-plots` | redraws the datasheet's curves in `doc/plots/` from the last `signoff run` of the buffer, installing gnuplot if it is missing |
 | `make crossings` | runs the loop, inner-loop, step, follower, start-up and rounding benches once at the corner crossings, outside CI (`doc/crossings.rst`) |
 
-`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 25 December 2026, on commit 15bbc5d, took 4085 s (68 minutes), and the run on a17abbb, whose figures the results above quote, took 5244 s (87 minutes) on a busier machine. Both gave the same figures to the last digit. buffer and buffer_rc came out SIGNOFF PASS, core SIGNOFF OPEN on its area goal alone, and the own tests passed (82 of 82). The run holds the model and flow benches and the four planted faults. The whole run is meant to stay under 25 minutes on 8 cores, and CI is meant to stay under 30, and neither does, which `signoff/pending` lists as cpu_budget.
+`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 26 December 2026, on commit 0df16ba, took 2345 s (39 minutes). buffer came out SIGNOFF PASS, with its rows in 1735 s and its three planted faults caught in 472 s, buffer_rc SIGNOFF PASS and core SIGNOFF OPEN on its area goal alone, and the own tests gave 106 passed, 0 failed. The whole run is meant to stay under 25 minutes on 8 cores, and CI is meant to stay under 30, and neither does yet, which `signoff/pending` lists as cpu_budget. The figures under Results and Planted faults come from the earlier run on commit a17abbb, whose circuits and layout are those of this release, with the benches as they were then.
 
 ## Documents
 
