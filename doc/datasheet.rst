@@ -248,7 +248,7 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
 
 Run A is ``signoff run signoff/buffer.toml`` in the ``.ci/run`` of a clean clone on 25 December 2026, on commit a17abbb, whose circuits and layout are those of this release. The benches have been changed since (seeded operating points and shorter step ceilings, design notes, bench run times), and run A has not been made again with them. The bandwidth and the phase margin are lowest at the crossings of the passives, which the corner crossings document lists: 2.03 MHz at ff, 1.62 V and 85 C with high R and C, and 51.0 degrees at sf, 1.62 V and -40 C with low R and C (``signoff run signoff/buffer_rc.toml`` in the same CI run).
 
-The offset before trim has a systematic part, because the second stage's gate voltage sits 33 to 102 mV below that of the first-stage mirror and holds the input pair's drains apart. Without mismatch it is +0.38 to +1.01 mV at the five corners (trim_offset bench at 27 C and 1.8 V on commit c6c3332, design notes, systematic offset from the drains' imbalance). The trim removes it together with the mismatch, but the stretch row on the mean offset before trim (within ±0.2 mV) is not met.
+The offset before trim has a systematic part, because the second stage's gate voltage sits 33 to 102 mV below that of the first-stage mirror and holds the input pair's drains apart. Without mismatch it is +0.38 to +1.01 mV at the five corners (trim_offset bench at 27 C and 1.8 V on the extraction of commit c6c3332, design notes, systematic offset from the drains' imbalance). The trim removes it together with the mismatch, but the stretch row on the mean offset before trim (within ±0.2 mV) is not met.
 
 Start-up
 --------

@@ -216,6 +216,9 @@ Closed-loop operating points fell back to gmin stepping
 Trim decisions settled only by the transient fallback
    In the first whole sign-off run with seeded operating points, on commit 12ec5aa with the tracking second stage described below, sample 23 of the mismatch run at fs stopped its trim_offset bench, because four decisions of its search converged neither by gmin stepping nor by source stepping, only by ngspice's transient fallback, and the bench failed on that. The same search without the nodeset needed the fallback at the same decisions and returned code -11, against -10 with it. The sample's offset before trim was -0.61 mV, so neither code is right, and the cause lay in that second stage (see its note). The searches of trim_offset and trim_rounding now take a decision settled by the transient fallback, as the sign-off command takes such a point in a deck bench, and print a note with their count, while the seed, the code sweep and every closed-loop point still fail on it. A search whose note counts such decisions must be read with care, because that case shows that they can be wrong.
 
+Seeded benches on a faulted extraction and on another netlist
+   In the first whole sign-off run with seeded operating points (commit 12ec5aa), the planted fault half_step_reversed was not caught, because every trim_rounding run under it stopped: an extraction under a layout fault keeps only the top cell's labels, so n1, n2, the diode node and the DAC's nets have no names there and the seed could not print them. In the same run both trim_search runs stopped, because the search bench's code sweep did not read the netlist first and asked for the DAC's nets by their schematic names. The seeds now read the sign-off netlist in every bench that uses them and hold only the nets that it names, so a faulted extraction runs with the pin, the feedback input and the bias held and falls back to gmin stepping at most points. In the CI run on commit 0df16ba the fault was caught with 7 rounding errors at every corner, each faulted run taking about 2.5 minutes.
+
 Netlist scan stalled on the extraction
    The seeded benches read the sign-off netlist to learn which of the loop's nets it names. The first version found the core's block with one regular expression that mixed a greedy and a lazy quantifier, which Tcl's engine takes far too slowly on the 300 kB extraction, so the first clean-clone CI run held every trim_offset run at full CPU in Tcl for minutes and was stopped. The block is now found with two string searches, and reading the labels takes about 0.2 s.
 

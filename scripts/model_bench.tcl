@@ -18,13 +18,6 @@ if {![file exists $osdi]} {
 }
 cd $folder
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc write_text {path text} {
     set handle [open $path w]
     puts $handle $text

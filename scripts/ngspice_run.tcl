@@ -21,6 +21,14 @@ proc run_deck {folder name text} {
     return $log
 }
 
+# Whole text of a file
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Read one printed figure
 proc figure {log name} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {

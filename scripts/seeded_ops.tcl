@@ -57,7 +57,7 @@ proc seeded::labels {path} {
 # A deck without its title, with the buffer's netlist included by its whole path and the
 # bench's own include files written out
 proc seeded::expand {path} {
-    set text [seeded::expand_include $path]
+    set text [read_text $path]
     set folder [file dirname $path]
     set lines {}
     foreach line [lrange [split $text "\n"] 1 end] {
@@ -69,17 +69,10 @@ proc seeded::expand {path} {
         if {[file extension $name] eq ".spice"} {
             lappend lines ".include \"$name\""
         } else {
-            lappend lines [seeded::expand_include $name]
+            lappend lines [read_text $name]
         }
     }
     return [join $lines "\n"]
-}
-
-proc seeded::expand_include {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # Cards of a deck outside its control sections
@@ -207,7 +200,9 @@ proc seeded::code_sources {code level} {
 # A closed-loop deck run with its loop held at the solution of its first point, returning the log
 proc seeded::closed_loop {folder includes path} {
     global env
-    seeded::labels $env(SIGNOFF_NETLIST)
+    if {[dict size $seeded::names] == 0} {
+        seeded::labels $env(SIGNOFF_NETLIST)
+    }
     set name [file rootname [file tail $path]]
     set deck [seeded::expand $path]
     set circuit [seeded::circuit $deck]

@@ -20,8 +20,8 @@ if {[catch {
     set loop [seeded::nodeset $log loop $level $output]
     set trim [seeded::nodeset $log trim $level $output]
 
-    # Search in trim mode, where the open loop's outputs sit at a rail, so only the bias and the mirror are held
-    set rule [seeded::expand_include [file join $benches trim_rule.inc]]
+    # Search in trim mode, where the open loop's outputs sit at a rail, so only the bias, the mirror and the DAC's reference are held
+    set rule [read_text [file join $benches trim_rule.inc]]
     set control "$condition\n$rule\n.control\necho \"trim_found \$trim_code\"\n.endc\n"
     set log [seeded::run $folder search "* trim search\n$circuit\n$trim\n$control.end" 1]
     if {![regexp -line {^trim_found (-?\d+)\s*$} $log -> code]} {
@@ -29,7 +29,7 @@ if {[catch {
     }
 
     # Offset with the code applied over temperature and supply
-    set conditions [seeded::expand_include [file join $benches trim_conditions.inc]]
+    set conditions [read_text [file join $benches trim_conditions.inc]]
     set control ".control\nset trim_code = $code\n[seeded::code_sources $code 1.8].endc\n$conditions"
     set log [seeded::run $folder conditions "* offset after trim\n$circuit\n$loop\n$control.end"]
 

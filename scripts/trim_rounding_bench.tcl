@@ -40,8 +40,8 @@ if {[catch {
     set step [expr {1000.0 * ([figure $log offset_plus] - [figure $log offset_minus]) / 2}]
     puts [format "trim step %.5f mV" $step]
 
-    # Search each residual in trim mode, where only the bias and the mirror are held
-    set rule [seeded::expand_include [file join $benches trim_rule.inc]]
+    # Search each residual in trim mode, where only the bias, the mirror and the DAC's reference are held
+    set rule [read_text [file join $benches trim_rule.inc]]
     set control ".control\nset trim_level = $level_high\n.endc\n"
     foreach residual $residuals {
         set shift [expr {$residual * $step / 1000 - $zero}]

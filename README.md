@@ -121,7 +121,7 @@ Each planted fault is a patch in `tests/faults/` that the sign-off command appli
 
 ## Sign-off time
 
-A closed-loop operating point of the buffer cannot be found by Newton's method from the simulator's initial guess, because the pin and n2 sit behind stages whose transfer saturates within a few tens of millivolts, so every such point needs gmin stepping, about 5 s on the extraction. The kit's HSPICE-compatible mode, which the sign-off command sets, starts every point of a DC sweep from that guess too. The operating-point benches therefore run as command benches that solve their first point once with gmin stepping and then hold the loop's nets and the DAC's reference at that solution with a nodeset for the points that follow (`scripts/seeded_ops.tcl`). A seeded point takes 0.3 to 0.5 s of CPU. Trim-mode decisions run in a separate ngspice run with only the bias, the mirror's diode node and the DAC's reference held, because the open loop's outputs then sit at a rail. These benches set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, so that offsets and steps taken as differences of operating points resolve 0.2 uV. The design notes give the cause in full (closed-loop operating points fell back to gmin stepping) and the step ceilings of the transient benches (bench run times).
+A closed-loop operating point of the buffer cannot be found by Newton's method from the simulator's initial guess, because the pin and n2 sit behind stages whose transfer saturates within a few tens of millivolts, so every such point needs gmin stepping, about 5 s on the extraction at tt (design notes). The kit's HSPICE-compatible mode, which the sign-off command sets, starts every point of a DC sweep from that guess too. The operating-point benches therefore run as command benches that solve their first point once with gmin stepping and then hold the loop's nets and the DAC's reference at that solution with a nodeset for the points that follow (`scripts/seeded_ops.tcl`). A seeded point takes 0.3 to 0.5 s of CPU on the extraction at tt, measured on commit 1a7c857 (design notes). Trim-mode decisions run in a separate ngspice run with only the bias, the mirror's diode node and the DAC's reference held, because the open loop's outputs then sit at a rail. These benches set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, so that offsets and steps taken as differences of operating points resolve 0.2 uV. The design notes give the cause in full (closed-loop operating points fell back to gmin stepping) and the step ceilings of the transient benches (bench run times).
 
 The table gives each bench's runs in the buffer's sign-off, its longest run and the sum of its runs, from the buffer's sign-off in the clean-clone CI run on commit 0df16ba, 26 December 2026 (`tclsh scripts/bench_times.tcl --markdown build/signoff/buffer/spec`). A run's time is the time between the first and the last file written in its folder. With eight runs on eight cores it is close to the run's CPU time.
 
