@@ -54,6 +54,7 @@ option temp=27
 alter @vfast[pwl] = [ 0 1.8 1 1.8 ]
 alter @vslow[pwl] = [ 0 1.8 1 1.8 ]
 set trim_level = 1.8
+set decision_test = "v(decision) gt $trim_level/2"
 .endc
 .include trim_rule.inc
 

@@ -17,11 +17,16 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-* Follower with a known offset added at the non-inverting input
+* Follower with a known offset added at the non-inverting input, and a servo in series
+* In trim mode vservo at 1 lets the servo hold the pin at the input, so that a decision reads the sign of
+* the open loop's imbalance where the compare window starts (design notes, bench run times). At 0 it is
+* a short.
 xbias vdd 0 nbias pbias bias
 xcore vdd 0 core_inp inn out trim5 trim4 trim3 trim2 trim1 trim0 trim_mode nbias core
 xswitch vdd 0 trim_mode in out switch_inp inn decision trim_switch
-vshift core_inp switch_inp 0
+vservo servo 0 0
+bservo core_inp shifted v=v(servo)*(v(in)-v(out))
+vshift shifted switch_inp 0
 cload out 0 100p
 
 .control

@@ -1,7 +1,8 @@
 * Trim search by the logic's rule, with the half-step cell on
-* The deck names its sources vmode and vtrim5 to vtrim0, its pin decision and its logic level
-* trim_level. The search leaves the code applied, with the loop closed, and in trim_sign,
-* trim_magnitude and trim_code.
+* The deck names its sources vmode and vtrim5 to vtrim0, sets its logic level in trim_level, and in
+* decision_test a test of its vectors that is true when the pin rose. The search leaves the code
+* applied, with the loop closed, in trim_sign, trim_magnitude and trim_code, and its sources' levels
+* in trim5_level to trim0_level.
 .control
 alter vmode dc = $trim_level
 set trim_sign = 0
@@ -24,7 +25,7 @@ foreach weight 0 16 8 4 2 1
   alter vtrim1 dc = $&level1
   alter vtrim0 dc = $&level0
   op
-  let pin_high = v(decision) gt $trim_level/2
+  let pin_high = $decision_test
   set decision_high = "$&pin_high"
   if $weight eq 0
     set trim_sign = $decision_high
@@ -51,4 +52,10 @@ alter vtrim0 dc = $&level0
 alter vmode dc = 0
 let found = $trim_magnitude*(1-2*$trim_sign)
 set trim_code = "$&found"
+set trim5_level = "$&sign_level"
+set trim4_level = "$&level4"
+set trim3_level = "$&level3"
+set trim2_level = "$&level2"
+set trim1_level = "$&level1"
+set trim0_level = "$&level0"
 .endc

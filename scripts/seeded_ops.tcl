@@ -3,16 +3,27 @@
 source [file join [file dirname [info script]] ngspice_run.tcl]
 
 namespace eval seeded {
-    # Nets that place the closed loop: the feedback input, the bias and each gain stage's output
-    variable loop_nets {inn nbias pbias xbias.vn xcore.diode xcore.drive xcore.drive_b xcore.n1 xcore.n2}
+    # Nets that place the loop, besides the pin: the feedback input, the bias and each gain stage's output
+    # The bias's inner node vn is left free: held at its value at one temperature, it kept Newton from
+    # the bias's solution at another (design notes, bench run times).
+    variable loop_nets {inn nbias pbias xcore.diode xcore.drive xcore.drive_b xcore.n1 xcore.n2}
 
-    # Nets that keep their place in trim mode, where the open loop's own outputs sit at a rail
-    variable trim_nets {nbias pbias xbias.vn xcore.diode}
-
-    # The DAC's reference, held in both kinds, and the DAC's place in the core: a subcircuit on the
-    # schematic, labelled nets of the core in the extraction
+    # The DAC's reference, and the DAC's place in the core: a subcircuit on the schematic, labelled
+    # nets of the core in the extraction
     variable dac_nets {nunit pref ncopy}
     variable dac xcore.xdac.
+
+    # Nets that sit a set voltage below the supply: the PMOS gate lines and the nodes that follow them
+    variable supply_nets {pbias diode drive drive_b n1 n2 pref}
+
+    # First guess of a seed, the extracted buffer's operating point at tt, 27 C, 1.8 V, code 0 and a
+    # 0.9 V input (trim_offset bench on commit fa49d96): volts above vss, or below vdd for the nets
+    # above. From it the first point converges directly at every corner at 27 C and 1.8 V, where the
+    # simulator's initial guess needs gmin stepping.
+    variable guess {
+        out 0.900 inn 0.900 nbias 0.682 pbias 1.237 diode 0.621 drive 0.589 drive_b 0.589
+        n1 0.557 n2 0.556 nunit 0.780 pref 1.373 ncopy 0.682
+    }
 
     # Net names of the netlist in use, where known, and of its core alone
     variable names {}
@@ -99,10 +110,10 @@ proc seeded::level {circuit} {
     error "the deck holds neither a buffer nor a core"
 }
 
-# Nets of one kind, loop or trim, at a level, that the netlist in use names
-proc seeded::nets {kind level output} {
-    set nets [expr {$kind eq "loop" ? [list $output] : {}}]
-    foreach net [set seeded::${kind}_nets] {
+# Held nets at a level that the netlist in use names
+proc seeded::nets {level output} {
+    set nets [list $output]
+    foreach net $seeded::loop_nets {
         lappend nets "$level$net"
     }
     foreach net $seeded::dac_nets {
@@ -121,40 +132,78 @@ proc seeded::nets {kind level output} {
     }]
 }
 
-# Control lines that print every net of the loop kind
-proc seeded::printing {level output} {
+# The supply of the run's corner, or of the condition that the row names
+proc seeded::supply {} {
+    global env
+    if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set"
+    }
+    return $env(SIGNOFF_VDD)
+}
+
+# Parameter and nodeset cards, each held net at a parameter that starts at the first guess
+# A net below the supply is held at nodeset_vdd less its parameter, so that the card follows the
+# supply when both are altered and the circuit reset.
+proc seeded::cards {level output supply} {
+    set params ".param nodeset_vdd=$supply"
+    set card ".nodeset"
+    foreach net [seeded::nets $level $output] {
+        set name [seeded::parameter $net $output]
+        append params [format " %s=%.4f" $name [dict get $seeded::guess [seeded::key $net $output]]]
+        if {[seeded::below_supply $net]} {
+            append card " v($net)={nodeset_vdd-$name}"
+        } else {
+            append card " v($net)={$name}"
+        }
+    }
+    return "$params\n$card"
+}
+
+# Control lines that move each held net's parameter to the present solution, for the next reset
+proc seeded::adopt {level output} {
     set lines ""
-    foreach net [seeded::nets loop $level $output] {
-        append lines "print v($net)\n"
+    foreach net [seeded::nets $level $output] {
+        if {[seeded::below_supply $net]} {
+            append lines "let nodeset_value = v(vdd)-v($net)\n"
+        } else {
+            append lines "let nodeset_value = v($net)\n"
+        }
+        append lines "alterparam [seeded::parameter $net $output] = \$&nodeset_value\n"
     }
     return $lines
 }
 
-# Nodeset card of one kind from a log that printed the nets
-proc seeded::nodeset {log kind level output} {
-    set card ".nodeset"
-    foreach net [seeded::nets $kind $level $output] {
-        append card " v($net)=[figure $log "v\\([string map {. \\.} $net]\\)"]"
-    }
-    return $card
+# The parameter that holds a net, and the net's key in the first guess
+proc seeded::parameter {net output} {
+    return "nodeset_[seeded::key $net $output]"
+}
+
+proc seeded::key {net output} {
+    return [expr {$net eq $output ? "out" : [seeded::short_name $net]}]
+}
+
+# Whether a net sits a set voltage below the supply
+proc seeded::below_supply {net} {
+    return [expr {[seeded::short_name $net] in $seeded::supply_nets}]
+}
+
+# A net's name within its block: the DAC's nets lose the prefix that the extraction gives them
+proc seeded::short_name {net} {
+    set name [lindex [split $net .] end]
+    regsub {^xdac_} $name {} name
+    return $name
 }
 
 # Run one deck and report how many of its operating points fell back to gmin stepping
-# A search takes a trim-mode decision that converged only by the transient fallback, as the sign-off
-# command takes such a point in a deck bench, and prints how many there were. Every other run fails on it.
-proc seeded::run {folder name text {decisions 0}} {
+# A point settled only by ngspice's transient fallback fails the run: that fallback holds the supply
+# for 10 us, which can leave the DAC's start-up path part way (design notes, source-stepped operating
+# point with the DAC's start-up latch set).
+proc seeded::run {folder name text} {
     set log [run_deck $folder $name $text]
-    set settled [regexp -all {Transient op finished successfully} $log]
-    if {[regexp -all {Transient op started} $log] != $settled} {
-        error "$name: the transient fallback did not finish"
-    }
-    if {$settled > 0 && !$decisions} {
+    if {[regexp {Transient op started} $log]} {
         error "$name: an operating point converged only by the transient fallback"
     }
     puts "$name: [regexp -all {Starting dynamic gmin stepping} $log] operating points needed gmin stepping"
-    if {$settled > 0} {
-        puts "note: $name: $settled decisions converged only by the transient fallback"
-    }
     return $log
 }
 
@@ -197,20 +246,17 @@ proc seeded::code_sources {code level} {
     return $lines
 }
 
-# A closed-loop deck run with its loop held at the solution of its first point, returning the log
+# A closed-loop deck run in one pass: its first point from the first guess, then the deck's own
+# analyses with the loop held at that point's solution
 proc seeded::closed_loop {folder includes path} {
     global env
     if {[dict size $seeded::names] == 0} {
         seeded::labels $env(SIGNOFF_NETLIST)
     }
     set name [file rootname [file tail $path]]
-    set deck [seeded::expand $path]
-    set circuit [seeded::circuit $deck]
+    lassign [seeded::split_deck [seeded::expand $path]] circuit sections
     lassign [seeded::level $circuit] level output
-
-    set control ".control\nop\n[seeded::printing $level $output].endc\n"
-    set log [seeded::run $folder ${name}_seed "* $name, first point\n$includes$circuit\n$control.end"]
-
-    set nodeset [seeded::nodeset $log loop $level $output]
-    return [seeded::run $folder $name "* $name\n$includes$deck\n$nodeset\n.end"]
+    set cards [seeded::cards $level $output [seeded::supply]]
+    set first ".control\nop\n[seeded::adopt $level $output]reset\n.endc"
+    return [seeded::run $folder $name "* $name\n$includes$circuit\n$cards\n$first\n[join $sections \n]\n.end"]
 }

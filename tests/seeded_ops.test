@@ -17,32 +17,43 @@ test level-none {a deck with neither is refused} -body {
     seeded::level "xbias vdd 0 nbias pbias bias"
 } -returnCodes error -match glob -result {*neither a buffer nor a core*}
 
-test nets-kinds {the trim kind holds the bias, the mirror and the DAC's reference, the loop kind the pin and the stages too} -body {
-    list [llength [seeded::nets loop xb. out]] [seeded::nets trim xb. out]
-} -result {13 {xb.nbias xb.pbias xb.xbias.vn xb.xcore.diode xb.xcore.xdac.nunit xb.xcore.xdac.pref xb.xcore.xdac.ncopy}}
+test nets-held {the pin, the feedback input, the bias, the stages and the DAC's reference are held, the bias's vn is not} -body {
+    seeded::nets xb. out
+} -result {out xb.inn xb.nbias xb.pbias xb.xcore.diode xb.xcore.drive xb.xcore.drive_b xb.xcore.n1 xb.xcore.n2 xb.xcore.xdac.nunit xb.xcore.xdac.pref xb.xcore.xdac.ncopy}
 
 test nets-extracted {in the extraction the DAC's nets are the core's labels} -body {
     set seeded::dac xcore.xdac_
-    set nets [seeded::nets trim "" out]
+    set nets [seeded::nets "" out]
     set seeded::dac xcore.xdac.
     lrange $nets end-2 end
 } -result {xcore.xdac_nunit xcore.xdac_pref xcore.xdac_ncopy}
 
-test nodeset-values {the nodeset card takes each net's printed value} -body {
-    set log ""
-    foreach net [seeded::nets trim x. out] value {0.68 0.56 0.48 1.18 0.78 0.42 0.68} {
-        append log "v($net) = $value\n"
+test cards-guess {the parameters start at the first guess, and a net below the supply is held against nodeset_vdd} -body {
+    set seeded::dac xcore.xdac_
+    lassign [split [seeded::cards "" pin 1.62] "\n"] params card
+    set seeded::dac xcore.xdac.
+    list [lrange $params 0 2] [lindex $params end] [lrange $card 1 2] [lindex $card 5] [lindex $card 10]
+} -result {{.param nodeset_vdd=1.62 nodeset_out=0.9000} nodeset_ncopy=0.6820 {v(pin)={nodeset_out} v(inn)={nodeset_inn}} v(xcore.diode)={nodeset_vdd-nodeset_diode} v(xcore.xdac_nunit)={nodeset_nunit}}
+
+test cards-every-net {every held net has its parameter} -body {
+    lassign [split [seeded::cards x. out 1.8] "\n"] params card
+    list [llength $params] [llength $card]
+} -result {14 13}
+
+test adopt-lines {adoption reads a net below the supply from vdd, and any other from ground} -body {
+    set lines [split [string trim [seeded::adopt x. out]] "\n"]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 8] [lindex $lines 9]
+} -result {24 {let nodeset_value = v(out)} {alterparam nodeset_out = $&nodeset_value} {let nodeset_value = v(vdd)-v(x.xcore.diode)} {alterparam nodeset_diode = $&nodeset_value}}
+
+test guess-complete {the first guess has a value for every held net} -body {
+    set missing {}
+    foreach net [seeded::nets x. out] {
+        if {![dict exists $seeded::guess [seeded::key $net out]]} {
+            lappend missing $net
+        }
     }
-    seeded::nodeset $log trim x. out
-} -result {.nodeset v(x.nbias)=0.68 v(x.pbias)=0.56 v(x.xbias.vn)=0.48 v(x.xcore.diode)=1.18 v(x.xcore.xdac.nunit)=0.78 v(x.xcore.xdac.pref)=0.42 v(x.xcore.xdac.ncopy)=0.68}
-
-test nodeset-missing {a net that the log did not print fails} -body {
-    seeded::nodeset "v(x.nbias) = 0.68\nv(x.pbias) = 0.56\n" trim x. out
-} -returnCodes error -match glob -result {*no figure*}
-
-test nodeset-dot-literal {a dot in a net name matches only a dot} -body {
-    seeded::nodeset "v(xanbias) = 0.68\nv(x.pbias) = 0.56\nv(x.xbias.vn) = 0.48\nv(x.xcore.diode) = 1.18\n" trim x. out
-} -returnCodes error -match glob -result {*no figure*}
+    set missing
+} -result {}
 
 test code-sources-negative {code -5 sets the sign, bit 2 and bit 0} -body {
     seeded::code_sources -5 1.8
@@ -86,12 +97,12 @@ test labels-fault {under a layout fault the core's unnamed nets drop out of the 
     puts $handle ".subckt core vdd vss inp inn out nbias\nX0 net_1_4 inn net_2_7 vss nfet\n.ends\n.subckt bias vdd vss nbias pbias\nX1 vn vn vss vss nfet\n.ends"
     close $handle
     seeded::labels $path
-    set nets [seeded::nets loop xb. out]
+    set nets [seeded::nets xb. out]
     set seeded::names {}
     set seeded::core_names {}
     file delete $path
     set nets
-} -result {out xb.inn xb.nbias xb.pbias xb.xbias.vn}
+} -result {out xb.inn xb.nbias xb.pbias}
 
 test labels-extracted {a labelled extraction keeps the core's nets and the DAC's labels} -body {
     set path [file join [temporaryDirectory] seeded_labels.spice]
@@ -99,12 +110,12 @@ test labels-extracted {a labelled extraction keeps the core's nets and the DAC's
     puts $handle ".subckt core vdd vss inp inn out nbias\nX0 xdac_nunit xdac_nunit xdac_pref vss nfet\nX1 n1 diode n2 vss nfet\nX2 drive drive_b xdac_ncopy vss nfet\n.ends\n.subckt bias vdd vss nbias pbias\nX1 vn vn vss vss nfet\n.ends"
     close $handle
     seeded::labels $path
-    set nets [seeded::nets loop xb. out]
+    set nets [seeded::nets xb. out]
     set seeded::names {}
     set seeded::core_names {}
     set seeded::dac xcore.xdac.
     file delete $path
     llength $nets
-} -result 13
+} -result 12
 
 cleanupTests
