@@ -523,6 +523,69 @@ Systematic offset from the drains' imbalance
 
    Not adopted. The first clean-clone CI run with these sizes, on commit 5924371, missed the row offset_trimmed at fs sample 23 with 4.41 mV. That sample's pre-trim offset is -0.61 mV, so its best code is near +2, but in trim mode at 27 C and 1.8 V its open loop gave the pin high and decision high at codes 0, +2 and +16 alike, with n2 near vdd (1.71 to 1.77 V), and three of the search's operating points converged only by the transient fallback. The search returned -10. At the corner's own 1.62 V the same sample decided low at code 0, as it should. The cause was not run down, and it is not known whether a transient search on the transistors would decide the same way. The second stage and the core are back to the sizes of commit c6c3332, and the stretch row offset_mean stands in ``signoff/pending`` with this attempt.
 
+Systematic offset, attempt 2: trim decisions taken from the transient fallback (not adopted)
+   Attempt 1's second stage was put back on commit fa49d96 by reversing the schematic, layout and configuration changes of commit 0df16ba, which makes the circuit and the layout those of commit 5924371. ``signoff sim signoff/buffer.toml trim_offset --corner fs --samples 23 -j 3 --out build/signoff/fs23`` then gave the CI run's figures for sample 23: a pre-trim offset of -0.613 mV, code -10 and 4.41 mV after trim, with three decisions settled by the transient fallback. The other 22 samples needed no fallback and trimmed to at most 0.40 mV, and the mean of the 23 pre-trim offsets was +0.159 mV.
+
+   The search's operating points were run again in its own order from the sample's run folder, with the same header, extraction and init file.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - Converged by
+        - Pin
+        - Decision
+      * - 0
+        - transient fallback
+        - 1.7999 V
+        - high
+      * - -16
+        - transient fallback
+        - 0.12 mV
+        - low
+      * - -8
+        - true gmin stepping
+        - 1.7827 V
+        - high
+      * - -12
+        - transient fallback
+        - 0.12 mV
+        - low
+      * - -10
+        - true gmin stepping
+        - 1.7447 V
+        - high
+      * - -11
+        - Newton
+        - 0.12 mV
+        - low
+
+   The decisions are the DC solver's, not the circuit's. When gmin and source stepping fail, ngspice takes the last state of a transient of 10 us in steps of 100 ns (its default optran) as the operating point, and here that state is a snapshot of a power-up. At code 0 it had the pin at 1.7999 V, n1 68 mV under the mirror's diode node and drive_b at 1.809 V, which is 9 mV above the supply and cannot be a DC state. The points that follow depend on the order in which they are run. Code -16 gave the pin low after code 0, as in the search, and the pin at 1.54 V with decision high after code +16. The point at -8 that true gmin stepping accepted after the snapshots is not an equilibrium either. A transient started from the point at -8, with its 727 named nets as initial conditions, left it at once with the pin falling at about 0.1 V/us, and decision went low 3.6 us later.
+
+   Transients of the trim-mode compare show that the circuit decides correctly. Each was run with ngspice and the run folder's init file on the sample's extraction at 27 C and 1.8 V, with 100 pF on the pin and the 10 kohm source.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Transient
+        - Result
+      * - Closed loop for 20 us, then trim mode at code 0
+        - decision low through the window, pin at 0.13 mV 40 us into it
+      * - Trim mode at +16 with the pin high, then code 0 at 60 us
+        - decision low 28 us after the change
+      * - The same, then code -8 at 60 us
+        - decision low 8 us after the change
+      * - Co-simulated search with the logic through Icarus (the trim_search bench's deck on the sample's models)
+        - low at 0, high at +16, +8 and +4, low at +2, high at +3, so code +2
+      * - Code +2 in the sample's own conditions deck
+        - at most 0.113 mV from -40 to 85 C and from 1.62 to 1.98 V
+
+   No second state holds the pin high at these codes. With the pin high at code +16, 0.20 uA ran from the pin through the open run switch into inn and out through the source resistor, which raised in by 2.0 mV and held inn 0.26 mV above inp. That current is negative feedback around the open loop, but it did not hold n2 part-way in any of the transients. The pin ended every compare window at a rail, except at +2 in the co-simulated search, where the residual offset is near zero and the pin was still falling (0.38 V) when decision was sampled low.
+
+   The search needs trim-mode decisions that are equilibria. The smallest change found is a longer fallback. With ``optran 1 1 1 100n 300u 0`` in the search deck's control section, the fallback's transient runs for 300 us instead of 10 us, well past the pin's settling and the DAC's start-up latch. The six points above, run in the search's order with that line, all gave decision low, as the circuit does. The run folder's search deck with the same line found code +2, with two decisions by the fallback, in about 7 minutes against 5.2 minutes for code -10 without it. Only a sample that needs the fallback pays for it (1 of 23 at fs here), and a search that needs none takes about 20 s. A more faithful alternative settles each such decision by a transient of the compare, from the closed-loop point at that code through the 120 us window, as in the first row of the table above. Either change belongs in the search's scripts, which another change is rewriting, so neither was made here.
+
+   Not adopted. Until the search changes, the locked row offset_trimmed fails at fs sample 23, so the second stage and the layout stay at the sizes of commit c6c3332. With attempt 1's sizes on commit fa49d96, ``signoff run signoff/core.toml`` gave a clean DRC and LVS at the unchanged area of 47837 um2, and every patch in ``tests/faults`` applies. The 30-sample means (-0.006 to +0.104 mV in the CI run on commit 5924371) and the thin margins of attempt 1 (0.018 MHz of unity-gain frequency at ff_rc_high_hot and 0.3 degrees of phase margin at sf_rc_low_cold) belong to the same circuit and layout and were not run again.
+
 Start-up at the full-scale codes
    The start-up row was met only at the trimmed code of the nominal sample. Run at +31 and -31 as well, the start-up bench gave 34.7 to 37.3 us after the 10 us ramp at tt, ss, ff and fs, and 53.5 us at sf (+31), on the extraction, against 10 us (table in the trim DAC document). Transients of the schematic at +31 showed three causes. Once the bias had arrived, the holder lifted nunit 40 to 75 mV above its final value, so that the units carried 1.5 to 1.8 times their current. pref, the mirror's gate line, fell from vdd on the copy's 0.7 uA alone and came within 10 mV of its final value only 20 to 40 us after the bias, and the latch cleared when the mirror carried about a tenth of its current, after which nunit relaxed through the reference with a time constant near 7 us at tt and 20 us at 85 C. The follower that lifts nunit during the ramp also rose with ready whenever the latch's pull-down won, and at tt it lifted nunit a further 35 mV near 25 us. At the trimmed code these errors stay well under a millivolt at the pin, which is why the row was met there. Not fixed after the two attempts below, and listed in ``signoff/pending``.
 
