@@ -7,10 +7,10 @@ set tail_l 20
 set tail_w 20
 set mirror_l 20
 set mirror_finger 7
-set second_l 2
-set second_w 1
-set second_load_l 4
-set second_load_w 0.42
+set second_l 4
+set second_w 1.3
+set second_load_l 20
+set second_load_w 2
 set n2_cap_l 10
 set n2_cap_w 10
 set fourth_l 0.26
@@ -445,10 +445,12 @@ tie [left sink_left] $sink_vss
 tie [expr {[left second_load] + 0.6}] $sink_vss
 link [expr {[left sink_left] + 0.5}] $sink_vss $track(vss)
 lappend track_x(vss) [expr {[left sink_left] + 0.5}]
-set x [expr {[right second_load] + 3}]
-link $x $track(nbias) $track(nbias_low)
-lappend track_x(nbias) $x
-lappend track_x(nbias_low) $x
+
+# Drop nbias to the lower channel over the start-up replica's gate, which taps it
+set start_nbias 39.84
+link $start_nbias $track(nbias) $track(nbias_low)
+lappend track_x(nbias) $start_nbias
+lappend track_x(nbias_low) $start_nbias
 
 # Draw the pair, ABBAABBA over BAABBAAB, A on inp
 set axis [param upper_mirror x]
@@ -1167,7 +1169,6 @@ lappend track_x(diode_dac) [expr {$axis - 2}]
 # Row A has its gate contacts on top and runs its strips down to bus 0. Rows B and C have them below and run their strips up to buses 2 and 3.
 set pfet sky130_fd_pr__pfet_01v8
 set start_vss [expr {[left sink_left] + 0.5}]
-set start_nbias [expr {[right second_load] + 3}]
 proc bus_lines {bus y nets} {
     global bus_y
     foreach net $nets {
