@@ -211,10 +211,10 @@ Closed-loop operating points fell back to gmin stepping
 
    The kit's HSPICE-compatible mode adds the rest. In that mode ngspice solves each point of a DC sweep as a new operating point from the initial junction guess, where its default mode starts Newton from the previous point. A 37-point supply sweep of the schematic's closed loop needed gmin stepping at every point, 16263 iterations in all, with the mode set, and only at its first point, 666 iterations, without it. An operating point after an alter starts from the initial guess in both modes.
 
-   The fix is in the benches. trim_dac, trim_offset, trim_rounding and the search bench's code sweep first solve one operating point with gmin stepping, then run their later points from a nodeset of the loop's nets (out, inn, nbias, pbias, the bias's vn, the mirror's diode node, drive, drive_b, n1 and n2) and the DAC's reference (nunit, pref and ncopy) taken from it. Without the DAC's reference, sample 7 of the mismatch run at tt fell back at every code, because Newton placed the DAC's start-up path elsewhere from the initial guess, while the other samples converged. In trim mode the open loop's outputs sit at a rail, and the loop's nodeset made about half of the decisions fall back, so the searches run separately with only the bias, the diode node and the DAC's reference held. On the extraction at tt the 63 codes then converged directly, 2584 iterations in all, and the bench took 40 s in place of 325 s. A seeded point takes 40 to 90 iterations, 0.3 to 0.5 s of CPU. With the default reltol of 1e-3 the seeded offsets differed from the gmin-stepped ones by up to 64 uV at codes -31 and +31, because Newton stops as soon as the mirror's diode node moves by less than 1.2 mV. The seeded benches therefore set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, and their offsets then agree with the gmin-stepped ones within 0.2 uV at every code, which is their resolution. The gmin-stepped points did not move when those tolerances were tightened. The nine conditions of trim_offset still fall back at two to four points, mostly at 1.62 V, because they start from the trim condition's solution. Seeding each temperature's other supplies from its own 1.8 V point, in four runs in place of one, still fell back at 1.62 V and took 44 s at tt against 38 s, so it was not kept.
+   The fix is in the benches. trim_dac, trim_offset, trim_rounding and the search bench's code sweep first solve one operating point with gmin stepping, then run their later points from a nodeset of the loop's nets (out, inn, nbias, pbias, the bias's vn, the mirror's diode node, drive, drive_b, n1 and n2) and the DAC's reference (nunit, pref and ncopy) taken from it. Without the DAC's reference, sample 7 of the mismatch run at tt fell back at every code, because Newton placed the DAC's start-up path elsewhere from the initial guess, while the other samples converged. In trim mode the open loop's outputs sit at a rail, and the loop's nodeset made about half of the decisions fall back, so the searches run separately with only the bias, the diode node and the DAC's reference held. On the extraction at tt the 63 codes then converged directly, 2584 iterations in all, and the bench took 40 s in place of 325 s. A seeded point takes 40 to 90 iterations, 0.3 to 0.5 s of CPU. With the default reltol of 1e-3 the seeded offsets differed from the gmin-stepped ones by up to 64 uV at codes -31 and +31, because Newton stops as soon as the mirror's diode node moves by less than 1.2 mV. The seeded benches therefore set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, and their offsets then agree with the gmin-stepped ones within 0.2 uV at every code, which is their resolution. The gmin-stepped points did not move when those tolerances were tightened. The nine conditions of trim_offset still fall back at two to four points, mostly at 1.62 V, because they start from the trim condition's solution. Seeding each temperature's other supplies from its own 1.8 V point, in four runs in place of one, still fell back at 1.62 V and took 44 s at tt against 38 s, so it was not kept. The benches have since changed again (operating-point benches in one run, below).
 
 Trim decisions settled only by the transient fallback
-   In the first whole sign-off run with seeded operating points, on commit 12ec5aa with the tracking second stage described below, sample 23 of the mismatch run at fs stopped its trim_offset bench, because four decisions of its search converged neither by gmin stepping nor by source stepping, only by ngspice's transient fallback, and the bench failed on that. The same search without the nodeset needed the fallback at the same decisions and returned code -11, against -10 with it. The sample's offset before trim was -0.61 mV, so neither code is right, and the cause lay in that second stage (see its note). The searches of trim_offset and trim_rounding now take a decision settled by the transient fallback, as the sign-off command takes such a point in a deck bench, and print a note with their count, while the seed, the code sweep and every closed-loop point still fail on it. A search whose note counts such decisions must be read with care, because that case shows that they can be wrong.
+   In the first whole sign-off run with seeded operating points, on commit 12ec5aa with the tracking second stage described below, sample 23 of the mismatch run at fs stopped its trim_offset bench, because four decisions of its search converged neither by gmin stepping nor by source stepping, only by ngspice's transient fallback, and the bench failed on that. The same search without the nodeset needed the fallback at the same decisions and returned code -11, against -10 with it. The sample's offset before trim was -0.61 mV, so neither code is right, and the cause lay in that second stage (see its note). The searches of trim_offset and trim_rounding now take a decision settled by the transient fallback, as the sign-off command takes such a point in a deck bench, and print a note with their count, while the seed, the code sweep and every closed-loop point still fail on it. A search whose note counts such decisions must be read with care, because that case shows that they can be wrong. Attempt 2 on the systematic offset showed that they were wrong, and the searches now read each decision with a servo and fail on the transient fallback like every other run (operating-point benches in one run, below).
 
 Seeded benches on a faulted extraction and on another netlist
    In the first whole sign-off run with seeded operating points (commit 12ec5aa), the planted fault half_step_reversed was not caught, because every trim_rounding run under it stopped: an extraction under a layout fault keeps only the top cell's labels, so n1, n2, the diode node and the DAC's nets have no names there and the seed could not print them. In the same run both trim_search runs stopped, because the search bench's code sweep did not read the netlist first and asked for the DAC's nets by their schematic names. The seeds now read the sign-off netlist in every bench that uses them and hold only the nets that it names, so a faulted extraction runs with the pin, the feedback input and the bias held and falls back to gmin stepping at most points. In the CI run on commit 0df16ba the fault was caught with 7 rounding errors at every corner, each faulted run taking about 2.5 minutes.
@@ -521,9 +521,9 @@ Systematic offset from the drains' imbalance
 
    Every row keeps its limit, but the unity-gain frequency at ff_rc_high_hot keeps only 0.018 MHz and the phase margin at sf_rc_low_cold 0.3 degrees. The gate voltages come from operating points run with ngspice and the command's init file on the loop bench's extracted netlist, and the attempts from the same netlist with the devices resized.
 
-   Not adopted. The first clean-clone CI run with these sizes, on commit 5924371, missed the row offset_trimmed at fs sample 23 with 4.41 mV. That sample's pre-trim offset is -0.61 mV, so its best code is near +2, but in trim mode at 27 C and 1.8 V its open loop gave the pin high and decision high at codes 0, +2 and +16 alike, with n2 near vdd (1.71 to 1.77 V), and three of the search's operating points converged only by the transient fallback. The search returned -10. At the corner's own 1.62 V the same sample decided low at code 0, as it should. The cause was not run down, and it is not known whether a transient search on the transistors would decide the same way. The second stage and the core are back to the sizes of commit c6c3332, and the stretch row offset_mean stands in ``signoff/pending`` with this attempt.
+   Not adopted. The first clean-clone CI run with these sizes, on commit 5924371, missed the row offset_trimmed at fs sample 23 with 4.41 mV. That sample's pre-trim offset is -0.61 mV, so its best code is near +2, but in trim mode at 27 C and 1.8 V its open loop gave the pin high and decision high at codes 0, +2 and +16 alike, with n2 near vdd (1.71 to 1.77 V), and three of the search's operating points converged only by the transient fallback. The search returned -10. At the corner's own 1.62 V the same sample decided low at code 0, as it should. The cause was not run down, and it is not known whether a transient search on the transistors would decide the same way. The second stage and the core are back to the sizes of commit c6c3332, and the stretch row offset_mean stands in ``signoff/pending`` with this attempt. Attempt 2 below adopts these sizes again.
 
-Systematic offset, attempt 2: trim decisions taken from the transient fallback (not adopted)
+Systematic offset, attempt 2: trim decisions taken from the transient fallback
    Attempt 1's second stage was put back on commit fa49d96 by reversing the schematic, layout and configuration changes of commit 0df16ba, which makes the circuit and the layout those of commit 5924371. ``signoff sim signoff/buffer.toml trim_offset --corner fs --samples 23 -j 3 --out build/signoff/fs23`` then gave the CI run's figures for sample 23: a pre-trim offset of -0.613 mV, code -10 and 4.41 mV after trim, with three decisions settled by the transient fallback. The other 22 samples needed no fallback and trimmed to at most 0.40 mV, and the mean of the 23 pre-trim offsets was +0.159 mV.
 
    The search's operating points were run again in its own order from the sample's run folder, with the same header, extraction and init file.
@@ -585,6 +585,41 @@ Systematic offset, attempt 2: trim decisions taken from the transient fallback (
    The search needs trim-mode decisions that are equilibria. The smallest change found is a longer fallback. With ``optran 1 1 1 100n 300u 0`` in the search deck's control section, the fallback's transient runs for 300 us instead of 10 us, well past the pin's settling and the DAC's start-up latch. The six points above, run in the search's order with that line, all gave decision low, as the circuit does. The run folder's search deck with the same line found code +2, with two decisions by the fallback, in about 7 minutes against 5.2 minutes for code -10 without it. Only a sample that needs the fallback pays for it (1 of 23 at fs here), and a search that needs none takes about 20 s. A more faithful alternative settles each such decision by a transient of the compare, from the closed-loop point at that code through the 120 us window, as in the first row of the table above. Either change belongs in the search's scripts, which another change is rewriting, so neither was made here.
 
    Not adopted. Until the search changes, the locked row offset_trimmed fails at fs sample 23, so the second stage and the layout stay at the sizes of commit c6c3332. With attempt 1's sizes on commit fa49d96, ``signoff run signoff/core.toml`` gave a clean DRC and LVS at the unchanged area of 47837 um2, and every patch in ``tests/faults`` applies. The 30-sample means (-0.006 to +0.104 mV in the CI run on commit 5924371) and the thin margins of attempt 1 (0.018 MHz of unity-gain frequency at ff_rc_high_hot and 0.3 degrees of phase margin at sf_rc_low_cold) belong to the same circuit and layout and were not run again.
+
+   Adopted once the searches read their decisions with a servo (operating-point benches in one run, below). On commit a22c5a2, which puts attempt 1's sizes back on top of that change, ``signoff sim signoff/buffer.toml trim_offset --corner fs --samples 30 -j 4`` gave code +2 and 0.113 mV after trim for sample 23, at most 0.401 mV after trim over the 30 samples, and a mean pre-trim offset of +0.104 mV. No run needed the transient fallback.
+
+Operating-point benches in one run
+   After the benches were seeded, trim_offset still took about 51 s a run in the CI run on commit 0df16ba, and its 150 runs were more than half of the sign-off's bench time. Its first point needed gmin stepping, its nine conditions fell back at two to four points, and its trim-mode decisions, taken with the open loop at a rail, fell back at two to five of six. In a trial of this change at ff, where the seed's values had moved by 0.1 uV, one decision settled only by the transient fallback and the search returned -3 against -2. Three causes were found and fixed.
+
+   The bias's inner node vn was held at its 27 C value. At tt, -40 C and 1.62 V the nodeset fell back with it and converged in 51 to 55 iterations without it, and vn is no longer held. With vn left free, the tt operating point at 27 C and 1.8 V serves as a first guess at every corner. From it the first point converged directly at tt, ss, ff, sf and fs in 39 to 82 iterations, against 884 with gmin stepping at tt, with the same offset within 0.03 uV. A mismatch sample whose first point still falls back costs one gmin step, as before.
+
+   In trim mode the open loop's pin and n2 sit at a rail, n1 lands anywhere between 1.27 and 1.62 V with the code, and near the threshold n2 stays part-way. The benches therefore read a decision with a servo: a behavioural source in series with the core's non-inverting input, on only while a decision is taken, holds the pin at the input. The decision is high when the pin then sits above the input. That is the sign of the open loop's imbalance where the production compare window starts, with the pin near the input, and the servo's loop converges from the held nets as the follower's does. At ff the six decisions converged directly, in 39 to 73 iterations each, and gave -2. The decision pin and its sense inverter stay covered by the co-simulated search of the trim_search bench, which keeps the pin's own path.
+
+   The held nets are now parameters of one ngspice run. The first point starts from the guess, its solution is moved into the parameters with alterparam, and a reset applies them. A net below the supply is held at nodeset_vdd less its parameter, so that trim_offset's conditions set each supply with alterparam and a reset (0.85 s at tt, against 2.1 s to read the deck), and the nodeset follows the supply. Each bench is one ngspice run. The conditions are operating points rather than a dc sweep, because the kit's HSPICE-compatible mode solves every sweep point as a new operating point, and an 11-point sweep of temp fell back at every point (8362 iterations). Moving the held nets with the temperature as well, by 1.4 mV/K for the stages and 0.85 and 0.28 mV/K for the gate lines, made the -40 C points fall back at ff, sf and fs where the supply shift alone converged, so only the supply moves them. The -40 C points still fall back at tt (1.62 V) and at ss (every supply). The tolerances are unchanged, so the resolution stays 0.2 uV.
+
+   Each figure below comes from ``signoff sim signoff/buffer.toml BENCH --corner tt --samples 0`` on the extraction, before the change on commit fa49d96 and after it on commit 95466f5, on a machine shared with two other workers. CPU time is the user time of the whole command, including about 9 s for extracting the core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - CPU before (s)
+        - CPU after (s)
+        - Figures before and after
+      * - trim_offset
+        - 45.8
+        - 30.9
+        - 0.674272 mV before trim, code -2, 0.22597 mV after trim, in both
+      * - trim_dac
+        - 48.5
+        - 34.3
+        - 10.2272 mV range and 0.3415 mV largest step, in both
+      * - trim_rounding
+        - 93.9
+        - 48.0
+        - 0.33316 mV step, the same seven codes and residuals, in both
+
+   At the five corners trim_offset returned the same codes and the same offsets after trim within 5 nV (``--corner tt,ss,ff,sf,fs`` on both commits), and the trim_search bench found -2 against the best code -2 at tt. Under a layout fault whose LVS fails, the extraction names none of the core's inner nets, so only the pin, the feedback input and the bias can be held, and every point falls back. The planted half-step fault still gave 7 rounding errors at tt, in 3.4 minutes for 52 points.
 
 Start-up at the full-scale codes
    The start-up row was met only at the trimmed code of the nominal sample. Run at +31 and -31 as well, the start-up bench gave 34.7 to 37.3 us after the 10 us ramp at tt, ss, ff and fs, and 53.5 us at sf (+31), on the extraction, against 10 us (table in the trim DAC document). Transients of the schematic at +31 showed three causes. Once the bias had arrived, the holder lifted nunit 40 to 75 mV above its final value, so that the units carried 1.5 to 1.8 times their current. pref, the mirror's gate line, fell from vdd on the copy's 0.7 uA alone and came within 10 mV of its final value only 20 to 40 us after the bias, and the latch cleared when the mirror carried about a tenth of its current, after which nunit relaxed through the reference with a time constant near 7 us at tt and 20 us at 85 C. The follower that lifts nunit during the ramp also rose with ready whenever the latch's pull-down won, and at tt it lifted nunit a further 35 mV near 25 us. At the trimmed code these errors stay well under a millivolt at the pin, which is why the row was met there. Not fixed after the two attempts below, and listed in ``signoff/pending``.
