@@ -16,19 +16,30 @@ namespace eval seeded {
     # Nets that sit a set voltage below the supply: the PMOS gate lines and the nodes that follow them
     variable supply_nets {pbias diode drive drive_b n1 n2 pref}
 
-    # First guess of a seed, the extracted buffer's operating point at tt, 27 C, 1.8 V, code 0 and a
-    # 0.9 V input (trim_offset bench on commit fa49d96): volts above vss, or below vdd for the nets
-    # above. From it the first point converges directly at every corner at 27 C and 1.8 V, where the
-    # simulator's initial guess needs gmin stepping.
-    variable guess {
-        out 0.900 inn 0.900 nbias 0.682 pbias 1.237 diode 0.621 drive 0.589 drive_b 0.589
-        n1 0.557 n2 0.556 nunit 0.780 pref 1.373 ncopy 0.682
-    }
+    # First guess of the held nets, read from the benches' own card
+    variable guess {}
 
     # Net names of the netlist in use, where known, and of its core alone
     variable names {}
     variable core_names {}
 }
+
+# The first guess as a dictionary of net and volts, from the .param card of an include
+proc seeded::read_guess {path} {
+    set text [string map {"\n+" " "} [read_text $path]]
+    set guess [dict create]
+    foreach {match name value} [regexp -all -inline {\mguess_(\w+)=(\S+)} $text] {
+        if {![string is double -strict $value]} {
+            error "guess_$name in $path is not a number"
+        }
+        dict set guess $name $value
+    }
+    if {[dict size $guess] == 0} {
+        error "$path holds no guess"
+    }
+    return $guess
+}
+set seeded::guess [seeded::read_guess [file join [file dirname [file dirname [file normalize [info script]]]] benches guess.inc]]
 
 # Run folder and the sign-off's header and netlist as includes
 proc seeded::context {} {

@@ -11,9 +11,10 @@ if {[catch {
     lassign [seeded::level $circuit] level output
 
     # Hold the loop at the first guess for the offset before trim, then at its solution
+    # The reset that applies the solution also undoes the trim condition, so that is set again.
     set cards [seeded::cards $level $output 1.8]
-    set adopt ".control\n[seeded::adopt $level $output].endc"
-    set control [join [linsert $sections 2 $adopt] "\n"]
+    set adopt ".control\n[seeded::adopt $level $output]reset\n.endc"
+    set control [join [linsert $sections 2 $adopt [lindex $sections 0]] "\n"]
     set log [seeded::run $folder trim_offset "* offset before and after trim\n$includes$circuit\n$cards\n$control\n.end"]
 
     set pretrim [figure $log offset_pretrim_mv]

@@ -118,4 +118,24 @@ test labels-extracted {a labelled extraction keeps the core's nets and the DAC's
     llength $nets
 } -result 12
 
+test guess-card {the first guess is read from a .param card with continuation lines} -body {
+    set path [file join [temporaryDirectory] guess_card.inc]
+    set handle [open $path w]
+    puts $handle "* guess\n.param guess_out=0.9 guess_n1=0.62\n+ guess_pref=1.373"
+    close $handle
+    set guess [seeded::read_guess $path]
+    file delete $path
+    set guess
+} -result {out 0.9 n1 0.62 pref 1.373}
+
+test guess-garbled {a guess that is not a number fails} -body {
+    set path [file join [temporaryDirectory] guess_bad.inc]
+    set handle [open $path w]
+    puts $handle ".param guess_out=0.9v"
+    close $handle
+    set result [catch {seeded::read_guess $path} message]
+    file delete $path
+    list $result $message
+} -match glob -result {1 *not a number*}
+
 cleanupTests
