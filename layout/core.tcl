@@ -1405,6 +1405,20 @@ foreach net [array names margin_y] {
 # Draw the channel tracks
 span_lines track_x track
 
+# Name the loop's inner nets
+# The seeded benches hold these nets by name, and an extraction that fails LVS, as under a planted
+# layout fault, keeps only the names that are drawn.
+proc name_net {name layer x y} {
+    box [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
+    label $name c $layer
+}
+foreach {net line} {n1 n1 n2 n2 drive drive drive_b drive_b diode diode_dac} {
+    name_net $net metal3 [lindex $track_x($line) 0] $track($line)
+}
+foreach net {nunit pref ncopy} {
+    name_net xdac_$net metal4 [margin $net] [lindex $margin_y($net) 0]
+}
+
 # Label the ports
 proc pin {name x y} {
     box [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
