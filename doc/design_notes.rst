@@ -524,7 +524,7 @@ Systematic offset from the drains' imbalance
    Not adopted. The first clean-clone CI run with these sizes, on commit 5924371, missed the row offset_trimmed at fs sample 23 with 4.41 mV. That sample's pre-trim offset is -0.61 mV, so its best code is near +2, but in trim mode at 27 C and 1.8 V its open loop gave the pin high and decision high at codes 0, +2 and +16 alike, with n2 near vdd (1.71 to 1.77 V), and three of the search's operating points converged only by the transient fallback. The search returned -10. At the corner's own 1.62 V the same sample decided low at code 0, as it should. The cause was not run down, and it is not known whether a transient search on the transistors would decide the same way. The second stage and the core are back to the sizes of commit c6c3332, and the stretch row offset_mean stands in ``signoff/pending`` with this attempt.
 
 Start-up at the full-scale codes
-   The start-up row was met only at the trimmed code of the nominal sample. Run at +31 and -31 as well, the start-up bench gave 34.7 to 37.3 us after the 10 us ramp at tt, ss, ff and fs, and 53.5 us at sf (+31), on the extraction, against 10 us (table in the trim DAC document). Transients of the schematic at +31 showed three causes. Once the bias had arrived, the holder lifted nunit 40 to 75 mV above its final value, so that the units carried 1.5 to 1.8 times their current. pref, the mirror's gate line, fell from vdd on the copy's 0.7 uA alone and came within 10 mV of its final value only 20 to 40 us after the bias, and the latch cleared when the mirror carried about a tenth of its current, after which nunit relaxed through the reference with a time constant near 7 us at tt and 20 us at 85 C. The follower that lifts nunit during the ramp also rose with ready whenever the latch's pull-down won, and at tt it lifted nunit a further 35 mV near 25 us. At the trimmed code these errors stay well under a millivolt at the pin, which is why the row was met there. Not fixed after the two attempts below, and listed in ``signoff/pending``.
+   The start-up row was met only at the trimmed code of the nominal sample. Run at +31 and -31 as well, the start-up bench gave 34.7 to 37.3 us after the 10 us ramp at tt, ss, ff and fs, and 53.5 us at sf (+31), on the extraction, against 10 us (table in the trim DAC document). Transients of the schematic at +31 showed three causes. Once the bias had arrived, the holder lifted nunit 40 to 75 mV above its final value, so that the units carried 1.5 to 1.8 times their current. pref, the mirror's gate line, fell from vdd on the copy's 0.7 uA alone and came within 10 mV of its final value only 20 to 40 us after the bias, and the latch cleared when the mirror carried about a tenth of its current, after which nunit relaxed through the reference with a time constant near 7 us at tt and 20 us at 85 C. The follower that lifts nunit during the ramp also rose with ready whenever the latch's pull-down won, and at tt it lifted nunit a further 35 mV near 25 us. At the trimmed code these errors stay well under a millivolt at the pin, which is why the row was met there. Not fixed after the three attempts below, and listed in ``signoff/pending``.
 
 Start-up bench for three codes (not adopted)
    The start-up bench runs two buffers, one for each ramp, in one transient of 1.1 ms with a 200 ns step ceiling, at the trimmed code alone. At tt on the extraction it gave 3.61 us and 0 us and took 503 CPU-seconds on a loaded machine (309 s in the CI run), so three codes in that form would have taken about 25 minutes a corner. A version for three codes ran one buffer in a transient of its own for each code and ramp. The 10 us ramp is judged until 100 us, 90 us after its end as for the 1 ms ramp, in steps of at most 100 ns. That ceiling comes from a convergence run of the trimmed code at tt on the extraction (10 us ramp, 40 us): 200 ns gave 4.79 us, 100 ns 3.14 us and 50 ns 3.16 us, because 200 ns let the truncation error raise a bump of 1.1 mV at 15 us. The 1 ms ramp keeps steps of up to 1 us and gave 0 us at the four corners that finished, as the old bench did at tt. At tt that version took 181 CPU-seconds with the same figures (``signoff sim signoff/buffer.toml startup --corner tt``), against 503 s for the old bench on the same machine. The run at tt, ss, ff, fs and sf (the same command with ``--corner tt,ss,ff,sf,fs -j 2`` on commit c6c3332 with the new bench) took 43 CPU-minutes, about 3.7 minutes for each of the first four corners. At sf each 1 ms ramp takes 15 to 18 minutes, nearly all of them while every device is still off. The first 50 us of that ramp alone ran for more than 10 minutes. The old bench spent that time once at sf, which most likely is why its slowest run took about 11 minutes. The sf run was stopped after its first two codes, and the 10 us ramps at sf were run from the command's deck with the 1 ms ramps taken out. It also ended the 10 us ramp's window at 100 us in place of 1.09 ms, which the start-up row must keep, and it would miss the row at +31 and -31 at every corner. It was not adopted, so the bench in the sign-off runs the trimmed code alone, and the full-scale figures stand in ``signoff/pending``.
@@ -534,3 +534,26 @@ Full-scale start-up, attempt 1: holder near the final value and a later hand-ove
 
 Full-scale start-up, attempt 2: sense pair as one stack (not adopted)
    The holder's two sense devices are both unit devices (L=20) and are drawn as one device of two fingers, whose middle diffusion is the node between them, so that the node carries no wire. MKD is two devices of W=3.35 in the schematic as in the layout, MKR is W=1.25 L=5 to make room in row B, and MKO is W=1 L=4.5, set in the DC bench against the two-finger MKD (9 to 20 mV above the final value over the corners). The latch, the start capacitor and the removed ramp follower are as in attempt 1. The core's DRC and LVS are clean with the same area, the fault patches apply, and the 1 ms ramps no longer stall at tt, ss and fs. At ff the trimmed code's 1 ms ramp still ran for more than 6 CPU-minutes and was stopped. On the extraction (``signoff sim signoff/buffer.toml startup --corner tt`` and ``--corner ss,fs,ff -j 1`` on commit 148adcd, sf and ff from the command's deck with the 1 ms ramps taken out), the 10 us ramp gave, for the trimmed code, +31 and -31: 3.28, 8.61 and 9.43 us at tt, 9.26, 13.02 and 13.56 us at ss, 0.75, 5.85 and 6.85 us at ff, 1.09, 8.49 and 9.20 us at sf, and 10.77, 10.88 and 11.28 us at fs, against 3.15, 37.27 and 37.15 us at tt before. Every 1 ms ramp that was run gave 0 us, and the bench took 184 CPU-seconds at tt. These are the best full-scale figures reached, but the trimmed code at fs went from 7.70 to 10.77 us, over the row's limit, and at ss from 7.72 to 9.26 us. The most likely cause, which was not run down, is the removed follower: without it the units' channels form only once the holder acts, after the bias, and at fs even three missing units hold the pin 1 mV off. The attempt was not adopted, because it breaks the row at the trimmed code, and the core is as before. A next attempt needs room for that follower beside the stacked sense pair, or a pre-lift that stays under the final value at every corner.
+
+Full-scale start-up, attempt 3: ramp follower kept beside the stacked sense pair (not adopted)
+   Attempt 2's holder was rebuilt from its note: the sense pair MKU_0 over MKU_1 drawn as one two-finger L=20 device, MKD as two devices of W=3.35, MKR at W=1.25 L=5 (MJR shares its size and moved with it), MKO at W=1 L=4.5, MQM at W=0.42 L=20 against MQW at W=0.75 L=20, and MQC at W=24. The ramp follower stays, with MAD as one device of W=4 in place of four of W=1. In the first schematic run at fs and +31 it gave 31.4 us, because ready fell while pref settled, MAS then fed the follower harder, and nunit rose 25 mV over its final value near 30 us and dropped 25 mV under it when the latch cleared. A switch MAC (W=0.42 L=0.8) from ahead to vss, gated by hold, therefore cuts the follower once the holder drives nunit. In the layout, row B was reordered around the replica, which stays under the nbias link, with the sense pair right of it, MKF drawn as one finger of W=8 and MAC at the row's end, and MQM was moved left in row C. The core keeps its area, its DRC and LVS are clean (``signoff run signoff/core.toml``), and every fault patch applies, two of them one line lower.
+
+   The runs used a copy of the start-up deck with one buffer, the 10 us ramp alone, a transient of 151 us in steps of at most 100 ns, and the band's centre read at 150 us (the input for the trimmed code, the pin's own value at +31 and -31), run with ``signoff sim`` and ``--samples 0 -j 1`` on the extraction of commit e2a1504. On the core of commit fa49d96, from which the attempt starts, the deck gave 7.70 us at fs for the trimmed code, as the sign-off bench does, and 38.25 us at tt for +31. Times after the 10 us ramp:
+
+   ====== ============ ================== ========== ==========
+   Corner Trimmed code Trimmed code (us)  +31 (us)   -31 (us)
+   ====== ============ ================== ========== ==========
+   tt     -2           3.21               7.67       9.06
+   ss     -2           7.71               11.88      12.84
+   ff     -2           0.80               5.05       6.01
+   sf     -1           2.49               9.59       10.25
+   fs     -3           9.59               9.59       10.18
+   ====== ============ ================== ========== ==========
+
+   The sign-off's start-up bench, with both ramps at the trimmed code (``signoff sim signoff/buffer.toml startup --corner tt --samples 0 -j 1``, one corner a run, on the same commit), gave 3.84 us at tt, 9.51 us at ss, 0.82 us at ff, 2.58 us at sf and 9.64 us at fs after the 10 us ramp, and 0 us after the 1 ms ramp at each. Each run took about 6 minutes, at ff and sf as well. The idle current at tt was 548.3 uA, the same as the core of fa49d96 gave in that bench, so the path carries no current once the latch has cleared. A copy of the deck above with the 1 ms ramp in place of the 10 us one (1.1 ms in steps of at most 1 us, the band's centre read at 1.09 ms) gave 0 us at tt for +31 and -31, but each run took about 15 minutes. The 1 ms ramp was not run at +31 and -31 at the other corners.
+
+   Schematic runs of the same deck at fs (``signoff sim`` without the core's layout key, MAC then at L=1) traced the slower trimmed code. Until the units conduct, the pin sits at the untrimmed offset of about +0.9 mV, at the edge of the band. The holder of fa49d96 lifts nunit 47 to 64 mV over its final value, and the units conduct within about 2 us of it, so that core gave 6.63 us on the schematic. Attempt 2's holder holds nunit within about 5 mV of its final value, and the units then conduct only 2.5 to 3.5 us after nunit has arrived, at every corner, which gives 8.60 us. At ss and +31, nunit was within 6 mV of its final value from 18 us and the units conducted from 20.6 us, and at sf and -31 from 14 us and 17.5 us. The slower trimmed code therefore comes mostly from the holder's lower level, and only in part from the removed follower. The follower's return, with its cut, took fs from attempt 2's 10.77 us to 9.59 us on the extraction. The holder also acts about 1 us later than that of fa49d96 at fs. With MKR and MJR back at W=2.5 L=10, which row B has no room for, the trimmed code gave 7.90 us on the schematic, but the holder then sat 22 to 26 mV high.
+
+   A higher pre-lift was tried on the schematic with MAD at W=1. At ss it brought nunit to 70 mV under its final value at 14 us (from 100 mV) and +31 to 10.96 us (from 11.62). At tt, however, the follower reached the holder's level, so hold never rose, MAC never cut the follower, and nunit ran 150 mV over its final value near 30 us (49.4 us). A cut tied to the holder is therefore fragile. With MAD at W=1 and the cut gated by ncopy at the same size, it acted as the bias arrived, but it lost to MAS once ready fell, and nunit again ran 22 mV over its final value near 35 us (35.7 us at ss and +31). The follower's drive must not grow while ready falls.
+
+   The attempt was not adopted, because it misses the row at ss (+31 and -31), sf (-31) and fs (-31), and it takes the trimmed code at fs from 7.70 to 9.59 us. The core is as before. What remains is the units' own delay after nunit arrives, so the full-scale codes need either an overdrive that ends well before the pin is judged, or a pre-lift that follows the units' final gate voltage over the corners, which the two-diode follower does not. Its level lies 10 mV under the final value at ff and 130 to 140 mV under it at ss and sf.

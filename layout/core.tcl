@@ -44,11 +44,10 @@ set dac_mirror_in 3
 set isolation_w 0.42
 set isolation_l 20
 set isolation_stack 2
-set replica_w 1.25
-set replica_l 5
+set replica_w 2.5
+set replica_l 10
 set hold_diode_w 6.7
-set hold_out_w 1
-set hold_out_l 4.5
+set hold_out_w 0.75
 set copy_hold_w 5.4
 set hold_l 2
 
@@ -1252,7 +1251,7 @@ bus_lines 3 63.3 {vss vdd ready start hold_ref hold copy_hold ahead}
 
 # Draw row A with the isolation and the latch's long devices
 set x [place isolation $nlvt top 3.0 $row_a w $isolation_w l $isolation_l nf $isolation_stack]
-set x [place latch_reference $nfet top [expr {$x + 0.7}] $row_a w 0.75 l $unit_l nf 1]
+set x [place latch_reference $nfet top [expr {$x + 0.7}] $row_a w $unit_w l $unit_l nf 1]
 place latch_slow $nfet top [expr {$x + 0.7}] $row_a w $unit_w l $unit_l nf 1
 run_strip isolation 0 0 nbias
 run_strip isolation 2 0 ncopy
@@ -1260,29 +1259,26 @@ run_strip latch_reference 0 0 ready
 run_strip latch_reference 1 0 start_tail
 run_strip latch_slow 0 0 start_slow
 run_strip latch_slow 1 0 vss
-gate_link isolation 2 vdd 6.5
+gate_link isolation 2 vdd 8.0
 gate_link latch_reference 0 ncopy
 gate_link latch_slow 0 ncopy
 
 # Draw row B with the replicas, switches and followers
-# Gate links stay clear of the bus joins at 32.2 to 38.0 um, so the copy's replica is tapped at 31.0 um.
-set x [place latch_set $nfet bottom 3.0 $row_b w 0.42 l 2 nf 1]
+set x [place hold_unit $nfet bottom 3.0 $row_b w $unit_w l $unit_l nf 1]
+set x [place latch_set $nfet bottom [expr {$x + 0.6}] $row_b w 0.42 l 2 nf 1]
 set x [place latch_enable $nfet bottom [expr {$x + 0.6}] $row_b w 0.42 l 1 nf 1]
-set x [place hold_enable $nfet bottom [expr {$x + 0.6}] $row_b w 0.42 l 1 nf 1]
-set x [place latch_clear $nfet bottom [expr {$x + 0.6}] $row_b w 0.42 l 1 nf 1]
-set x [place ahead_diode $nfet bottom [expr {$x + 0.6}] $row_b w 0.42 l 2 nf 1]
-set x [place ahead_follower $nlvt bottom [expr {$x + 0.6}] $row_b w 2 l 1 nf 1]
-set x [place hold_follower $nlvt bottom [expr {$x + 0.6}] $row_b w 8 l 1 nf 1]
-set x [place copy_follower $nlvt bottom [expr {$x + 0.6}] $row_b w 2 l 1 nf 1]
-place copy_replica $nfet bottom [expr {$x + 0.6}] $row_b w $replica_w l $replica_l nf 1
 # Centre the replica's gate under the nbias link, which taps it through a via
-set x [place hold_replica $nfet bottom [expr {$start_nbias - ($replica_l + 1.43) / 2.0}] $row_b w $replica_w l $replica_l nf 1]
-# Draw the holder's sense pair as one device, so that its middle strip carries no wire
-set x [place hold_unit $nfet bottom [expr {$x + 0.6}] $row_b w $unit_w l $unit_l nf 2]
-set x [place ahead_low_diode $nfet bottom [expr {$x + 0.6}] $row_b w 4 l 1 nf 1]
-place ahead_cut $nfet bottom [expr {$x + 0.6}] $row_b w 0.42 l 0.8 nf 1
+set x [place hold_replica $nfet bottom 34.0 $row_b w $replica_w l $replica_l nf 1]
+set x [place copy_replica $nfet bottom [expr {$x + 0.7}] $row_b w $replica_w l $replica_l nf 1]
+set x [place hold_enable $nfet bottom [expr {$x + 0.7}] $row_b w 0.42 l 1 nf 1]
+set x [place latch_clear $nfet bottom [expr {$x + 0.7}] $row_b w 0.42 l 1 nf 1]
+set x [place copy_follower $nlvt bottom [expr {$x + 0.7}] $row_b w 2 l 1 nf 1]
+set x [place hold_follower $nlvt bottom [expr {$x + 0.7}] $row_b w 4 l 1 nf 2]
+set x [place ahead_diode $nfet bottom [expr {$x + 0.7}] $row_b w 0.42 l 2 nf 1]
+set x [place ahead_follower $nlvt bottom [expr {$x + 0.7}] $row_b w 2 l 1 nf 1]
+place ahead_low_diode $nfet bottom [expr {$x + 0.7}] $row_b w 1 l 1 nf 4
 run_strip hold_unit 0 2 hold
-run_strip hold_unit 2 2 vss
+run_strip hold_unit 1 2 vss
 run_strip latch_set 0 2 ready
 run_strip latch_set 1 2 nunit
 run_strip latch_enable 0 2 start_tail
@@ -1299,38 +1295,40 @@ run_strip copy_follower 0 2 vdd
 run_strip copy_follower 1 2 ncopy
 run_strip hold_follower 0 2 vdd
 run_strip hold_follower 1 2 nunit
+run_strip hold_follower 2 2 vdd
 run_strip ahead_diode 0 2 ahead
 run_strip ahead_diode 1 2 ahead_low
 run_strip ahead_follower 0 2 vdd
 run_strip ahead_follower 1 2 nunit
-run_strip ahead_low_diode 0 2 vss
-run_strip ahead_low_diode 1 2 ahead_low
-run_strip ahead_cut 0 2 ahead
-run_strip ahead_cut 1 2 vss
+foreach k {0 2 4} {
+    run_strip ahead_low_diode $k 2 vss
+}
+foreach k {1 3} {
+    run_strip ahead_low_diode $k 2 ahead_low
+}
 gate_link hold_unit 2 nunit
 gate_link latch_set 2 pref
 gate_link latch_enable 2 start
 set y [contact_y hold_replica]
 up3 [finger hold_replica 0] $y
 via3 $start_nbias $y
-gate_link copy_replica 2 ncopy 31.0
+gate_link copy_replica 2 ncopy
 gate_link hold_enable 2 start
 gate_link latch_clear 2 ready
 gate_link copy_follower 2 copy_hold
 gate_link hold_follower 2 hold
 gate_link ahead_diode 2 ahead
 gate_link ahead_follower 2 ahead
-gate_link ahead_low_diode 2 ahead_low
-gate_link ahead_cut 2 hold
+gate_link ahead_low_diode 2 ahead_low [finger ahead_low_diode 1]
 
 # Draw row C with the capacitors and the PMOS devices
-set x [place start_cap $nfet bottom 3.0 $row_c w 6 l 4 nf 4]
+set x [place start_cap $nfet bottom 3.0 $row_c w 4 l 4 nf 4]
 set x [place hold_cap $nfet bottom [expr {$x + 0.7}] $row_c w 2 l 2 nf 1]
 place copy_cap $nfet bottom [expr {$x + 0.7}] $row_c w 4 l 4 nf 1
-set x [place latch_sense $pfet bottom 32.9 $row_c w 0.42 l 20 nf 1]
+set x [place latch_sense $pfet bottom 40.5 $row_c w 0.84 l 8 nf 1]
 set x [place latch_pull $plvt bottom [expr {$x + 0.8}] $row_c w 0.42 l 1 nf 1]
 set x [place hold_diode $pfet bottom [expr {$x + 0.8}] $row_c w [expr {$hold_diode_w / 2}] l $hold_l nf 2]
-set x [place hold_out $pfet bottom [expr {$x + 0.8}] $row_c w $hold_out_w l $hold_out_l nf 1]
+set x [place hold_out $pfet bottom [expr {$x + 0.8}] $row_c w $hold_out_w l $hold_l nf 1]
 set x [place copy_hold_out $pfet bottom [expr {$x + 0.8}] $row_c w [expr {$copy_hold_w / 2}] l $hold_l nf 2]
 set x [place ahead_source $plvt bottom [expr {$x + 0.8}] $row_c w 0.42 l 8 nf 1]
 rect nwell [expr {[left latch_sense] - 0.5}] [expr {$row_c - 0.5}] [expr {$x + 0.5}] [expr {[top hold_diode] + 0.5}]

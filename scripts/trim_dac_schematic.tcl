@@ -20,9 +20,8 @@ array set size {
     unit_w 0.5  unit_l 20  stack 10
     reference 16
     isolation_w 0.42  isolation_l 20  isolation_stack 2
-    replica_w 1.25  replica_l 5
-    hold_diode_w 3.35  copy_hold_w 5.4  hold_l 2
-    hold_out_w 1  hold_out_l 4.5
+    replica_w 2.5  replica_l 10
+    hold_diode_w 6.7  hold_out_w 0.75  copy_hold_w 5.4  hold_l 2
     switch_w 0.42  switch_l 0.15
     logic_nw 0.42  logic_pw 0.84  logic_l 0.15
 }
@@ -180,31 +179,26 @@ No current flows through them once ncopy has settled, so ncopy equals nbias."
 fet $nfet MQK 800 -1400 ready pref nunit vss 0.42 2 \
     "Sets the latch while pref is above nunit, which happens only before the mirror conducts.\
 At the operating point pref is at least 0.1 V under nunit at every corner, so no current flows."
-fet $pfet MQM 800 -1100 ready pref vdd vdd 0.42 20 \
-    "Clears the latch once the mirror carries most of its current, so that the holder stays on while pref settles.\
-Its copy of the mirror current beats MQW by 1.3 (sf) to 2.7 (fs) times at the operating point."
-fet $nfet MQW 1200 -1700 ready ncopy start_tail vss 0.75 $size(unit_l)
+fet $pfet MQM 800 -1100 ready pref vdd vdd 0.84 8 \
+    "Clears the latch once the mirror conducts. Its copy of the mirror current beats MQW by about 16 times at the operating point."
+fet $nfet MQW 1200 -1700 ready ncopy start_tail vss $size(unit_w) $size(unit_l)
 fet $nfet MQE 1200 -1400 start_tail start vss vss 0.42 1
 fet $plvt MQP 1200 -1100 start ready vdd vdd 0.42 1 \
     "Low threshold, so that ready at the level of nunit still reads as low."
 fet $nfet MQN 1600 -1700 start ready start_slow vss 0.42 1
 fet $nfet MQL 1600 -1400 start_slow ncopy vss vss $size(unit_w) $size(unit_l) \
-    "MQL and MQC let start fall over about 20 us, so that turning off MKR and MQW puts no step on nbias\
-and nunit is handed from the holder to the reference gradually."
-fet $nfet MQC 1600 -1100 vss start vss vss 24 4
+    "MQL and MQC let start fall over several microseconds, so that turning off MKR and MQW puts no step on nbias."
+fet $nfet MQC 1600 -1100 vss start vss vss 16 4
 
 # Charge nunit from vdd while start is high
 fet $nfet MKR 2000 -1700 hold_ref nbias hold_tail vss $size(replica_w) $size(replica_l) \
-    "MKR copies nbias at the copy's current density. MKD, MKO and MKU_0 over MKU_1, two unit devices in series,\
-compare that current with nunit, and MKF charges nunit until it lies 9 to 20 mV above its final value.\
-The pair is drawn as one device of two fingers, so that the node between them carries no wire,\
-which otherwise floats while every device is off and stalls the slow ramp. The holder stops with the latch."
+    "MKR copies nbias at the copy's current density. MKD, MKO and MKU, one device of the unit's shape,\
+compare that current with nunit, and MKF charges nunit until a unit carries about 1.7 times its final current.\
+The higher current forms the units' long channels sooner. The holder stops with the latch."
 fet $nfet MKE 2000 -1400 hold_tail start vss vss 0.42 1
-fet $pfet MKD0 2000 -1100 hold_ref hold_ref vdd vdd $size(hold_diode_w) $size(hold_l) \
-    "Two devices, as drawn, because the model's bin for W=6.7 puts the holder 29 mV higher."
-fet $pfet MKD1 2200 -1100 hold_ref hold_ref vdd vdd $size(hold_diode_w) $size(hold_l)
-fet $pfet MKO 2400 -1700 hold hold_ref vdd vdd $size(hold_out_w) $size(hold_out_l)
-series $nfet MKU 2400 -1400 hold nunit vss vss 2 $size(unit_w) $size(unit_l)
+fet $pfet MKD 2000 -1100 hold_ref hold_ref vdd vdd $size(hold_diode_w) $size(hold_l)
+fet $pfet MKO 2400 -1700 hold hold_ref vdd vdd $size(hold_out_w) $size(hold_l)
+fet $nfet MKU 2400 -1400 hold nunit vss vss $size(unit_w) $size(unit_l)
 fet $nfet MKC 2400 -1100 vss hold vss vss 2 2 \
     "MKC and MJC keep the followers' gates from being lifted through their source capacitance."
 fet $nlvt MKF 2800 -1700 vdd hold nunit vss 8 1
@@ -218,15 +212,14 @@ fet $nlvt MJF 3200 -1400 vdd copy_hold ncopy vss 2 1
 
 # Lift nunit close to its final value during the ramp
 fet $plvt MAS 3600 -1700 ahead ready vdd vdd 0.42 8 \
-    "While the latch is set, MAS feeds the diode MAG over MAD, and MAF follows them onto nunit.\
-nunit then lies under its final value at the end of the ramp, so that the units' channels form during the ramp.\
-Once the latch clears, ready cuts MAS."
+    "While the latch is set, MAS feeds the diode MAG over MAD0 to MAD3, which are in parallel,\
+and MAF follows them onto nunit. nunit then lies 10 to 140 mV under its final value at the end of the ramp,\
+so that the units' channels form during the ramp. Once the latch clears, ready cuts MAS."
 fet $nfet MAG 3600 -1400 ahead ahead ahead_low vss 0.42 2
-fet $nfet MAD 3600 -1100 ahead_low ahead_low vss vss 4 1
+for {set i 0} {$i < 4} {incr i} {
+    fet $nfet MAD$i [expr {3600 + 200 * $i}] -1100 ahead_low ahead_low vss vss 1 1
+}
 fet $nlvt MAF 4000 -1700 vdd ahead nunit vss 2 1
-fet $nfet MAC 4000 -1400 ahead hold vss vss 0.42 0.8 \
-    "Cuts the follower once the holder drives nunit, because ready falls while pref settles\
-and MAS would then lift nunit above its final value."
 
 # PMOS mirror into the unit reference
 for {set i 0} {$i < $size(mirror_in)} {incr i} {
