@@ -107,7 +107,7 @@ production: netlists build/netlist/core.spice layout logic
 production-model: model logic
 	signoff sim signoff/buffer.toml model trim_dac --corner tt --samples 0 -j 2 --out build/signoff/production_model
 	tclsh scripts/production_model.tcl build/signoff/production_model/spec/model/tt/buffer_model.spice \
-	  build/signoff/production_model/spec/trim_dac/tt_temp_27_vdd_1.8/run.log build/production_model
+	  build/signoff/production_model/spec/trim_dac/tt_temp_27_vdd_1.8/trim_dac.log build/production_model
 
 # Datasheet curves from the last sign-off run of the buffer, committed
 datasheet-plots: scripts/datasheet_plots.tcl

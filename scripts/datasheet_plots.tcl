@@ -128,7 +128,7 @@ foreach corner $corners {
         if {![regexp -line {^offset_pretrim_mv\s*=\s*(\S+)} $text -> before]} {
             error "no pre-trim offset in $log"
         }
-        set after [trim_figures::worst_offset [trim_figures::read_records [need [file join $folder conditions.log]] trim_condition 3]]
+        set after [trim_figures::worst_offset [trim_figures::read_records [need [file join $folder trim_offset.log]] trim_condition 3]]
         lappend rows [list [incr count] $before $after]
     }
 }
