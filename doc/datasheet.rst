@@ -102,39 +102,39 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - Source
      - Run
    * - DC open-loop gain
-     - 106.0
-     - 108.9
-     - 108.9
+     - 110.9
+     - 114.8
+     - 114.8
      - ≥ 85
      - dB
      - extracted
      - A
    * - Unity-gain bandwidth, 100 pF
-     - 2.56
-     - 2.95
-     - 3.25
+     - 2.52
+     - 2.94
+     - 3.23
      - ≥ 2
      - MHz
      - extracted
      - A
    * - Phase margin
-     - 57.6
-     - 61.1
-     - 61.8
+     - 57.2
+     - 60.8
+     - 61.6
      - ≥ 50
      - deg
      - extracted
      - A
    * - Phase margin, 30 samples at ss
-     - 56.2
+     - 54.9
      -
-     - 58.6
+     - 58.1
      - ≥ 50
      - deg
      - extracted
      - A
    * - Settling of a 0.7 to 1.1 V step to 0.1%
-     - 0.87
+     - 0.88
      - 1.03
      - 1.11
      - ≤ 1.5
@@ -144,23 +144,31 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
    * - Settling of a 1.1 to 0.7 V step to 0.1%
      - 0.68
      - 0.90
-     - 1.02
+     - 1.01
      - ≤ 1.5
      - us
      - extracted
      - A
    * - Offset before trim, standard deviation at ss
      -
-     - 0.69
+     - 0.76
      -
      - reported
+     - mV
+     - extracted
+     - A
+   * - Mean offset before trim, 30 samples at each corner
+     - -0.006
+     - 0.055
+     - 0.104
+     - ±0.2 (stretch)
      - mV
      - extracted
      - A
    * - Offset after trim, worst of 150 samples over temperature and supply
      -
      -
-     - 0.526
+     - 0.401
      - ≤ 1.5
      - mV
      - extracted
@@ -168,15 +176,15 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
    * - Trim range, each sign, 27 C and 1.8 V
      - 10.17
      - 10.23
-     - 10.28
+     - 10.30
      - ≥ 10
      - mV
      - extracted
      - A
    * - Largest trim step, 27 C and 1.8 V
      - 0.339
-     - 0.342
-     - 0.345
+     - 0.341
+     - 0.344
      - ≤ 0.35
      - mV
      - extracted
@@ -184,7 +192,7 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
    * - Largest trim step, 30 samples at tt
      - 0.340
      -
-     - 0.346
+     - 0.345
      - ≤ 0.35
      - mV
      - extracted
@@ -192,7 +200,7 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
    * - Trim range, 30 samples at tt
      - 10.15
      -
-     - 10.29
+     - 10.33
      - ≥ 10
      - mV
      - extracted
@@ -206,24 +214,24 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - extracted and RTL
      - A
    * - Follower error after power-up, untrimmed, 0.7 to 1.1 V
-     - 0.35
-     - 0.71
-     - 1.21
+     - 0.012
+     - 0.012
+     - 0.191
      - ≤ 3
      - mV
      - extracted
      - A
    * - Start-up after a 10 us or 1 ms supply ramp, to 1 mV
-     - 0.82
-     - 3.61
-     - 9.57
+     - 0.88
+     - 3.43
+     - 7.33
      - ≤ 10
      - us
      - extracted
      - A
    * - Supply power, tt
      -
-     - 0.985
+     - 0.983
      -
      - ≤ 1.0
      - mW
@@ -231,7 +239,7 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - A
    * - Input noise at 10 kHz, tt
      -
-     - 37.0
+     - 36.9
      -
      - ≤ 40 (stretch)
      - nV/rtHz
@@ -239,23 +247,23 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - A
    * - Model against transistors, unity-gain bandwidth, tt
      -
-     - 1.17
+     - 0.94
      -
      - ≤ 10
      - %
      - model and extracted
      - A
 
-Run A is ``signoff run signoff/buffer.toml`` in the ``.ci/run`` of a clean clone on 25 December 2026, on commit a17abbb, whose circuits and layout are those of this release. The benches have been changed since (seeded operating points and shorter step ceilings, design notes, bench run times), and run A has not been made again with them. The bandwidth and the phase margin are lowest at the crossings of the passives, which the corner crossings document lists: 2.03 MHz at ff, 1.62 V and 85 C with high R and C, and 51.0 degrees at sf, 1.62 V and -40 C with low R and C (``signoff run signoff/buffer_rc.toml`` in the same CI run).
+Run A is ``signoff run signoff/buffer.toml`` in the ``.ci/run`` of a clean clone on 26 December 2026, on commit 2e5959f, whose circuits and layout are those of this release. The bandwidth and the phase margin are lowest at the crossings of the passives, which the corner crossings document lists: 2.02 MHz at ff, 1.62 V and 85 C with high R and C, and 50.3 degrees at sf, 1.62 V and -40 C with low R and C (``signoff run signoff/buffer_rc.toml`` in the same CI run).
 
-The offset before trim has a systematic part, because the second stage's gate voltage sits 33 to 102 mV below that of the first-stage mirror and holds the input pair's drains apart. Without mismatch it is +0.38 to +1.01 mV at the five corners (trim_offset bench at 27 C and 1.8 V on the extraction of commit c6c3332, design notes, systematic offset from the drains' imbalance). The trim removes it together with the mismatch, but the stretch row on the mean offset before trim (within ±0.2 mV) is not met.
+The offset before trim has almost no systematic part. The second stage (W=1.3, L=4) runs from a load of the first stage's tail length, so that its gate voltage lies within 15 mV of the first-stage mirror's at every corner and the input pair's drains sit together. The mean over 30 samples lies between -0.006 mV (sf) and +0.104 mV (fs) in run A, within the ±0.2 mV of the stretch row, against +0.69 to +1.31 mV with the earlier second stage (design notes, systematic offset from the drains' imbalance and its attempt 2).
 
 Start-up
 --------
 
-The start-up bench of run A ramps the supply in 10 us and in 1 ms at each corner, with the buffer at its trimmed code. The table gives the 10 us ramp, because the pin has settled by the end of the 1 ms ramp. The start-up time counts from the end of the ramp to the pin's last exit from 1 mV, and says nothing about the path. In the waveform of the 10 us ramp at ss, written out from a copy of the start-up deck on commit 15bbc5d (core as in run A), the pin stays near 0.8 V until about 2.7 us after the ramp, runs to the 1.62 V supply from about 3.5 to 5.4 us after it, and then settles. A load that must not see the supply on the pin during power-up must be held off for about 10 us after the ramp.
+The start-up bench of run A ramps the supply in 10 us and in 1 ms at each corner, with the buffer at its trimmed code. The table gives the 10 us ramp, because the pin has settled by the end of the 1 ms ramp. The start-up time counts from the end of the ramp to the pin's last exit from 1 mV, and says nothing about the path. In the waveform of the 10 us ramp at ss, written out from a copy of the start-up deck on commit 15bbc5d (the earlier second stage), the pin stays near 0.8 V until about 2.7 us after the ramp, runs to the 1.62 V supply from about 3.5 to 5.4 us after it, and then settles. A load that must not see the supply on the pin during power-up must be held off for about 10 us after the ramp.
 
-The start-up row is met at the trimmed code only. At the full-scale codes (+31 and -31) it is missed, because the trim DAC's mirror settles 20 to 40 us after the bias: a three-code version of the bench gave 34.7 to 53.5 us after the 10 us ramp on the extraction of commit c6c3332 (trim DAC document, start-up).
+The start-up row is met at the trimmed code only. At the full-scale codes (+31 and -31) it is missed, because the trim DAC's mirror settles 20 to 40 us after the bias: a three-code version of the bench gave 34.7 to 53.5 us after the 10 us ramp on the extraction of commit c6c3332 (trim DAC document, start-up). Three attempts on the DAC's start-up path shortened the full-scale times, the best to 5.1 to 12.8 us, but none kept the row at every corner (design notes, full-scale start-up).
 
 Main curves
 -----------
@@ -335,7 +343,7 @@ Run C is ``make production`` on commit fc6c86b, 25 December 2026, whose core is 
 Model
 -----
 
-The Verilog-A model ``model/buffer.va``, which the model document describes, is compiled by OpenVAF and stands in for the bias and the core in ngspice. Its parameters come from block benches on the transistors at the same corner, never from the follower's own loop. At tt (run A) its unity-gain frequency is 2.91 MHz against the transistors' 2.95 MHz, an error of 1.17% against the 10% limit, and its phase margin 67.7 degrees against 61.1. The difference in margin comes mostly from the extraction's parasitics, which the block benches on the schematic leaves do not carry, and from the first stage's own lag above its doublet, which the model leaves out.
+The Verilog-A model ``model/buffer.va``, which the model document describes, is compiled by OpenVAF and stands in for the bias and the core in ngspice. Its parameters come from block benches on the transistors at the same corner, never from the follower's own loop. At tt (run A) its unity-gain frequency is 2.91 MHz against the transistors' 2.94 MHz, an error of 0.94% against the 10% limit, and its phase margin 67.5 degrees against 60.8. The difference in margin comes mostly from the extraction's parasitics, which the block benches on the schematic leaves do not carry, and from the first stage's own lag above its doublet, which the model leaves out.
 
 .. list-table:: Model parameters at tt (run A)
    :header-rows: 1
@@ -344,28 +352,28 @@ The Verilog-A model ``model/buffer.va``, which the model document describes, is 
      - Value
      - Block bench
    * - DC gain
-     - 108.9 dB
+     - 114.9 dB
      - first, second, fourth and third stages, A1·A43·(1 + A2)
    * - Dominant pole
-     - 24.3 Hz
+     - 12.3 Hz
      - gm1 (40.5 uS) over Cc (0.948 pF) and the DC gain
    * - Mirror pole, zero
      - 346 kHz, 826 kHz
      - first stage
    * - Pole pair, fourth and third stages
-     - 26.2 MHz, damping 0.99
-     - fourth and third stages (poles at 355 kHz and 51.7 MHz, gain 44.5) with the Cc divider (0.819)
+     - 26.0 MHz, damping 1.00
+     - fourth and third stages (poles at 355 kHz and 51.6 MHz, gain 44.4) with the Cc divider (0.808)
    * - Slew rate, rising and falling
-     - 1.66 V/us, 2.06 V/us
+     - 1.65 V/us, 2.06 V/us
      - 0.7 to 1.1 V step on the extracted core
    * - Input offset
-     - 0.674 mV
+     - -0.006 mV
      - operating point of the extracted core
    * - Output limits
      - within 3 uV of the rails, unloaded
      - output swing of the extracted core
    * - Input capacitance
-     - 339 fF
+     - 340 fF
      - first stage
 
 Trim logic

@@ -219,6 +219,8 @@ Trim decisions settled only by the transient fallback
 Seeded benches on a faulted extraction and on another netlist
    In the first whole sign-off run with seeded operating points (commit 12ec5aa), the planted fault half_step_reversed was not caught, because every trim_rounding run under it stopped: an extraction under a layout fault keeps only the top cell's labels, so n1, n2, the diode node and the DAC's nets have no names there and the seed could not print them. In the same run both trim_search runs stopped, because the search bench's code sweep did not read the netlist first and asked for the DAC's nets by their schematic names. The seeds now read the sign-off netlist in every bench that uses them and hold only the nets that it names, so a faulted extraction runs with the pin, the feedback input and the bias held and falls back to gmin stepping at most points. In the CI run on commit 0df16ba the fault was caught with 7 rounding errors at every corner, each faulted run taking about 2.5 minutes.
 
+   With the benches in one run (below), every point of trim_rounding under that fault needed gmin stepping, and in a whole sign-off run started on commit a22c5a2 the fault took 10 minutes of the faults' 616 s. The extraction names a net under a failed LVS only where the layout carries a label, and the core labelled only its ports. The layout now labels n1, n2, drive, drive_b and the diode node on their channel tracks and the DAC's nunit, pref and ncopy on their margin columns, as xdac_nunit, xdac_pref and xdac_ncopy, the names that a matched extraction gives them. DRC and LVS stay clean and every fault patch applies. Under the fault the seeds hold every net again, and trim_rounding at tt took 48 s (``signoff sim`` in a patched copy on commit 8217c29) and still counted 7 rounding errors.
+
 Netlist scan stalled on the extraction
    The seeded benches read the sign-off netlist to learn which of the loop's nets it names. The first version found the core's block with one regular expression that mixed a greedy and a lazy quantifier, which Tcl's engine takes far too slowly on the 300 kB extraction, so the first clean-clone CI run held every trim_offset run at full CPU in Tcl for minutes and was stopped. The block is now found with two string searches, and reading the labels takes about 0.2 s.
 
@@ -619,7 +621,14 @@ Operating-point benches in one run
         - 48.0
         - 0.33316 mV step, the same seven codes and residuals, in both
 
+   The start-up bench's search at 27 C and 1.8 V reads its decisions with the same servo, on the fast buffer, while the slow buffer stays out of trim mode, and its points start from the first guess. At tt on commit 84f75f7 it found code 0 in either form, and the bench took 358 CPU-seconds before and 336 s after (commit 63a21b3), with the same start-up time of 3.430 us, on a machine loaded with a sign-off run.
+
    At the five corners trim_offset returned the same codes and the same offsets after trim within 5 nV (``--corner tt,ss,ff,sf,fs`` on both commits), and the trim_search bench found -2 against the best code -2 at tt. Under a layout fault whose LVS fails, the extraction names none of the core's inner nets, so only the pin, the feedback input and the bias can be held, and every point falls back. The planted half-step fault still gave 7 rounding errors at tt, in 3.4 minutes for 52 points.
+
+   In the clean-clone CI run on commit 2e5959f, trim_offset's 150 runs took 51.7 minutes in all and 38 s the longest, against 127.9 minutes and 70 s in the CI run on commit 0df16ba. 95 of them needed no gmin stepping, and the others one to five points, mostly at -40 C. The bench runs took 127.7 minutes in all against 226.7, the buffer's rows 985 s and its faults 154 s on 8 cores, and the whole CI run 1265 s against 2345 s.
+
+Targets outside CI read the old benches' logs
+   After the operating-point benches became one run each, ``make production-model`` still read the trim_dac bench's log as run.log, and ``make datasheet-plots`` read trim_offset's conditions from conditions.log, neither of which the benches write any more. Neither target runs in CI, so the slip showed only when the datasheet's curves were redrawn from the CI run on commit 2e5959f. Both now read trim_dac.log and trim_offset.log.
 
 Start-up at the full-scale codes
    The start-up row was met only at the trimmed code of the nominal sample. Run at +31 and -31 as well, the start-up bench gave 34.7 to 37.3 us after the 10 us ramp at tt, ss, ff and fs, and 53.5 us at sf (+31), on the extraction, against 10 us (table in the trim DAC document). Transients of the schematic at +31 showed three causes. Once the bias had arrived, the holder lifted nunit 40 to 75 mV above its final value, so that the units carried 1.5 to 1.8 times their current. pref, the mirror's gate line, fell from vdd on the copy's 0.7 uA alone and came within 10 mV of its final value only 20 to 40 us after the bias, and the latch cleared when the mirror carried about a tenth of its current, after which nunit relaxed through the reference with a time constant near 7 us at tt and 20 us at 85 C. The follower that lifts nunit during the ramp also rose with ready whenever the latch's pull-down won, and at tt it lifted nunit a further 35 mV near 25 us. At the trimmed code these errors stay well under a millivolt at the pin, which is why the row was met there. Not fixed after the three attempts below, and listed in ``signoff/pending``.

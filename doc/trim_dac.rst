@@ -148,7 +148,7 @@ At the full-scale codes the path is too slow, and the start-up row is not met th
      - 34.73
      - 35.21
 
-The trimmed code's times differ from those of the CI run (7.72 against 9.57 us at ss). That version took steps of at most 100 ns, and at tt the ceiling of 200 ns was shown to raise a bump of 1.1 mV near the band's edge. That cause was not checked at ss. The design notes give the causes of the full-scale times and two attempts to shorten them. The better one gave 5.9 to 13.6 us at the full-scale codes, but 10.77 us at the trimmed code at fs, so neither was adopted.
+The trimmed code's times differ from those of the CI run (7.72 against 9.57 us at ss). That version took steps of at most 100 ns, and at tt the ceiling of 200 ns was shown to raise a bump of 1.1 mV near the band's edge. That cause was not checked at ss. The design notes give the causes of the full-scale times and three attempts to shorten them. The best, the holder's sense pair drawn as one stack with the ramp follower kept, gave 5.1 to 12.8 us at the full-scale codes on the extraction of commit e2a1504, but still missed the row at ss, sf and fs and took the trimmed code at fs to 9.59 us, so none was adopted.
 
 Scale error
 -----------

@@ -48,35 +48,36 @@ The trim DAC's schematic is typed out by `scripts/trim_dac_schematic.tcl` (`tcls
 
 ## Results
 
-The figures below come from the run of `.ci/run` in a clean clone on 25 December 2026, on commit a17abbb, which runs `signoff run` on each configuration in `signoff/`. The core is simulated from its extraction (Source "extracted"), while the bias block and the trim switch, which are not drawn, stay on their schematics. The sign-off command therefore marks every row "on the schematic". The locked corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). ff_rc_high_hot (ff, 1.62 V, 85 C, high R and C), sf_rc_high_hot and sf_rc_low_cold (sf, 1.62 V, -40 C, low R and C) are project corners from the corner crossings, in `signoff/buffer_rc.toml`. The full tables of the run are written to `build/signoff/buffer/spec/table.md` and `build/signoff/buffer_rc/spec/table.md`.
+The figures below come from the run of `.ci/run` in a clean clone on 26 December 2026, on commit 2e5959f, which runs `signoff run` on each configuration in `signoff/`. The core is simulated from its extraction (Source "extracted"), while the bias block and the trim switch, which are not drawn, stay on their schematics. The sign-off command therefore marks every row "on the schematic". The locked corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). ff_rc_high_hot (ff, 1.62 V, 85 C, high R and C), sf_rc_high_hot and sf_rc_low_cold (sf, 1.62 V, -40 C, low R and C) are project corners from the corner crossings, in `signoff/buffer_rc.toml`. The full tables of the run are written to `build/signoff/buffer/spec/table.md` and `build/signoff/buffer_rc/spec/table.md`.
 
 | Row | Limit | Worst (where) | Source |
 |---|---|---|---|
-| DC open-loop gain | at least 85 dB | 106.0 dB (ff), 103.6 dB (ff_rc_high_hot) | extracted |
-| Unity-gain bandwidth, 100 pF | at least 2 MHz | 2.56 MHz (sf), 2.03 MHz (ff_rc_high_hot) | extracted |
-| Follower phase margin | at least 50 deg | 57.6 deg (ss), 51.0 deg (sf_rc_low_cold) | extracted |
-| Phase margin, 30 mismatch samples at ss | at least 50 deg | 56.2 deg | extracted |
-| 0.7 to 1.1 V step, settling to 0.1% | at most 1.5 us | 1.11 us (ff), 1.41 us (ff_rc_high_hot) | extracted |
-| 1.1 to 0.7 V step, settling to 0.1% | at most 1.5 us | 1.02 us (ff), 1.26 us (ff_rc_high_hot) | extracted |
-| Post-trim offset, 30 samples, every corner | at most 1.5 mV | 0.526 mV (ss) | extracted |
-| Pre-trim offset, standard deviation at ss | reported | 0.691 mV | extracted |
+| DC open-loop gain | at least 85 dB | 110.9 dB (ff), 108.5 dB (ff_rc_high_hot) | extracted |
+| Unity-gain bandwidth, 100 pF | at least 2 MHz | 2.52 MHz (sf), 2.02 MHz (ff_rc_high_hot) | extracted |
+| Follower phase margin | at least 50 deg | 57.2 deg (ss), 50.3 deg (sf_rc_low_cold) | extracted |
+| Phase margin, 30 mismatch samples at ss | at least 50 deg | 54.9 deg | extracted |
+| 0.7 to 1.1 V step, settling to 0.1% | at most 1.5 us | 1.11 us (ff), 1.40 us (ff_rc_high_hot) | extracted |
+| 1.1 to 0.7 V step, settling to 0.1% | at most 1.5 us | 1.01 us (ff), 1.24 us (ff_rc_high_hot) | extracted |
+| Post-trim offset, 30 samples, every corner | at most 1.5 mV | 0.401 mV (fs) | extracted |
+| Pre-trim offset, standard deviation at ss | reported | 0.762 mV | extracted |
 | Trim range, each sign | at least 10 mV | 10.17 mV (sf) | extracted |
-| Largest trim step | at most 0.35 mV | 0.345 mV (fs) | extracted |
+| Largest trim step | at most 0.35 mV | 0.344 mV (fs) | extracted |
 | Co-simulated search against the best code | at most 1 LSB | 0 LSB (tt, ss) | extracted and RTL |
-| Supply power at tt | at most 1.0 mW | 0.985 mW | schematic |
-| Follower error after power-up, untrimmed | at most 3 mV | 1.21 mV (fs) | extracted |
-| Start-up after 10 us and 1 ms supply ramps | at most 10 us | 9.57 us (ss), 7.74 us (fs), 3.61 us (tt) | extracted |
+| Supply power at tt | at most 1.0 mW | 0.983 mW | schematic |
+| Follower error after power-up, untrimmed | at most 3 mV | 0.191 mV (fs) | extracted |
+| Start-up after 10 us and 1 ms supply ramps | at most 10 us | 7.33 us (ss), 5.39 us (fs), 3.43 us (tt) | extracted |
 | Trim logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
-| Model against transistors, unity-gain bandwidth at tt | at most 10% | 1.17% (2.91 against 2.95 MHz); phase margin 67.7 against 61.1 deg | model and extracted |
+| Model against transistors, unity-gain bandwidth at tt | at most 10% | 0.94% (2.91 against 2.94 MHz); phase margin 67.5 against 60.8 deg | model and extracted |
 | Trim logic setup and hold slack, slow and fast, 5% derate | at least 0 ns | 7997 ns and 0.105 ns | OpenROAD flow |
 | Trim logic routing violations | 0 | 0 | OpenROAD flow |
-| DC gain, stretch | at least 100 dB | 108.9 dB (tt) | extracted |
-| Input noise at 10 kHz, stretch | at most 40 nV/rtHz | 37.0 nV/rtHz (tt) | extracted |
-| Inner Miller loop crossover | at least 6 MHz | 11.4 MHz (sf), 10.4 MHz (sf_rc_high_hot) | schematic |
-| Inner Miller loop phase margin | at least 45 deg | 65.4 deg (ff) | schematic |
+| DC gain, stretch | at least 100 dB | 114.8 dB (tt) | extracted |
+| Input noise at 10 kHz, stretch | at most 40 nV/rtHz | 36.9 nV/rtHz (tt) | extracted |
+| Mean pre-trim offset of 30 samples, stretch | -0.2 to 0.2 mV | -0.006 mV (sf) to +0.104 mV (fs) | extracted |
+| Inner Miller loop crossover | at least 6 MHz | 11.2 MHz (sf), 10.2 MHz (sf_rc_high_hot) | schematic |
+| Inner Miller loop phase margin | at least 45 deg | 66.0 deg (ff) | schematic |
 | Residuals of +1.4, -1.4, -2.3, +2.4, -2.4, +2.6 and -2.6 steps not rounded to the nearest code | 0 | 0 (every corner) | extracted |
 | Trim steps that do not raise the offset | 0 | 0 (every process at 27 C, 1.8 V) | extracted |
-| Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.346 mV (tt) | extracted |
+| Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.345 mV (tt) | extracted |
 | Trim range, 30 mismatch samples | at least 10 mV | 10.15 mV (tt) | extracted |
 
 The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The inner loop is measured with Cc broken at n1, which the drawn core cannot offer, so those two rows stay on the schematic with estimated wire loads, and supply power is taken from the schematic as the specification sets it. The start-up bench first trims the buffer at 27 C and 1.8 V as production does, then ramps the supply at the corner and counts the time from the end of the ramp to the last exit from 1 mV of the input. The slowest start-up is at ss in the cold, where a start-up path charges the trim DAC's reference during the ramp (design notes). The unity-gain bandwidth and the phase margin are lowest at the crossings of the passives (`doc/crossings.rst`). `signoff/pending` lists each open item with its reason, and CI prints that list.
@@ -104,44 +105,44 @@ The figures below come from `signoff run signoff/core.toml` in the same run of `
 | DRC errors, KLayout deck and Magic | 0 | layout |
 | LVS | match | layout |
 | Area | 47837 um2 (211.7 x 226.0 um), against a goal of 40000 um2, unmet after three attempts (design notes) | layout |
-| Follower error, 0.9 V through 10 kohm, 100 pF, untrimmed | 0.67 mV (tt), 0.89 mV (ss), 0.54 mV (ff), 0.37 mV (sf), 1.14 mV (fs), at most 3 mV | extracted |
+| Follower error, 0.9 V through 10 kohm, 100 pF, untrimmed | 0.006 mV (tt), 0.114 mV (ss), 0.097 mV (ff), 0.138 mV (sf), 0.169 mV (fs), at most 3 mV | extracted |
 
 The follower row takes the operating point, because a transient from a supply ramp runs for several minutes a corner on the extracted DAC.
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that the sign-off command applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each must turn a passing item into a failing one. The figures in the table come from the faults check of the last CI run below, on commit a17abbb, where the three faults of the buffer took 460 s.
+Each planted fault is a patch in `tests/faults/` that the sign-off command applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each must turn a passing item into a failing one. The figures in the table come from the faults check of the last CI run below, on commit 2e5959f, where the three faults of the buffer took 154 s.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `cc_half_size.patch` | Cc drawn at half its area, which moves the model's and the transistors' unity-gain frequency | row phase_margin (43.9 deg at ss) |
-| `half_step_reversed.patch` | the half-step cell steered to the same node as the code's sign | row trim_rounding (14 errors at every corner) |
+| `cc_half_size.patch` | Cc drawn at half its area, which moves the model's and the transistors' unity-gain frequency | row phase_margin (43.0 deg at ss) |
+| `half_step_reversed.patch` | the half-step cell steered to the same node as the code's sign | row trim_rounding (7 errors at every corner) |
 | `keep_wrong_sign.patch` | the search keeps a trial bit against the wrong sign | row logic_bench (520 failures of 520 searches, RTL) |
 | `cc_plates_swapped.patch` | Cc drawn with its plates swapped | LVS of the core |
 
 ## Sign-off time
 
-A closed-loop operating point of the buffer cannot be found by Newton's method from the simulator's initial guess, because the pin and n2 sit behind stages whose transfer saturates within a few tens of millivolts, so every such point needs gmin stepping, about 5 s on the extraction at tt (design notes). The kit's HSPICE-compatible mode, which the sign-off command sets, starts every point of a DC sweep from that guess too. The operating-point benches therefore run as command benches that solve their first point once with gmin stepping and then hold the loop's nets and the DAC's reference at that solution with a nodeset for the points that follow (`scripts/seeded_ops.tcl`). A seeded point takes 0.3 to 0.5 s of CPU on the extraction at tt, measured on commit 1a7c857 (design notes). Trim-mode decisions run in a separate ngspice run with only the bias, the mirror's diode node and the DAC's reference held, because the open loop's outputs then sit at a rail. These benches set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, so that offsets and steps taken as differences of operating points resolve 0.2 uV. The design notes give the cause in full (closed-loop operating points fell back to gmin stepping) and the step ceilings of the transient benches (bench run times).
+A closed-loop operating point of the buffer cannot be found by Newton's method from the simulator's initial guess, because the pin and n2 sit behind stages whose transfer saturates within a few tens of millivolts, so such a point needs gmin stepping, about 5 s on the extraction at tt (design notes). The kit's HSPICE-compatible mode, which the sign-off command sets, starts every point of a DC sweep from that guess too. The operating-point benches (trim_offset, trim_dac, trim_rounding and the search bench's code sweep) are therefore command benches that run ngspice once each (`scripts/seeded_ops.tcl`). They hold the loop's nets and the DAC's reference with a nodeset whose values are parameters. The first point starts from a first guess, the buffer's operating point at tt in `benches/guess.inc`, from which it converges directly at every corner at 27 C and 1.8 V. Its solution then replaces the guess, and the nets that sit below the supply follow the supply when trim_offset sets 1.62 and 1.98 V. Trim decisions are read with a servo that holds the pin at the input, so that each decision is a closed loop too and reads the sign of the open loop's imbalance where the compare window starts. A held point takes 40 to 70 iterations, about 0.65 s of CPU at tt. These benches set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, so that offsets and steps taken as differences of operating points resolve 0.2 uV. The design notes give the causes and the run times before and after (closed-loop operating points fell back to gmin stepping, operating-point benches in one run, bench run times).
 
-The table gives each bench's runs in the buffer's sign-off, its longest run and the sum of its runs, from the buffer's sign-off in the clean-clone CI run on commit 0df16ba, 26 December 2026 (`tclsh scripts/bench_times.tcl --markdown build/signoff/buffer/spec`). A run's time is the time between the first and the last file written in its folder. With eight runs on eight cores it is close to the run's CPU time.
+The table gives each bench's runs in the buffer's sign-off, its longest run and the sum of its runs, from the buffer's sign-off in the clean-clone CI run on commit 2e5959f, 26 December 2026 (`tclsh scripts/bench_times.tcl --markdown build/signoff/buffer/spec`). A run's time is the time between the first and the last file written in its folder. With eight runs on eight cores it is close to the run's CPU time. In that run the buffer's rows took 985 s and its planted faults 154 s on 8 cores, and the whole of `.ci/run` took 1265 s, against 1735 s, 472 s and 2345 s in the CI run on commit 0df16ba, when the bench runs added up to 226.7 minutes.
 
 | Bench | Runs | Longest run (s) | All runs (min) |
 |---|---|---|---|
-| trim_offset | 150 | 70 | 127.9 |
-| trim_dac | 35 | 73 | 32.1 |
-| startup | 5 | 388 | 30.7 |
-| loop | 35 | 21 | 9.2 |
-| trim_rounding | 5 | 126 | 9.0 |
-| trim_search | 2 | 194 | 6.1 |
-| follower | 5 | 61 | 4.8 |
-| step | 5 | 44 | 3.5 |
-| model | 1 | 80 | 1.3 |
+| trim_offset | 150 | 38 | 51.7 |
+| startup | 5 | 344 | 26.7 |
+| trim_dac | 35 | 38 | 18.1 |
+| loop | 35 | 22 | 10.1 |
+| trim_search | 2 | 156 | 5.1 |
+| follower | 5 | 69 | 5.0 |
+| step | 5 | 56 | 4.3 |
+| trim_rounding | 5 | 42 | 3.4 |
+| model | 1 | 74 | 1.2 |
 | flow | 1 | 62 | 1.0 |
 | inner_loop | 5 | 8 | 0.6 |
 | power | 1 | 23 | 0.4 |
 | noise | 1 | 6 | 0.1 |
 | logic | 1 | 1 | 0.0 |
-| all | | | 226.7 |
+| all | | | 127.7 |
 
 ## Use
 
@@ -160,7 +161,7 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 | `make datasheet-plots` | redraws the datasheet's curves in `doc/plots/` from the last `signoff run` of the buffer, installing gnuplot if it is missing |
 | `make crossings` | runs the loop, inner-loop, step, follower, start-up and rounding benches once at the corner crossings, outside CI (`doc/crossings.rst`) |
 
-`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 26 December 2026, on commit 0df16ba, took 2345 s (39 minutes). buffer came out SIGNOFF PASS, with its rows in 1735 s and its three planted faults caught in 472 s, buffer_rc SIGNOFF PASS and core SIGNOFF OPEN on its area goal alone, and the own tests gave 106 passed, 0 failed. The whole run is meant to stay under 25 minutes on 8 cores, and CI is meant to stay under 30, and neither does yet, which `signoff/pending` lists as cpu_budget. The figures under Results and Planted faults come from the earlier run on commit a17abbb, whose circuits and layout are those of this release, with the benches as they were then.
+`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 26 December 2026, on commit 2e5959f, took 1265 s (21 minutes). buffer came out SIGNOFF PASS, with its rows in 985 s and its three planted faults caught in 154 s, buffer_rc SIGNOFF PASS and core SIGNOFF OPEN on its area goal alone, and the own tests gave 110 passed, 0 failed. The whole sign-off of every configuration stays within 25 minutes on 8 cores and CI within 30. The figures under Results, Drawn core and Planted faults come from this run.
 
 ## Documents
 
