@@ -322,23 +322,23 @@ A rising edge of start begins a search, and another during a search starts it ag
      - Offset at 0.9 V
      - Offset at 1.1 V
    * - tt
-     - -2
-     - -2
-     - 0.674 mV
-     - -0.026 mV
-     - 0.017 mV
-     - 0.060 mV
+     - 0
+     - 0
+     - -0.006 mV
+     - -0.014 mV
+     - -0.006 mV
+     - -0.001 mV
    * - ss
-     - -3
-     - -3
-     - 0.890 mV
-     - -0.057 mV
-     - 0.018 mV
+     - 0
+     - 0
      - 0.114 mV
+     - 0.097 mV
+     - 0.114 mV
+     - 0.132 mV
 
-Run C is ``make production`` on commit fc6c86b, 25 December 2026, whose core is drawn as in this release, on the extracted core with the bias block and the trim switch on their schematics. The search and its 63-code check took about 17 minutes a corner.
+Run C is ``make production`` on commit 1d380a6, 26 December 2026, on the extracted core with the bias block and the trim switch on their schematics. Both corners took 6.5 minutes on two cores. With the tracking second stage the nominal offset lies well inside half a step, so both corners keep code 0.
 
-``make production-model`` runs the same procedure, with the same logic through d_cosim, on the Verilog-A model with the model's parameters at tt (run B). The trim DAC and the trim switch are modelled around it: the code adds its number of steps to the input, trim mode ties both inputs to in and adds half a step against the code's sign, and decision compares the pin with 0.9 V. The step is the mean step of the trim_dac bench at tt, 0.3341 mV. The offsets are 300 draws of a normal distribution with a seeded generator, centred on the model's offset of 0.674 mV with a standard deviation of 0.70 mV, close to the extracted core's pre-trim spread (0.69 mV over 30 samples at ss in run A). The draws ran from -1.58 to +2.69 mV and gave codes from -8 to +5. Every draw returned its rounded code, none missed the post-trim limit, and the worst residual was 0.166 mV at any of the three inputs, just under half a step. The model has no temperature or supply dependence, so these residuals hold at the trim condition only; the drift over temperature and supply is the offset_trimmed row's. Run B is ``tclsh scripts/production_model.tcl`` on the model card and the tt trim_dac log of run A, which is the second step of ``make production-model``, on commit c21f2e9, 25 December 2026.
+``make production-model`` runs the same procedure, with the same logic through d_cosim, on the Verilog-A model with the model's parameters at tt (run B). The trim DAC and the trim switch are modelled around it: the code adds its number of steps to the input, trim mode ties both inputs to in and adds half a step against the code's sign, and decision compares the pin with 0.9 V. The step is the mean step of the trim_dac bench at tt, 0.3341 mV. The offsets are 300 draws of a normal distribution with a seeded generator, centred on the model's offset of -0.006 mV with a standard deviation of 0.76 mV, the extracted core's pre-trim spread over 30 samples at tt in run A. The draws ran from -2.45 to +2.18 mV and gave codes from -7 to +7. Every draw returned its rounded code, none missed the post-trim limit, and the worst residual was 0.167 mV at any of the three inputs, just under half a step. The model has no temperature or supply dependence, so these residuals hold at the trim condition only; the drift over temperature and supply is the offset_trimmed row's. Run B is ``make production-model`` on commit 1d380a6, 26 December 2026, which runs the model and trim_dac benches at tt and then ``tclsh scripts/production_model.tcl`` on the model card and the trim_dac log.
 
 Model
 -----
