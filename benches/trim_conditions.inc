@@ -3,7 +3,7 @@
 * nodeset_vdd for the nodeset of the nets below it, and each reset also undoes every alter. The
 * conditions are operating points rather than one dc sweep: in the kit's HSPICE-compatible mode each
 * point of a sweep starts from the nodeset alone, and a sweep of temp fell back to gmin stepping at
-* every point (design notes, bench run times).
+* every point (design notes, operating-point benches in one run).
 .control
 let trim_code = $trim_code
 print trim_code

@@ -25,7 +25,7 @@ bbit0 bit0 0 v=v(vdd)*v(trim0)/1.8
 
 * The buffer's blocks, with a servo at the core's non-inverting input
 * In trim mode vservo at 1 lets the servo hold the pin at the input, so that a decision reads the sign of
-* the open loop's imbalance where the compare window starts (design notes, bench run times). At 0 it is
+* the open loop's imbalance where the compare window starts (design notes, operating-point benches in one run). At 0 it is
 * a short.
 xbias vdd 0 nbias pbias bias
 xcore vdd 0 core_inp inn out bit5 bit4 bit3 bit2 bit1 bit0 mode nbias core

@@ -19,7 +19,7 @@ vtrim0 trim0 0 0
 
 * Follower with a known offset added at the non-inverting input, and a servo in series
 * In trim mode vservo at 1 lets the servo hold the pin at the input, so that a decision reads the sign of
-* the open loop's imbalance where the compare window starts (design notes, bench run times). At 0 it is
+* the open loop's imbalance where the compare window starts (design notes, operating-point benches in one run). At 0 it is
 * a short.
 xbias vdd 0 nbias pbias bias
 xcore vdd 0 core_inp inn out trim5 trim4 trim3 trim2 trim1 trim0 trim_mode nbias core

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] ngspice_run.tcl]
 namespace eval seeded {
     # Nets that place the loop, besides the pin: the feedback input, the bias and each gain stage's output
     # The bias's inner node vn is left free: held at its value at one temperature, it kept Newton from
-    # the bias's solution at another (design notes, bench run times).
+    # the bias's solution at another (design notes, operating-point benches in one run).
     variable loop_nets {inn nbias pbias xcore.diode xcore.drive xcore.drive_b xcore.n1 xcore.n2}
 
     # The DAC's reference, and the DAC's place in the core: a subcircuit on the schematic, labelled
