@@ -627,6 +627,12 @@ Operating-point benches in one run
 
    In the clean-clone CI run on commit 2e5959f, trim_offset's 150 runs took 51.7 minutes in all and 38 s the longest, against 127.9 minutes and 70 s in the CI run on commit 0df16ba. 95 of them needed no gmin stepping, and the others one to five points, mostly at -40 C. The bench runs took 127.7 minutes in all against 226.7, the buffer's rows 985 s and its faults 154 s on 8 cores, and the whole CI run 1265 s against 2345 s.
 
+Stale first guess after the second stage came back
+   The first guess was taken on commit fa49d96, where n1 and n2 sat 0.557 V under the supply. The tracking second stage (commit a22c5a2) puts them 0.622 V under it, and trim_offset then started its search from the guess rather than from the first point's solution. In a whole sign-off run started on commit a22c5a2, ss sample 3 fell back to gmin stepping at its first point and at all six decisions, and twelve ss samples at four to ten points. The guess now holds the tracking stage's levels, in one include that the seeded benches and the start-up deck both read, and trim_offset applies the first point's solution with a reset before its search. In the CI run on commit 2e5959f no trim_offset run fell back at more than five points.
+
+Two slips in the one-run decks
+   The start-up deck's nodeset first named the DAC's nets both as in the extraction and as on the schematic, and ngspice refused the card with a nodeset syntax error. The card in the run folder showed the fast core's schematic names turned into the extraction's, so those nets stood twice, which is the most likely cause and was not run down further. The card now names them as in the extraction only. In trim_rounding's control lines ngspice read ``$offset_plus-offset_minus`` as one variable name, so the step could not be formed. The lines now put spaces around each operator after a variable.
+
 Targets outside CI read the old benches' logs
    After the operating-point benches became one run each, ``make production-model`` still read the trim_dac bench's log as run.log, and ``make datasheet-plots`` read trim_offset's conditions from conditions.log, neither of which the benches write any more. Neither target runs in CI, so the slip showed only when the datasheet's curves were redrawn from the CI run on commit 2e5959f. Both now read trim_dac.log and trim_offset.log.
 

@@ -97,11 +97,6 @@ proc seeded::expand {path} {
     return [join $lines "\n"]
 }
 
-# Cards of a deck outside its control sections
-proc seeded::circuit {text} {
-    return [lindex [seeded::split_deck $text] 0]
-}
-
 # Hierarchy prefix of the buffer's nets in a deck, and the net on its output
 proc seeded::level {circuit} {
     foreach line [split $circuit "\n"] {
@@ -206,9 +201,9 @@ proc seeded::short_name {net} {
 }
 
 # Run one deck and report how many of its operating points fell back to gmin stepping
-# A point settled only by ngspice's transient fallback fails the run: that fallback holds the supply
-# for 10 us, which can leave the DAC's start-up path part way (design notes, source-stepped operating
-# point with the DAC's start-up latch set).
+# A point settled only by ngspice's transient fallback fails the run: that fallback takes the state at
+# the end of a 10 us transient, which can leave the DAC's start-up path part way (design notes,
+# systematic offset, attempt 2).
 proc seeded::run {folder name text} {
     set log [run_deck $folder $name $text]
     if {[regexp {Transient op started} $log]} {
@@ -216,11 +211,6 @@ proc seeded::run {folder name text} {
     }
     puts "$name: [regexp -all {Starting dynamic gmin stepping} $log] operating points needed gmin stepping"
     return $log
-}
-
-# Control sections of a deck, each with its .control and .endc lines, in order
-proc seeded::sections {text} {
-    return [lindex [seeded::split_deck $text] 1]
 }
 
 # A deck's cards outside its control sections, and the sections themselves

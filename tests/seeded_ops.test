@@ -64,11 +64,11 @@ test code-sources-positive {code +18 leaves the sign low and sets bits 4 and 1} 
 } -result {alter vtrim5 dc = 0;alter vtrim4 dc = 1.62;alter vtrim3 dc = 0;alter vtrim2 dc = 0;alter vtrim1 dc = 1.62;alter vtrim0 dc = 0;}
 
 test sections-order {control sections come back in order, outside lines dropped} -body {
-    llength [seeded::sections "v1 a 0 1\n.control\nop\n.endc\nr1 a b 1k\n.control\nprint v(a)\n.endc"]
+    llength [lindex [seeded::split_deck "v1 a 0 1\n.control\nop\n.endc\nr1 a b 1k\n.control\nprint v(a)\n.endc"] 1]
 } -result 2
 
 test circuit-cards {the circuit keeps no control lines} -body {
-    seeded::circuit "v1 a 0 1\n.control\nop\n.endc\nr1 a b 1k"
+    lindex [seeded::split_deck "v1 a 0 1\n.control\nop\n.endc\nr1 a b 1k"] 0
 } -result "v1 a 0 1\nr1 a b 1k"
 
 test rounding-clean {right codes with residuals under half a step count nothing} -body {

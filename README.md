@@ -122,7 +122,7 @@ Each planted fault is a patch in `tests/faults/` that the sign-off command appli
 
 ## Sign-off time
 
-A closed-loop operating point of the buffer cannot be found by Newton's method from the simulator's initial guess, because the pin and n2 sit behind stages whose transfer saturates within a few tens of millivolts, so such a point needs gmin stepping, about 5 s on the extraction at tt (design notes). The kit's HSPICE-compatible mode, which the sign-off command sets, starts every point of a DC sweep from that guess too. The operating-point benches (trim_offset, trim_dac, trim_rounding and the search bench's code sweep) are therefore command benches that run ngspice once each (`scripts/seeded_ops.tcl`). They hold the loop's nets and the DAC's reference with a nodeset whose values are parameters. The first point starts from a first guess, the buffer's operating point at tt in `benches/guess.inc`, from which it converges directly at every corner at 27 C and 1.8 V. Its solution then replaces the guess, and the nets that sit below the supply follow the supply when trim_offset sets 1.62 and 1.98 V. Trim decisions are read with a servo that holds the pin at the input, so that each decision is a closed loop too and reads the sign of the open loop's imbalance where the compare window starts. A held point takes 40 to 70 iterations, about 0.65 s of CPU at tt. These benches set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, so that offsets and steps taken as differences of operating points resolve 0.2 uV. The design notes give the causes and the run times before and after (closed-loop operating points fell back to gmin stepping, operating-point benches in one run, bench run times).
+A closed-loop operating point of the buffer cannot be found by Newton's method from the simulator's initial guess, because the pin and n2 sit behind stages whose transfer saturates within a few tens of millivolts, so such a point needs gmin stepping, about 5 s and 884 Newton iterations on the extraction at tt in an ngspice run with the sign-off's init file on commit fa49d96 (design notes, closed-loop operating points fell back to gmin stepping). The kit's HSPICE-compatible mode, which the sign-off command sets, starts every point of a DC sweep from that guess too. The operating-point benches (trim_offset, trim_dac, trim_rounding and the search bench's code sweep) are therefore command benches that run ngspice once each (`scripts/seeded_ops.tcl`). They hold the loop's nets and the DAC's reference with a nodeset whose values are parameters. The first point starts from a first guess, the buffer's operating point at tt in `benches/guess.inc`, from which it converges directly at every corner at 27 C and 1.8 V. Its solution then replaces the guess, and the nets that sit below the supply follow the supply when trim_offset sets 1.62 and 1.98 V. Trim decisions are read with a servo that holds the pin at the input, so that each decision is a closed loop too and reads the sign of the open loop's imbalance where the compare window starts. A held point takes 40 to 70 iterations, about 0.65 s of CPU on the extraction at tt, in ngspice runs with the sign-off's init file on commit 95466f5 (design notes, operating-point benches in one run). These benches set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, so that offsets and steps taken as differences of operating points resolve 0.2 uV. The design notes give the causes and the run times before and after (closed-loop operating points fell back to gmin stepping, operating-point benches in one run, bench run times).
 
 The table gives each bench's runs in the buffer's sign-off, its longest run and the sum of its runs, from the buffer's sign-off in the clean-clone CI run on commit 2e5959f, 26 December 2026 (`tclsh scripts/bench_times.tcl --markdown build/signoff/buffer/spec`). A run's time is the time between the first and the last file written in its folder. With eight runs on eight cores it is close to the run's CPU time. In that run the buffer's rows took 985 s and its planted faults 154 s on 8 cores, and the whole of `.ci/run` took 1265 s, against 1735 s, 472 s and 2345 s in the CI run on commit 0df16ba, when the bench runs added up to 226.7 minutes.
 
