@@ -630,6 +630,9 @@ Operating-point benches in one run
 Stale first guess after the second stage came back
    The first guess was taken on commit fa49d96, where n1 and n2 sat 0.557 V under the supply. The tracking second stage (commit a22c5a2) puts them 0.622 V under it, and trim_offset then started its search from the guess rather than from the first point's solution. In a whole sign-off run started on commit a22c5a2, ss sample 3 fell back to gmin stepping at its first point and at all six decisions, and twelve ss samples at four to ten points. The guess now holds the tracking stage's levels, in one include that the seeded benches and the start-up deck both read, and trim_offset applies the first point's solution with a reset before its search. In the CI run on commit 2e5959f no trim_offset run fell back at more than five points.
 
+Numerical ringing in the start-up waveform
+   The start-up deck with the servo was run once more at tt on commit e44c87b with a wrdata line added, and its waveform plotted. After the pin comes back from the supply near 12 us, the difference between pin and input alternates in sign from one 200 ns step to the next, 3 mV at first and still 0.4 mV at 15 us. That is the trapezoidal rule's ringing at the bench's step ceiling, not the loop, whose phase margin at tt is 60.8 degrees. The row counts the last exit from 1 mV, so the ringing can only lengthen the start-up time: 3.43 us at tt, the same as the bench gave before the servo. It was not changed here, because another integration method or ceiling moves every corner's start-up figure and needs the whole bench run again. The slow ramp's pin settles before the end of its 1 ms ramp.
+
 Two slips in the one-run decks
    The start-up deck's nodeset first named the DAC's nets both as in the extraction and as on the schematic, and ngspice refused the card with a nodeset syntax error. The card in the run folder showed the fast core's schematic names turned into the extraction's, so those nets stood twice, which is the most likely cause and was not run down further. The card now names them as in the extraction only. In trim_rounding's control lines ngspice read ``$offset_plus-offset_minus`` as one variable name, so the step could not be formed. The lines now put spaces around each operator after a variable.
 
