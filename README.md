@@ -111,7 +111,7 @@ The follower row takes the operating point, because a transient from a supply ra
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that the sign-off command applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each must turn a passing item into a failing one. The figures in the table come from the faults check of the last CI run below, on commit 2e5959f, where the three faults of the buffer took 154 s.
+Each planted fault is a patch in `tests/faults/` that the sign-off command applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each must turn a passing item into a failing one. The figures in the table come from the faults check of the CI run on commit 2e5959f, where the three faults of the buffer took 154 s, and the run on commit 9aca29c caught them with the same figures.
 
 | Patch | Slip | Caught by |
 |---|---|---|
@@ -124,25 +124,25 @@ Each planted fault is a patch in `tests/faults/` that the sign-off command appli
 
 A closed-loop operating point of the buffer cannot be found by Newton's method from the simulator's initial guess, because the pin and n2 sit behind stages whose transfer saturates within a few tens of millivolts, so such a point needs gmin stepping, about 5 s and 884 Newton iterations on the extraction at tt in an ngspice run with the sign-off's init file on commit fa49d96 (design notes, closed-loop operating points fell back to gmin stepping). The kit's HSPICE-compatible mode, which the sign-off command sets, starts every point of a DC sweep from that guess too. The operating-point benches (trim_offset, trim_dac, trim_rounding and the search bench's code sweep) are therefore command benches that run ngspice once each (`scripts/seeded_ops.tcl`). They hold the loop's nets and the DAC's reference with a nodeset whose values are parameters. The first point starts from a first guess, the buffer's operating point at tt in `benches/guess.inc`, from which it converges directly at every corner at 27 C and 1.8 V. Its solution then replaces the guess, and the nets that sit below the supply follow the supply when trim_offset sets 1.62 and 1.98 V. Trim decisions are read with a servo that holds the pin at the input, so that each decision is a closed loop too and reads the sign of the open loop's imbalance where the compare window starts. A held point takes 40 to 70 iterations, about 0.65 s of CPU on the extraction at tt, in ngspice runs with the sign-off's init file on commit 95466f5 (design notes, operating-point benches in one run). These benches set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, so that offsets and steps taken as differences of operating points resolve 0.2 uV. The design notes give the causes and the run times before and after (closed-loop operating points fell back to gmin stepping, operating-point benches in one run, bench run times).
 
-The table gives each bench's runs in the buffer's sign-off, its longest run and the sum of its runs, from the buffer's sign-off in the clean-clone CI run on commit 2e5959f, 26 December 2026 (`tclsh scripts/bench_times.tcl --markdown build/signoff/buffer/spec`). A run's time is the time between the first and the last file written in its folder. With eight runs on eight cores it is close to the run's CPU time. In that run the buffer's rows took 985 s and its planted faults 154 s on 8 cores, and the whole of `.ci/run` took 1265 s, against 1735 s, 472 s and 2345 s in the CI run on commit 0df16ba, when the bench runs added up to 226.7 minutes.
+The table gives each bench's runs in the buffer's sign-off, its longest run and the sum of its runs, from the buffer's sign-off in the clean-clone CI run on commit 9aca29c, 26 December 2026 (`tclsh scripts/bench_times.tcl --markdown build/signoff/buffer/spec`). A run's time is the time between the first and the last file written in its folder. With eight runs on eight cores it is close to the run's CPU time. In that run the buffer's rows took 968 s and its planted faults 166 s on 8 cores, and the whole of `.ci/run` took 1269 s, against 1735 s, 472 s and 2345 s in the CI run on commit 0df16ba, when the bench runs added up to 226.7 minutes.
 
 | Bench | Runs | Longest run (s) | All runs (min) |
 |---|---|---|---|
-| trim_offset | 150 | 38 | 51.7 |
-| startup | 5 | 344 | 26.7 |
-| trim_dac | 35 | 38 | 18.1 |
-| loop | 35 | 22 | 10.1 |
-| trim_search | 2 | 156 | 5.1 |
-| follower | 5 | 69 | 5.0 |
-| step | 5 | 56 | 4.3 |
-| trim_rounding | 5 | 42 | 3.4 |
-| model | 1 | 74 | 1.2 |
-| flow | 1 | 62 | 1.0 |
-| inner_loop | 5 | 8 | 0.6 |
-| power | 1 | 23 | 0.4 |
-| noise | 1 | 6 | 0.1 |
+| trim_offset | 150 | 32 | 48.4 |
+| startup | 5 | 358 | 29.1 |
+| trim_dac | 35 | 38 | 18.0 |
+| loop | 35 | 19 | 8.8 |
+| trim_search | 2 | 175 | 5.7 |
+| follower | 5 | 79 | 5.0 |
+| step | 5 | 45 | 3.3 |
+| trim_rounding | 5 | 41 | 3.3 |
+| model | 1 | 85 | 1.4 |
+| flow | 1 | 61 | 1.0 |
+| inner_loop | 5 | 9 | 0.6 |
+| power | 1 | 20 | 0.3 |
+| noise | 1 | 8 | 0.1 |
 | logic | 1 | 1 | 0.0 |
-| all | | | 127.7 |
+| all | | | 125.2 |
 
 ## Use
 
@@ -161,7 +161,7 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 | `make datasheet-plots` | redraws the datasheet's curves in `doc/plots/` from the last `signoff run` of the buffer, installing gnuplot if it is missing |
 | `make crossings` | runs the loop, inner-loop, step, follower, start-up and rounding benches once at the corner crossings, outside CI (`doc/crossings.rst`) |
 
-`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 26 December 2026, on commit 2e5959f, took 1265 s (21 minutes). buffer came out SIGNOFF PASS, with its rows in 985 s and its three planted faults caught in 154 s, buffer_rc SIGNOFF PASS and core SIGNOFF OPEN on its area goal alone, and the own tests gave 110 passed, 0 failed. The whole sign-off of every configuration stays within 25 minutes on 8 cores and CI within 30. The figures under Results, Drawn core and Planted faults come from this run.
+`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 26 December 2026, on commit 9aca29c, took 1269 s (21 minutes). buffer came out SIGNOFF PASS, with its rows in 968 s and its three planted faults caught in 166 s, buffer_rc SIGNOFF PASS and core SIGNOFF OPEN on its area goal alone, and the own tests gave 110 passed, 0 failed. The whole sign-off of every configuration stays within 25 minutes on 8 cores and CI within 30. The figures under Results, Drawn core and Planted faults come from the run before it, on commit 2e5959f (1265 s), with the same circuits and layout; every row's values in the two runs are the same.
 
 ## Documents
 
