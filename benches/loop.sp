@@ -1,5 +1,11 @@
 * Follower loop gain
 .include ../spice/buffer.spice
+
+* Run the loop at both ends of the input range and at its middle
+* The middle comes last, so that the datasheet's curve is the one at 0.9 V.
+.control
+set loop_inputs = ( 0.7 1.1 0.9 )
+.endc
 .include tian.inc
 .param loop_v=1 loop_i=0
 

@@ -14,14 +14,19 @@ cwire_inn inn 0 10f
 cwire_nbias nbias 0 20f
 cload out 0 100p
 
-* Average the settled supply current over the last 10 us
+* Average the settled supply current over the last 10 us, at each end of the input range and at its middle
+* The third stage's quiescent current depends on the pin, so each input's power is printed and judged.
 * The step is capped at 100 ns as in the follower bench. The current is settled over the window,
 * and the average moved by 1.4 nA against a 20 ns cap. Only the supply is saved.
 .control
 save i(vdd) vdd
-tran 100n 60u 0 100n
-meas tran supply_current avg i(vdd) from=50u to=60u
-meas tran supply_voltage avg v(vdd) from=50u to=60u
-let power_mw = -supply_current*supply_voltage*1000
-print power_mw
+foreach input 0.7 0.9 1.1
+  alter vin dc = $input
+  echo "power at input $input V"
+  tran 100n 60u 0 100n
+  meas tran supply_current avg i(vdd) from=50u to=60u
+  meas tran supply_voltage avg v(vdd) from=50u to=60u
+  let power_mw = -supply_current*supply_voltage*1000
+  print power_mw
+end
 .endc
