@@ -1,10 +1,12 @@
 * Follower loop gain
 .include ../spice/buffer.spice
 
-* Run the loop at both ends of the input range and at its middle
+* Run the loop at both ends of the input range and at its middle, unless the deck names its own levels
 * The middle comes last, so that the datasheet's curve is the one at 0.9 V.
 .control
-set loop_inputs = ( 0.7 1.1 0.9 )
+if $?loop_inputs = 0
+  set loop_inputs = ( 0.7 1.1 0.9 )
+end
 .endc
 .include tian.inc
 .param loop_v=1 loop_i=0

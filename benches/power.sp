@@ -14,6 +14,11 @@ cwire_inn inn 0 10f
 cwire_nbias nbias 0 20f
 cload out 0 100p
 
+* Shunt capacitance on every node
+* With a 1.1 V input the pin rises above the ramping supply, and near 0.77 V of supply the time step
+* collapsed for minutes. 1 fF a node lets it finish and moved the power at 0.7 and 0.9 V by under 1 nW.
+.option cshunt=1e-15
+
 * Average the settled supply current over the last 10 us, at each end of the input range and at its middle
 * The third stage's quiescent current depends on the pin, so each input's power is printed and judged.
 * The step is capped at 100 ns as in the follower bench. The current is settled over the window,

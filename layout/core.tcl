@@ -17,13 +17,14 @@ set fourth_l 0.26
 set fourth_finger 10
 set fourth_nf 4
 set fourth_tail_l 4
-set fourth_tail_finger 10
+set fourth_tail_finger 11
 set fourth_tail_nf 4
-set load_l 0.5
-set load_w 7
-set source_l 0.5
+set load_l 1
+set load_finger 7
+set load_nf 2
+set source_l 1
 set source_finger 7
-set source_nf 32
+set source_nf 64
 set sink_l 0.5
 set sink_finger 1
 set sink_nf 32
@@ -332,12 +333,12 @@ foreach x [list [expr {[strip upper_mirror 2] + 6}] [expr {[strip upper_mirror 6
 
 # Place the PMOS row, M5b amid the source
 set row_y [expr {$mirror_base - $mirror_pitch - 0.8}]
-set second_y [expr {$row_y + ([height $plvt $load_w] - [height $plvt $second_w]) / 2.0}]
+set second_y [expr {$row_y + ([height $plvt $load_finger] - [height $plvt $second_w]) / 2.0}]
 set x [device second $plvt 0 $second_y w $second_w l $second_l nf 1]
-set x [device load_b $plvt [expr {$x + 1.0}] $row_y w $load_w l $load_l nf 1]
-set x [device copy $plvt $x $row_y w $load_w l $load_l nf 1]
+set x [device load_b $plvt [expr {$x + 1.0}] $row_y w $load_finger l $load_l nf $load_nf]
+set x [device copy $plvt $x $row_y w $load_finger l $load_l nf $load_nf]
 set x [device source_left $plvt $x $row_y w $source_finger l $source_l nf [expr {$source_nf / 2}]]
-set x [device load $plvt $x $row_y w $load_w l $load_l nf 1]
+set x [device load $plvt $x $row_y w $load_finger l $load_l nf $load_nf]
 device source_right $plvt $x $row_y w $source_finger l $source_l nf [expr {$source_nf - $source_nf / 2}]
 rect nwell [expr {[left second] - 0.265}] [top load_b] [expr {[right source_right] + 0.265}] $mirror_base
 rect nwell [expr {[left second] - 0.265}] [bottom load_b] [left load_b] [top load_b]
@@ -346,7 +347,7 @@ set prow_vdd [expr {$cy - 0.4}]
 set prow_drain [expr {$cy + 1.6}]
 strips second 1 $prow_vdd
 foreach name {load_b copy load} {
-    strips $name 0 $prow_vdd
+    strips $name [evens [expr {$load_nf + 1}]] $prow_vdd
 }
 strips source_left [evens [expr {$source_nf / 2 + 1}]] $prow_vdd
 strips source_right [evens [expr {$source_nf - $source_nf / 2 + 1}]] $prow_vdd
@@ -357,7 +358,7 @@ link 36 $prow_vdd $mirror_y(lower,vdd)
 # Tie diode loads in metal1
 proc diode {name} {
     set x1 [finger $name 0]
-    set x2 [expr {[strip $name 1] + 0.115}]
+    set x2 [expr {max([strip $name 1] + 0.115, [finger $name [expr {[param $name nf] - 1}]])}]
     rect metal1 $x1 [expr {[param $name y] + [param $name w] / 2.0 - 0.5}] $x2 [expr {[pad $name n] + 0.115}]
 }
 diode load_b
@@ -370,14 +371,14 @@ strips second 0 [expr {$cy + 0.4}]
 to_track n2 [strip second 0] [expr {$cy + 0.4}]
 
 # Wire loads, copy and source
-set y [gates load_b 0 n]
-gates copy 0 n
+set y [gates load_b [range $load_nf] n]
+gates copy [range $load_nf] n
 hwire metal3 $y [finger load_b 0] [finger copy 0]
 to_track drive_b [finger load_b 0] $y
 strips copy 1 $prow_drain
 to_track sink_gate [strip copy 1] $prow_drain
 set y [gates source_left [range [expr {$source_nf / 2}]] n]
-gates load 0 n
+gates load [range $load_nf] n
 gates source_right [range [expr {$source_nf - $source_nf / 2}]] n
 hwire metal3 $y [finger source_left 0] [finger source_right 0]
 to_track drive [finger load 0] $y
@@ -512,8 +513,9 @@ set y [expr {$nmos_top - [height $nlvt $fourth_finger]}]
 set x [expr {$axis + $pair_width / 2 + 4}]
 set x [device fourth_a $nlvt $x $y w $fourth_finger l $fourth_l nf $fourth_nf]
 set x [device fourth_b $nlvt $x $y w $fourth_finger l $fourth_l nf $fourth_nf]
-set x [device fourth_tail $nfet $x $y w $fourth_tail_finger l $fourth_tail_l nf $fourth_tail_nf]
-device n2_cap $nfet $x $y w $n2_cap_w l $n2_cap_l nf 1
+# The tail's fingers are taller than their neighbours', so its guard ring stands apart from theirs
+set x [device fourth_tail $nfet [expr {$x + 0.8}] $y w $fourth_tail_finger l $fourth_tail_l nf $fourth_tail_nf]
+device n2_cap $nfet [expr {$x + 0.8}] $y w $n2_cap_w l $n2_cap_l nf 1
 set cy [param fourth_a y]
 set fourth_drain [expr {$cy + 3.0}]
 set fourth_t4 [expr {$cy + 1.5}]

@@ -24,8 +24,8 @@ proc write_text {path text} {
     close $handle
 }
 
-# Compose a deck: models, sign-off cells, extra includes, then the bench with its includes made absolute
-proc compose {bench title includes} {
+# Compose a deck: models, sign-off cells, extra includes and lines, then the bench with its includes made absolute
+proc compose {bench title includes {lines ""}} {
     global env root
     set source [file join $root benches $bench]
     set body [regsub {^[^\n]*\n} [read_text $source] ""]
@@ -35,7 +35,7 @@ proc compose {bench title includes} {
     foreach path $includes {
         append deck ".include \"$path\"\n"
     }
-    return "$deck$body\n.end\n"
+    return "$deck$lines$body\n.end\n"
 }
 
 proc run {name deck} {
@@ -127,11 +127,12 @@ measure {
     set headroom_low [figure $swing_log out_low]
 }
 
-# Run the loop bench on the sign-off netlist
-set transistor_log [run loop_transistors [compose loop.sp "loop gain on the sign-off netlist" {}]]
+# Run the loop bench on the sign-off netlist, at the 0.9 V input of the block benches alone
+set levels ".control\nset loop_inputs = ( 0.9 )\n.endc\n"
+set transistor_log [run loop_transistors [compose loop.sp "loop gain on the sign-off netlist" {} $levels]]
 
 # Run the same loop bench with the model in place of bias and core
-set loop [compose loop.sp "loop gain of the model" {}]
+set loop [compose loop.sp "loop gain of the model" {} $levels]
 set lines [split $loop "\n"]
 set bias [lsearch -all -regexp $lines {^xbias\s}]
 set core [lsearch -all -regexp $lines {^xcore\s.*\score\s*$}]

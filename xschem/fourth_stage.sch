@@ -55,9 +55,9 @@ T {W/L 154 keeps 14 uA in weak inversion with a small gate on n1,
 which sets the inner loop's crossover.
 lvt for headroom at 1.62 V.} 1230 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 40 0 0 {name=M5a
-W=7
-L=0.5
-nf=1
+W=14
+L=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -73,11 +73,11 @@ C {lab_pin.sym} 220 10 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 70 0 1 {name=l18 sig_type=std_logic lab=drive_b}
 C {lab_pin.sym} 220 40 0 1 {name=l19 sig_type=std_logic lab=vdd}
 T {Diode loads keep the gain low and the outputs fast.
-The third stage copies them.} 330 0 0 0 0.25 0.25 {}
+The third stage copies them, at the same L.} 330 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 40 0 0 {name=M5b
-W=7
-L=0.5
-nf=1
+W=14
+L=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -93,9 +93,9 @@ C {lab_pin.sym} 1120 10 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 70 0 1 {name=l22 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 1120 40 0 1 {name=l23 sig_type=std_logic lab=vdd}
 T {Diode loads keep the gain low and the outputs fast.
-The third stage copies them.} 1230 0 0 0 0.25 0.25 {}
+The third stage copies them, at the same L.} 1230 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=M4tail
-W=40
+W=44
 L=4
 nf=4
 mult=1
@@ -112,5 +112,5 @@ C {lab_pin.sym} 180 240 0 0 {name=l24 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 220 210 0 1 {name=l25 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 220 270 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 240 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {40 copies of the W=1 reference, about 25 uA,
+T {44 copies of the W=1 reference, about 27 uA,
 because the narrow reference carries less per um.} 330 200 0 0 0.25 0.25 {}
