@@ -16,7 +16,7 @@ set osdi [file join $root build model buffer.osdi]
 # The spread is the pre-trim offset's standard deviation over 30 samples at tt on the extracted core.
 set draws 300
 set seed 20261225
-set sigma_mv 0.76
+set sigma_mv 0.75
 set offset_limit_mv 1.5
 set supply 1.8
 
