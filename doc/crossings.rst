@@ -15,7 +15,7 @@ which netlists the schematics and calls::
    signoff sim crossings/buffer.toml loop inner_loop step follower startup trim_rounding \
        --corner CORNERS --samples 0 -j 2 --out build/signoff/crossings
 
-with the 24 corners below. The run took about 7.5 minutes on two cores on the schematics of the first cut. On the extracted core with the thermometer DAC, whose operating points are ten times slower, expect several hours. signoff prints each bench's figures and each row's verdict, and writes the table to ``build/signoff/crossings/spec/table.md``. The corners are defined in ``crossings/buffer.toml``, which includes ``signoff/buffer.toml``, so that CI never runs them. Three of them are also held in ``signoff/buffer_rc.toml`` (see below).
+with the 24 corners below. The run took about 7.5 minutes on two cores on the schematics of the first cut. On the extracted core with the thermometer DAC, whose operating points are ten times slower, expect several hours. signoff prints each bench's figures and each row's verdict, and writes the table to ``build/signoff/crossings/spec/table.md``. The corners are defined in ``crossings/buffer.toml``, which includes ``signoff/buffer.toml``, so that CI never runs them. Four of them are also held in ``signoff/buffer_rc.toml`` (see below).
 
 .. list-table:: Benches run at each crossing
    :header-rows: 1
@@ -533,7 +533,7 @@ on 25 December 2026. The other benches were not run again at the crossings, beca
 
 Three cases miss on the extraction: the unity-gain frequency at ff_rc_high_hot (1.87 MHz) and at sf_rc_high_hot (1.93 MHz), and the phase margin at sf_rc_low_cold (49.5 degrees). The stretch gain at fs_rc_high_hot is 99.3 dB. These three corners are held in ``signoff/buffer_rc.toml``, which CI runs, and the misses stood in ``signoff/pending`` until attempt 2.
 
-After attempt 2 of the design notes (Cc of 21 x 21 um, 32 copies in the third stage and a fourth-stage pair of L=0.26), and after the DAC's part of the layout was compacted (design notes, core area), the loop bench ran again at the 24 crossings on the extracted core of commit a17abbb, with the same command, on 25 December 2026.
+The loop bench runs the input at 0.7, 0.9 and 1.1 V. On the circuit of commit 73854dd (design notes, power and bandwidth at the low end of the input range) it ran at the 24 crossings on the extracted core, with the same command, on 26 December 2026. Each figure below is the worst of the three inputs. At every crossing the gain is lowest at 1.1 V, and the unity-gain frequency and the phase margin are lowest at 0.7 V.
 
 .. list-table::
    :header-rows: 1
@@ -544,100 +544,100 @@ After attempt 2 of the design notes (Cc of 21 x 21 um, 32 copies in the third st
      - Unity-gain frequency (MHz)
      - Phase margin (deg)
    * - ss_hot
-     - 107.8
-     - 3.00
-     - 59.6
+     - 119.1
+     - 3.01
+     - 57.8
    * - ff_hot_low
-     - 104.0
-     - 2.49
-     - 62.1
+     - 114.6
+     - 2.51
+     - 61.1
    * - ff_cold_low
-     - 107.6
-     - 2.71
-     - 60.0
+     - 119.9
+     - 2.74
+     - 58.9
    * - ff_cold_high
-     - 109.8
-     - 2.84
-     - 62.1
-   * - tt_rc_high_cold
-     - 107.4
-     - 2.47
-     - 59.6
-   * - tt_rc_high_hot
-     - 106.5
-     - 2.23
-     - 62.2
-   * - tt_rc_low_cold
-     - 107.9
-     - 3.77
-     - 56.4
-   * - tt_rc_low_hot
-     - 107.1
-     - 3.45
-     - 59.0
-   * - ss_rc_high_cold
-     - 107.1
-     - 2.73
-     - 57.6
-   * - ss_rc_high_hot
-     - 107.5
-     - 2.45
-     - 61.0
-   * - ss_rc_low_cold
-     - 107.8
-     - 4.14
-     - 54.0
-   * - ss_rc_low_hot
-     - 108.1
-     - 3.77
-     - 57.5
-   * - ff_rc_high_cold
-     - 107.4
-     - 2.22
-     - 61.2
-   * - ff_rc_low_cold
-     - 107.9
-     - 3.42
-     - 58.3
-   * - ff_rc_low_hot
-     - 104.4
-     - 3.15
-     - 60.3
-   * - sf_rc_high_cold
-     - 106.4
-     - 2.28
-     - 55.0
-   * - sf_rc_high_hot
-     - 107.0
-     - 2.10
-     - 60.8
-   * - sf_rc_low_hot
-     - 107.6
-     - 3.21
-     - 57.7
-   * - fs_rc_high_cold
-     - 107.9
-     - 2.61
-     - 61.7
-   * - fs_rc_high_hot
-     - 99.3
-     - 2.34
-     - 63.4
-   * - fs_rc_low_cold
-     - 108.4
-     - 3.98
-     - 58.4
-   * - fs_rc_low_hot
-     - 100.6
-     - 3.59
+     - 122.2
+     - 2.85
      - 60.0
-   * - ff_rc_high_hot
-     - 103.6
-     - 2.03
-     - 63.3
-   * - sf_rc_low_cold
-     - 106.9
+   * - tt_rc_high_cold
+     - 120.1
+     - 2.48
+     - 58.5
+   * - tt_rc_high_hot
+     - 117.6
+     - 2.24
+     - 61.4
+   * - tt_rc_low_cold
+     - 120.5
+     - 3.81
+     - 54.2
+   * - tt_rc_low_hot
+     - 117.7
+     - 3.48
+     - 57.1
+   * - ss_rc_high_cold
+     - 120.1
+     - 2.75
+     - 55.7
+   * - ss_rc_high_hot
+     - 119.1
+     - 2.46
+     - 59.7
+   * - ss_rc_low_cold
+     - 120.5
+     - 4.16
+     - 50.3
+   * - ss_rc_low_hot
+     - 119.1
+     - 3.78
+     - 54.8
+   * - ff_rc_high_cold
+     - 119.7
+     - 2.23
+     - 60.4
+   * - ff_rc_low_cold
+     - 120.1
      - 3.46
-     - 51.0
+     - 56.7
+   * - ff_rc_low_hot
+     - 114.7
+     - 3.19
+     - 58.8
+   * - sf_rc_high_cold
+     - 118.5
+     - 2.32
+     - 55.4
+   * - sf_rc_high_hot
+     - 118.7
+     - 2.10
+     - 59.5
+   * - sf_rc_low_hot
+     - 118.7
+     - 3.23
+     - 55.1
+   * - fs_rc_high_cold
+     - 120.1
+     - 2.62
+     - 59.2
+   * - fs_rc_high_hot
+     - 111.4
+     - 2.34
+     - 61.7
+   * - fs_rc_low_cold
+     - 120.4
+     - 3.97
+     - 54.3
+   * - fs_rc_low_hot
+     - 111.8
+     - 3.60
+     - 56.9
+   * - ff_rc_high_hot
+     - 114.4
+     - 2.04
+     - 62.5
+   * - sf_rc_low_cold
+     - 118.8
+     - 3.55
+     - 50.6
 
-Every crossing now meets the three loop rows. The edges are the unity-gain frequency at ff_rc_high_hot (2.03 MHz) and the phase margin at sf_rc_low_cold (51.0 degrees). The stretch gain at fs_rc_high_hot is 99.3 dB. The other benches were not run again at the crossings.
+Every crossing meets the three loop rows. The edges are the unity-gain frequency at ff_rc_high_hot (2.04 MHz) and the phase margin at ss_rc_low_cold (50.3 degrees, 54.0 at 0.9 V) and sf_rc_low_cold (50.6 degrees). The other benches were not run again at the crossings.

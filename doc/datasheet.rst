@@ -6,7 +6,7 @@ Trimmed unity-gain output buffer for SKY130
 
 reach-buffer is a hard macro that drives the voltage of an on-chip DAC onto a pin loaded with up to 100 pF. It works from a supply of 1.62 to 1.98 V and from -40 to 85 C. Its offset is trimmed once in production by a 6-bit signed current DAC, and after trim it stays within ±1.5 mV over temperature and supply.
 
-The amplifier has four gain stages and one compensation capacitor. A fully differential fourth stage takes the first stage's output (n1) and the slow second stage's inverted copy of it (n2), and its two outputs drive a push-pull third stage at the pin. Cc, a single cap_mim_m3_1 of about 0.9 pF from the pin to n1, therefore sits inside two Miller loops. The outer loop passes the second stage and sets the DC gain, and the inner loop bypasses it and carries the loop at high frequency. This keeps 57 degrees of phase margin with 100 pF at ss, 1.62 V and -40 C (extracted, run A), where a two-stage Miller buffer needs a large capacitor and loses gain and margin.
+The amplifier has four gain stages and one compensation capacitor. A fully differential fourth stage takes the first stage's output (n1) and the slow second stage's inverted copy of it (n2), and its two outputs drive a push-pull third stage at the pin. Cc, a single cap_mim_m3_1 of about 0.9 pF from the pin to n1, therefore sits inside two Miller loops. The outer loop passes the second stage and sets the DC gain, and the inner loop bypasses it and carries the loop at high frequency. This keeps 55.7 degrees of phase margin with 100 pF at ss, 1.62 V and -40 C over the whole input range (extracted, run A), where a two-stage Miller buffer needs a large capacitor and loses gain and margin.
 
 Block diagram
 -------------
@@ -87,7 +87,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 
 Electrical characteristics
 --------------------------
 
-Min, typ and max are taken over the five corners, typ being tt. The source column says whether a figure comes from the extracted core (the core's layout extracted with its capacitance, with the bias block and the trim switch on their schematics), the schematic, the model or the RTL. The runs are named below the table.
+Min, typ and max are taken over the five corners, typ being tt. The loop rows and the power are run with the input at 0.7, 0.9 and 1.1 V, and their min and max are taken over the inputs as well, their typ being tt at its worst input. The source column says whether a figure comes from the extracted core (the core's layout extracted with its capacitance, with the bias block and the trim switch on their schematics), the schematic, the model or the RTL. The runs are named below the table.
 
 .. list-table::
    :header-rows: 1
@@ -101,50 +101,50 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - Unit
      - Source
      - Run
-   * - DC open-loop gain
-     - 110.9
-     - 114.8
-     - 114.8
+   * - DC open-loop gain, 0.7 to 1.1 V input
+     - 116.8
+     - 121.5
+     - 121.9
      - ≥ 85
      - dB
      - extracted
      - A
-   * - Unity-gain bandwidth, 100 pF
-     - 2.52
-     - 2.94
-     - 3.23
+   * - Unity-gain bandwidth, 100 pF, 0.7 to 1.1 V input
+     - 2.57
+     - 2.96
+     - 3.41
      - ≥ 2
      - MHz
      - extracted
      - A
-   * - Phase margin
-     - 57.2
-     - 60.8
-     - 61.6
+   * - Phase margin, 0.7 to 1.1 V input
+     - 55.7
+     - 59.5
+     - 61.0
      - ≥ 50
      - deg
      - extracted
      - A
-   * - Phase margin, 30 samples at ss
+   * - Phase margin, 30 samples at ss, 0.7 to 1.1 V input
      - 54.9
      -
-     - 58.1
+     - 59.8
      - ≥ 50
      - deg
      - extracted
      - A
    * - Settling of a 0.7 to 1.1 V step to 0.1%
      - 0.88
-     - 1.03
+     - 1.04
      - 1.11
      - ≤ 1.5
      - us
      - extracted
      - A
    * - Settling of a 1.1 to 0.7 V step to 0.1%
-     - 0.68
-     - 0.90
-     - 1.01
+     - 0.70
+     - 0.91
+     - 1.02
      - ≤ 1.5
      - us
      - extracted
@@ -158,9 +158,9 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - extracted
      - A
    * - Mean offset before trim, 30 samples at each corner
-     - -0.006
-     - 0.055
-     - 0.104
+     - -0.072
+     - 0.000
+     - 0.061
      - ±0.2 (stretch)
      - mV
      - extracted
@@ -168,7 +168,7 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
    * - Offset after trim, worst of 150 samples over temperature and supply
      -
      -
-     - 0.401
+     - 0.377
      - ≤ 1.5
      - mV
      - extracted
@@ -176,7 +176,7 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
    * - Trim range, each sign, 27 C and 1.8 V
      - 10.17
      - 10.23
-     - 10.30
+     - 10.29
      - ≥ 10
      - mV
      - extracted
@@ -190,9 +190,9 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - extracted
      - A
    * - Largest trim step, 30 samples at tt
-     - 0.340
+     - 0.339
      -
-     - 0.345
+     - 0.346
      - ≤ 0.35
      - mV
      - extracted
@@ -222,16 +222,16 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - extracted
      - A
    * - Start-up after a 10 us or 1 ms supply ramp, to 1 mV
-     - 0.88
-     - 3.43
-     - 7.33
+     - 0.87
+     - 3.72
+     - 7.97
      - ≤ 10
      - us
      - extracted
      - A
-   * - Supply power, tt
+   * - Supply power, tt, worst of 0.7, 0.9 and 1.1 V input
      -
-     - 0.983
+     - 0.992
      -
      - ≤ 1.0
      - mW
@@ -247,16 +247,16 @@ Min, typ and max are taken over the five corners, typ being tt. The source colum
      - A
    * - Model against transistors, unity-gain bandwidth, tt
      -
-     - 0.94
+     - 2.99
      -
      - ≤ 10
      - %
      - model and extracted
      - A
 
-Run A is ``signoff run signoff/buffer.toml`` in the ``.ci/run`` of a clean clone on 26 December 2026, on commit 2e5959f, whose circuits and layout are those of this release. The bandwidth and the phase margin are lowest at the crossings of the passives, which the corner crossings document lists: 2.02 MHz at ff, 1.62 V and 85 C with high R and C, and 50.3 degrees at sf, 1.62 V and -40 C with low R and C (``signoff run signoff/buffer_rc.toml`` in the same CI run).
+Run A is ``signoff run signoff/buffer.toml`` on commit 73854dd, 26 December 2026, whose circuits and layout are those of this release. The bandwidth and the phase margin are lowest at the crossings of the passives, which the corner crossings document lists: 2.04 MHz at ff, 1.62 V and 85 C with high R and C, and 50.3 degrees at ss, 1.62 V and -40 C with low R and C, both with the input at 0.7 V (``signoff run signoff/buffer_rc.toml`` on commit 8649eee, which adds that corner to the same circuit).
 
-The offset before trim has almost no systematic part. The second stage (W=1.3, L=4) runs from a load of the first stage's tail length, so that its gate voltage lies within 15 mV of the first-stage mirror's at every corner and the input pair's drains sit together. The mean over 30 samples lies between -0.006 mV (sf) and +0.104 mV (fs) in run A, within the ±0.2 mV of the stretch row, against +0.69 to +1.31 mV with the earlier second stage (design notes, systematic offset from the drains' imbalance and its attempt 2).
+The offset before trim has almost no systematic part. The second stage (W=1.3, L=4) runs from a load of the first stage's tail length, so that its gate voltage lies within 15 mV of the first-stage mirror's at every corner and the input pair's drains sit together. The mean over 30 samples lies between -0.072 mV (sf) and +0.061 mV (fs) in run A, within the ±0.2 mV of the stretch row, against +0.69 to +1.31 mV with the earlier second stage (design notes, systematic offset from the drains' imbalance and its attempt 2).
 
 Start-up
 --------
@@ -272,7 +272,7 @@ The curves are drawn by ``scripts/datasheet_plots.tcl`` from the folders of a si
 
 .. figure:: plots/loop_gain.png
 
-   Loop gain and phase of the follower with 100 pF, at the five corners.
+   Loop gain and phase of the follower with 100 pF and a 0.9 V input, at the five corners.
 
 .. figure:: plots/step.png
 
@@ -327,23 +327,23 @@ A rising edge of start begins a search, and another during a search starts it ag
      - -0.006 mV
      - -0.014 mV
      - -0.006 mV
-     - -0.001 mV
+     - 0.000 mV
    * - ss
      - 0
      - 0
      - 0.114 mV
      - 0.097 mV
      - 0.114 mV
-     - 0.132 mV
+     - 0.133 mV
 
-Run C is ``make production`` on commit 1d380a6, 26 December 2026, on the extracted core with the bias block and the trim switch on their schematics. Both corners took 6.5 minutes on two cores. With the tracking second stage the nominal offset lies well inside half a step, so both corners keep code 0.
+Run C is ``make production`` on commit 8649eee, 26 December 2026, on the extracted core with the bias block and the trim switch on their schematics. Both corners took 12.6 minutes on two cores. With the tracking second stage the nominal offset lies well inside half a step, so both corners keep code 0.
 
-``make production-model`` runs the same procedure, with the same logic through d_cosim, on the Verilog-A model with the model's parameters at tt (run B). The trim DAC and the trim switch are modelled around it: the code adds its number of steps to the input, trim mode ties both inputs to in and adds half a step against the code's sign, and decision compares the pin with 0.9 V. The step is the mean step of the trim_dac bench at tt, 0.3341 mV. The offsets are 300 draws of a normal distribution with a seeded generator, centred on the model's offset of -0.006 mV with a standard deviation of 0.76 mV, the extracted core's pre-trim spread over 30 samples at tt in run A. The draws ran from -2.45 to +2.18 mV and gave codes from -7 to +7. Every draw returned its rounded code, none missed the post-trim limit, and the worst residual was 0.167 mV at any of the three inputs, just under half a step. The model has no temperature or supply dependence, so these residuals hold at the trim condition only; the drift over temperature and supply is the offset_trimmed row's. Run B is ``make production-model`` on commit 1d380a6, 26 December 2026, which runs the model and trim_dac benches at tt and then ``tclsh scripts/production_model.tcl`` on the model card and the trim_dac log.
+``make production-model`` runs the same procedure, with the same logic through d_cosim, on the Verilog-A model with the model's parameters at tt (run B). The trim DAC and the trim switch are modelled around it: the code adds its number of steps to the input, trim mode ties both inputs to in and adds half a step against the code's sign, and decision compares the pin with 0.9 V. The step is the mean step of the trim_dac bench at tt, 0.3341 mV. The offsets are 300 draws of a normal distribution with a seeded generator, centred on the model's offset of -0.006 mV with a standard deviation of 0.75 mV, the extracted core's pre-trim spread over 30 samples at tt in run A. The draws ran from -2.42 to +2.15 mV and gave codes from -6 to +7. Every draw returned its rounded code, none missed the post-trim limit, and the worst residual was 0.167 mV at any of the three inputs, just under half a step. The model has no temperature or supply dependence, so these residuals hold at the trim condition only; the drift over temperature and supply is the offset_trimmed row's. Run B is ``make production-model`` on commit 1774577, 26 December 2026, which runs the model and trim_dac benches at tt and then ``tclsh scripts/production_model.tcl`` on the model card and the trim_dac log.
 
 Model
 -----
 
-The Verilog-A model ``model/buffer.va``, which the model document describes, is compiled by OpenVAF and stands in for the bias and the core in ngspice. Its parameters come from block benches on the transistors at the same corner, never from the follower's own loop. At tt (run A) its unity-gain frequency is 2.91 MHz against the transistors' 2.94 MHz, an error of 0.94% against the 10% limit, and its phase margin 67.5 degrees against 60.8. The difference in margin comes mostly from the extraction's parasitics, which the block benches on the schematic leaves do not carry, and from the first stage's own lag above its doublet, which the model leaves out.
+The Verilog-A model ``model/buffer.va``, which the model document describes, is compiled by OpenVAF and stands in for the bias and the core in ngspice. Its parameters come from block benches on the transistors at the same corner, never from the follower's own loop. At tt and 0.9 V input (run A) its unity-gain frequency is 2.95 MHz against the transistors' 3.04 MHz, an error of 2.99% against the 10% limit, and its phase margin 67.8 degrees against 60.8. The difference in margin comes mostly from the extraction's parasitics, which the block benches on the schematic leaves do not carry, and from the first stage's own lag above its doublet, which the model leaves out.
 
 .. list-table:: Model parameters at tt (run A)
    :header-rows: 1
@@ -352,25 +352,25 @@ The Verilog-A model ``model/buffer.va``, which the model document describes, is 
      - Value
      - Block bench
    * - DC gain
-     - 114.9 dB
+     - 122.0 dB
      - first, second, fourth and third stages, A1·A43·(1 + A2)
    * - Dominant pole
-     - 12.3 Hz
-     - gm1 (40.5 uS) over Cc (0.948 pF) and the DC gain
+     - 5.43 Hz
+     - gm1 (40.5 uS) over Cc (0.949 pF) and the DC gain
    * - Mirror pole, zero
      - 346 kHz, 826 kHz
      - first stage
    * - Pole pair, fourth and third stages
-     - 26.0 MHz, damping 1.00
-     - fourth and third stages (poles at 355 kHz and 51.6 MHz, gain 44.4) with the Cc divider (0.808)
+     - 18.3 MHz, damping 0.67
+     - fourth and third stages (poles at 166 kHz and 24.4 MHz, gain 101) with the Cc divider (0.809)
    * - Slew rate, rising and falling
-     - 1.65 V/us, 2.06 V/us
+     - 1.69 V/us, 2.08 V/us
      - 0.7 to 1.1 V step on the extracted core
    * - Input offset
      - -0.006 mV
      - operating point of the extracted core
    * - Output limits
-     - within 3 uV of the rails, unloaded
+     - within 1 uV of the rails, unloaded
      - output swing of the extracted core
    * - Input capacitance
      - 340 fF
@@ -395,7 +395,7 @@ The core is drawn by ``layout/core.tcl`` in Magic from the kit's device generato
 
    * - Figure
      - Value
-   * - Core area (``signoff run signoff/core.toml`` in the CI run of run A)
+   * - Core area (``signoff run signoff/core.toml`` on the commit of run A)
      - 47837 um² (211.7 x 226.0 um), over the 40000 um² goal
    * - Trim logic, routed (``tclsh scripts/flow.tcl``, 25 December 2026)
      - 61.0 x 61.0 um, 176 cells

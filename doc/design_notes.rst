@@ -673,3 +673,48 @@ Full-scale start-up, attempt 3: ramp follower kept beside the stacked sense pair
    A higher pre-lift was tried on the schematic with MAD at W=1. At ss it brought nunit to 70 mV under its final value at 14 us (from 100 mV) and +31 to 10.96 us (from 11.62). At tt, however, the follower reached the holder's level, so hold never rose, MAC never cut the follower, and nunit ran 150 mV over its final value near 30 us (49.4 us). A cut tied to the holder is therefore fragile. With MAD at W=1 and the cut gated by ncopy at the same size, it acted as the bias arrived, but it lost to MAS once ready fell, and nunit again ran 22 mV over its final value near 35 us (35.7 us at ss and +31). The follower's drive must not grow while ready falls.
 
    The attempt was not adopted, because it misses the row at ss (+31 and -31), sf (-31) and fs (-31), and it takes the trimmed code at fs from 7.70 to 9.59 us. The core is as before. What remains is the units' own delay after nunit arrives, so the full-scale codes need either an overdrive that ends well before the pin is judged, or a pre-lift that follows the units' final gate voltage over the corners, which the two-diode follower does not. Its level lies 10 mV under the final value at ff and 130 to 140 mV under it at ss and sf.
+
+Power and bandwidth at the low end of the input range
+   The power and loop benches ran the input at 0.9 V only, while the specification's rows hold over the whole input range. Run at 0.7, 0.9 and 1.1 V on commit 85bd639, the power at tt was 1.0045, 0.983 and 0.956 mW against at most 1.0 mW, and on the extraction the unity-gain frequency at ff_rc_high_hot was 1.98, 2.02 and 2.04 MHz against at least 2 MHz. The third stage's source (pfet_01v8_lvt, L=0.5) drew more current as the pin fell, because its drain moved away from its diode's: on the schematic at tt it carried 463.5, 451.9 and 437.1 uA at the three inputs. The first stage's gm at ff_rc_high_hot fell 1.6% from 0.9 to 0.7 V, 0.7% from the tail's output resistance and 0.9% from the pair's slope factor, which grows as the pair's source falls. The phase margin at sf_rc_low_cold (50.3 degrees) left no room to buy bandwidth with Cc or the tail alone: on the schematic with the estimated wire loads each percent of unity-gain frequency cost about 0.19 degrees there, and each percent of power taken from the third or fourth stage cost as much.
+
+   The third stage's source, M5a, M5b and the copy device are now L=1 with W doubled, drawn as 7 um fingers (64 in the source, two in each of the others). The source then carries 473.6, 472.9 and 470.3 uA at the three inputs, and its higher gm for its current lifts the unity-gain frequency by about 3%. The fourth-stage tail is W=44 in place of 40, which buys back the margin that the slower drive nodes cost. On the schematic, L=0.8 kept about 4 degrees more of inner-loop margin but gave only 2% of bandwidth, and L=1.2 with a tail of W=45 gave less margin at sf_rc_low_cold for more power. The tail's fingers (11 um) are taller than those beside it, so its guard ring now stands 0.8 um from theirs, which cleared licon.2. The core's area is unchanged. With a 1.1 V input the pin rose above the ramping supply and the power bench's time step collapsed near 0.77 V of supply, so the power bench takes 1 fF on every node, which moved the power at 0.7 and 0.9 V by under 1 nW.
+
+   Each figure below is the worst of the three inputs, from ``signoff sim`` on the extraction of the two commits (power on the schematic, as its row sets). ss_rc_low_cold, a crossing that CI did not hold, became the lowest phase margin at 0.7 V, and ``signoff/buffer_rc.toml`` now holds it. The start-up at the full-scale codes comes from a one-buffer copy of the start-up deck at +31 and -31 with a 10 us ramp, judged until 150 us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Commit 85bd639
+        - Commit 73854dd
+      * - Unity-gain frequency
+        - ff_rc_high_hot
+        - 1.98 MHz (0.7 V)
+        - 2.04 MHz (0.7 V)
+      * - Phase margin
+        - sf_rc_low_cold
+        - 50.3 deg (0.9 V)
+        - 50.6 deg (0.7 V)
+      * - Phase margin
+        - ss_rc_low_cold
+        - 50.1 deg (0.7 V)
+        - 50.3 deg (0.7 V)
+      * - Supply power
+        - tt
+        - 1.0045 mW (0.7 V)
+        - 0.992 mW (0.7 V)
+      * - Inner-loop phase margin, schematic
+        - ff
+        - 66.0 deg
+        - 51.6 deg
+      * - Start-up after the 10 us ramp, trimmed code
+        - ss
+        - 7.33 us
+        - 7.97 us
+      * - Start-up at +31 and -31
+        - tt, ss
+        - 38.40, 38.39, 34.64, 34.88 us
+        - 38.43, 38.44, 34.70, 34.94 us
+
+   The loop bench now takes three operating points of the closed loop where it took one, each by gmin stepping, and its run at tt (``signoff sim signoff/buffer.toml loop --corner tt --samples 0 -j 1``, with extraction) took 74 CPU-seconds on 73854dd against 37 s for the one-input deck on e7f9b54, on a machine loaded with five other runs. A first guess held by a nodeset converged directly at tt and at the hot corners, but not at -40 C, where the mismatch run lies, so it was not kept.

@@ -102,6 +102,11 @@ The plan of the buffer was reviewed by working concrete cases through it, and th
      - serious
      - The flow script exports both lists from the kit's sky130_fd_sc_hd libraries (ss_n40C_1v60, ff_n40C_1v95) and keeps the platform stock.
      - Rows flow_setup, flow_hold and flow_route, from the flow bench at both corners with a 5% derate (OpenROAD flow).
+   * - 19
+     - At 0.7 V input the power at tt reached 1.0045 mW and the bandwidth at ff_rc_high_hot 1.98 MHz.
+     - minor
+     - Third stage and its loads at L=1, fourth-stage tail W=44 (design notes).
+     - Power and loop benches at 0.7, 0.9 and 1.1 V.
 
 CPU time of the larger DAC
 --------------------------

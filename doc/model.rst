@@ -102,7 +102,7 @@ The transistors' loop is ``benches/loop.sp`` on the sign-off netlist. The model'
 Results at tt
 -------------
 
-The figures below come from ``signoff sim signoff/buffer.toml model --corner tt --samples 0 -j 1``, on the extracted core at 1.8 V and 27 C. The command took about 2 minutes on one core. They were made when the model was written (commit 37668a1), on an earlier circuit whose Cc measured 1.039 pF and whose fourth stage, third stage, trim DAC and layout have changed since, and were not made again on this release. The datasheet's model section gives the model bench's figures at tt from the sign-off run on commit a17abbb, whose circuit is that of this release.
+The figures below come from ``signoff sim signoff/buffer.toml model --corner tt --samples 0 -j 1``, on the extracted core at 1.8 V and 27 C. The command took about 2 minutes on one core. They were made when the model was written (commit 37668a1), on an earlier circuit whose Cc measured 1.039 pF and whose fourth stage, third stage, trim DAC and layout have changed since, and were not made again on this release. The datasheet's model section gives the model bench's figures at tt from the sign-off run on commit 73854dd, whose circuit is that of this release.
 
 .. list-table::
    :header-rows: 1

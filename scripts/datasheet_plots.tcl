@@ -81,7 +81,7 @@ set format x '10^{%L}'
 set xlabel 'Frequency (Hz)'
 set multiplot layout 2,1
 set ylabel 'Loop gain (dB)'
-set yrange \[-40:120\]
+set yrange \[-40:140\]
 plot [join $gain_lines ", "]
 set ylabel 'Loop phase (deg)'
 set yrange \[-200:0\]

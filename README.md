@@ -48,36 +48,36 @@ The trim DAC's schematic is typed out by `scripts/trim_dac_schematic.tcl` (`tcls
 
 ## Results
 
-The figures below come from the run of `.ci/run` in a clean clone on 26 December 2026, on commit 2e5959f, which runs `signoff run` on each configuration in `signoff/`. The core is simulated from its extraction (Source "extracted"), while the bias block and the trim switch, which are not drawn, stay on their schematics. The sign-off command therefore marks every row "on the schematic". The locked corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). ff_rc_high_hot (ff, 1.62 V, 85 C, high R and C), sf_rc_high_hot and sf_rc_low_cold (sf, 1.62 V, -40 C, low R and C) are project corners from the corner crossings, in `signoff/buffer_rc.toml`. The full tables of the run are written to `build/signoff/buffer/spec/table.md` and `build/signoff/buffer_rc/spec/table.md`.
+The figures below come from `signoff run` on each configuration in `signoff/`, on commit 73854dd on 26 December 2026. The core is simulated from its extraction (Source "extracted"), while the bias block and the trim switch, which are not drawn, stay on their schematics. The sign-off command therefore marks every row "on the schematic". The locked corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). ff_rc_high_hot (ff, 1.62 V, 85 C, high R and C), sf_rc_high_hot, sf_rc_low_cold (sf, 1.62 V, -40 C, low R and C) and ss_rc_low_cold (ss, 1.62 V, -40 C, low R and C) are project corners from the corner crossings, in `signoff/buffer_rc.toml`, whose figures come from its `signoff run` on commit 8649eee, which adds ss_rc_low_cold. The loop and power benches run the input at 0.7, 0.9 and 1.1 V, and their rows give the worst of the three. The full tables of the run are written to `build/signoff/buffer/spec/table.md` and `build/signoff/buffer_rc/spec/table.md`.
 
 | Row | Limit | Worst (where) | Source |
 |---|---|---|---|
-| DC open-loop gain | at least 85 dB | 110.9 dB (ff), 108.5 dB (ff_rc_high_hot) | extracted |
-| Unity-gain bandwidth, 100 pF | at least 2 MHz | 2.52 MHz (sf), 2.02 MHz (ff_rc_high_hot) | extracted |
-| Follower phase margin | at least 50 deg | 57.2 deg (ss), 50.3 deg (sf_rc_low_cold) | extracted |
+| DC open-loop gain | at least 85 dB | 116.8 dB (ff), 114.4 dB (ff_rc_high_hot) | extracted |
+| Unity-gain bandwidth, 100 pF | at least 2 MHz | 2.57 MHz (sf), 2.04 MHz (ff_rc_high_hot, 0.7 V) | extracted |
+| Follower phase margin | at least 50 deg | 55.7 deg (ss, 0.7 V), 50.3 deg (ss_rc_low_cold, 0.7 V) | extracted |
 | Phase margin, 30 mismatch samples at ss | at least 50 deg | 54.9 deg | extracted |
-| 0.7 to 1.1 V step, settling to 0.1% | at most 1.5 us | 1.11 us (ff), 1.40 us (ff_rc_high_hot) | extracted |
-| 1.1 to 0.7 V step, settling to 0.1% | at most 1.5 us | 1.01 us (ff), 1.24 us (ff_rc_high_hot) | extracted |
-| Post-trim offset, 30 samples, every corner | at most 1.5 mV | 0.401 mV (fs) | extracted |
-| Pre-trim offset, standard deviation at ss | reported | 0.762 mV | extracted |
+| 0.7 to 1.1 V step, settling to 0.1% | at most 1.5 us | 1.11 us (ff), 1.41 us (ff_rc_high_hot) | extracted |
+| 1.1 to 0.7 V step, settling to 0.1% | at most 1.5 us | 1.02 us (ff), 1.26 us (ff_rc_high_hot) | extracted |
+| Post-trim offset, 30 samples, every corner | at most 1.5 mV | 0.377 mV (fs) | extracted |
+| Pre-trim offset, standard deviation at ss | reported | 0.756 mV | extracted |
 | Trim range, each sign | at least 10 mV | 10.17 mV (sf) | extracted |
 | Largest trim step | at most 0.35 mV | 0.344 mV (fs) | extracted |
 | Co-simulated search against the best code | at most 1 LSB | 0 LSB (tt, ss) | extracted and RTL |
-| Supply power at tt | at most 1.0 mW | 0.983 mW | schematic |
+| Supply power at tt | at most 1.0 mW | 0.992 mW (0.7 V) | schematic |
 | Follower error after power-up, untrimmed | at most 3 mV | 0.191 mV (fs) | extracted |
-| Start-up after 10 us and 1 ms supply ramps | at most 10 us | 7.33 us (ss), 5.39 us (fs), 3.43 us (tt) | extracted |
+| Start-up after 10 us and 1 ms supply ramps | at most 10 us | 7.97 us (ss), 6.08 us (fs), 3.72 us (tt) | extracted |
 | Trim logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
-| Model against transistors, unity-gain bandwidth at tt | at most 10% | 0.94% (2.91 against 2.94 MHz); phase margin 67.5 against 60.8 deg | model and extracted |
+| Model against transistors, unity-gain bandwidth at tt | at most 10% | 2.99% (2.95 against 3.04 MHz); phase margin 67.8 against 60.8 deg | model and extracted |
 | Trim logic setup and hold slack, slow and fast, 5% derate | at least 0 ns | 7997 ns and 0.105 ns | OpenROAD flow |
 | Trim logic routing violations | 0 | 0 | OpenROAD flow |
-| DC gain, stretch | at least 100 dB | 114.8 dB (tt) | extracted |
+| DC gain, stretch | at least 100 dB | 121.5 dB (tt) | extracted |
 | Input noise at 10 kHz, stretch | at most 40 nV/rtHz | 36.9 nV/rtHz (tt) | extracted |
-| Mean pre-trim offset of 30 samples, stretch | -0.2 to 0.2 mV | -0.006 mV (sf) to +0.104 mV (fs) | extracted |
-| Inner Miller loop crossover | at least 6 MHz | 11.2 MHz (sf), 10.2 MHz (sf_rc_high_hot) | schematic |
-| Inner Miller loop phase margin | at least 45 deg | 66.0 deg (ff) | schematic |
+| Mean pre-trim offset of 30 samples, stretch | -0.2 to 0.2 mV | -0.072 mV (sf) to +0.061 mV (fs) | extracted |
+| Inner Miller loop crossover | at least 6 MHz | 10.3 MHz (sf), 9.22 MHz (ff_rc_high_hot) | schematic |
+| Inner Miller loop phase margin | at least 45 deg | 51.6 deg (ff), 51.3 deg (ss_rc_low_cold) | schematic |
 | Residuals of +1.4, -1.4, -2.3, +2.4, -2.4, +2.6 and -2.6 steps not rounded to the nearest code | 0 | 0 (every corner) | extracted |
 | Trim steps that do not raise the offset | 0 | 0 (every process at 27 C, 1.8 V) | extracted |
-| Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.345 mV (tt) | extracted |
+| Largest trim step, 30 mismatch samples | at most 0.35 mV | 0.346 mV (tt) | extracted |
 | Trim range, 30 mismatch samples | at least 10 mV | 10.15 mV (tt) | extracted |
 
 The inner-loop, rounding, monotonicity and mismatch rows are the project's own. The inner loop is measured with Cc broken at n1, which the drawn core cannot offer, so those two rows stay on the schematic with estimated wire loads, and supply power is taken from the schematic as the specification sets it. The start-up bench first trims the buffer at 27 C and 1.8 V as production does, then ramps the supply at the corner and counts the time from the end of the ramp to the last exit from 1 mV of the input. The slowest start-up is at ss in the cold, where a start-up path charges the trim DAC's reference during the ramp (design notes). The unity-gain bandwidth and the phase margin are lowest at the crossings of the passives (`doc/crossings.rst`). `signoff/pending` lists each open item with its reason, and CI prints that list.
@@ -92,13 +92,13 @@ The core (first, second, fourth and third stages, the trim DAC and Cc) is drawn 
 |---|---|
 | Input pair | two rows, ABBAABBA over BAABBAAB, a dummy at each end, the tail below |
 | First-stage mirror | two rows of fingers in pairs, ABBAABBA over BAABBAAB, a dummy at each end, on the pair's axis |
-| Third stage | PMOS source in two groups of 15 fingers with M5b between them, NMOS sink in two groups of 15 with its diode between them |
+| Third stage | PMOS source in two groups of 32 fingers with M5b between them, NMOS sink in two groups of 16 with its diode between them |
 | Trim DAC | 53 rows of ten L=20 devices sharing their poly, the 16 reference stacks in the middle, units switched on alternately below and above them, two dummy rows at each edge |
 | Cc | one cap_mim_m3_1 beside the fourth stage, n1 on the top plate |
 
 The array's dummy rows share the units' gate, so their diffusions are tied to nunit and LVS drops them. A planted fault (`tests/faults/cc_plates_swapped.patch`) draws Cc with its plates swapped, and LVS catches it.
 
-The figures below come from `signoff run signoff/core.toml` in the same run of `.ci/run`.
+The figures below come from `signoff run signoff/core.toml` on the same commit.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -111,11 +111,11 @@ The follower row takes the operating point, because a transient from a supply ra
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that the sign-off command applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each must turn a passing item into a failing one. The figures in the table come from the faults check of the CI run on commit 2e5959f, where the three faults of the buffer took 154 s, and the run on commit 9aca29c caught them with the same figures.
+Each planted fault is a patch in `tests/faults/` that the sign-off command applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each must turn a passing item into a failing one. The figures in the table come from the faults check of `signoff run` on commit 73854dd, where the three faults of the buffer took 240 s.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `cc_half_size.patch` | Cc drawn at half its area, which moves the model's and the transistors' unity-gain frequency | row phase_margin (43.0 deg at ss) |
+| `cc_half_size.patch` | Cc drawn at half its area, which moves the model's and the transistors' unity-gain frequency | row phase_margin (35.4 deg at fs, 0.7 V) |
 | `half_step_reversed.patch` | the half-step cell steered to the same node as the code's sign | row trim_rounding (7 errors at every corner) |
 | `keep_wrong_sign.patch` | the search keeps a trial bit against the wrong sign | row logic_bench (520 failures of 520 searches, RTL) |
 | `cc_plates_swapped.patch` | Cc drawn with its plates swapped | LVS of the core |
@@ -124,25 +124,25 @@ Each planted fault is a patch in `tests/faults/` that the sign-off command appli
 
 A closed-loop operating point of the buffer cannot be found by Newton's method from the simulator's initial guess, because the pin and n2 sit behind stages whose transfer saturates within a few tens of millivolts, so such a point needs gmin stepping, about 5 s and 884 Newton iterations on the extraction at tt in an ngspice run with the sign-off's init file on commit fa49d96 (design notes, closed-loop operating points fell back to gmin stepping). The kit's HSPICE-compatible mode, which the sign-off command sets, starts every point of a DC sweep from that guess too. The operating-point benches (trim_offset, trim_dac, trim_rounding and the search bench's code sweep) are therefore command benches that run ngspice once each (`scripts/seeded_ops.tcl`). They hold the loop's nets and the DAC's reference with a nodeset whose values are parameters. The first point starts from a first guess, the buffer's operating point at tt in `benches/guess.inc`, from which it converges directly at every corner at 27 C and 1.8 V. Its solution then replaces the guess, and the nets that sit below the supply follow the supply when trim_offset sets 1.62 and 1.98 V. Trim decisions are read with a servo that holds the pin at the input, so that each decision is a closed loop too and reads the sign of the open loop's imbalance where the compare window starts. A held point takes 40 to 70 iterations, about 0.65 s of CPU on the extraction at tt, in ngspice runs with the sign-off's init file on commit 95466f5 (design notes, operating-point benches in one run). These benches set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, so that offsets and steps taken as differences of operating points resolve 0.2 uV. The design notes give the causes and the run times before and after (closed-loop operating points fell back to gmin stepping, operating-point benches in one run, bench run times).
 
-The table gives each bench's runs in the buffer's sign-off, its longest run and the sum of its runs, from the buffer's sign-off in the clean-clone CI run on commit 9aca29c, 26 December 2026 (`tclsh scripts/bench_times.tcl --markdown build/signoff/buffer/spec`). A run's time is the time between the first and the last file written in its folder. With eight runs on eight cores it is close to the run's CPU time. In that run the buffer's rows took 968 s and its planted faults 166 s on 8 cores, and the whole of `.ci/run` took 1269 s, against 1735 s, 472 s and 2345 s in the CI run on commit 0df16ba, when the bench runs added up to 226.7 minutes.
+The table gives each bench's runs in the buffer's sign-off, its longest run and the sum of its runs, from `signoff run signoff/buffer.toml` on commit 73854dd, 26 December 2026, on 8 cores (`tclsh scripts/bench_times.tcl --markdown build/signoff/buffer/spec`). A run's time is the time between the first and the last file written in its folder. With eight runs on eight cores it is close to the run's CPU time. In that run the buffer's rows took 2039 s and its planted faults 240 s. The loop bench runs three inputs, so it takes three closed-loop operating points and their gmin stepping where it took one (design notes, power and bandwidth at the low end of the input range). The machine of that run is slower than that of the earlier CI runs: on it the start-up bench of commit e7f9b54 took 592 CPU-seconds at tt, against a longest run of 358 s in the CI run on commit 9aca29c.
 
 | Bench | Runs | Longest run (s) | All runs (min) |
 |---|---|---|---|
-| trim_offset | 150 | 32 | 48.4 |
-| startup | 5 | 358 | 29.1 |
-| trim_dac | 35 | 38 | 18.0 |
-| loop | 35 | 19 | 8.8 |
-| trim_search | 2 | 175 | 5.7 |
-| follower | 5 | 79 | 5.0 |
-| step | 5 | 45 | 3.3 |
-| trim_rounding | 5 | 41 | 3.3 |
-| model | 1 | 85 | 1.4 |
-| flow | 1 | 61 | 1.0 |
-| inner_loop | 5 | 9 | 0.6 |
-| power | 1 | 20 | 0.3 |
-| noise | 1 | 8 | 0.1 |
+| trim_offset | 150 | 65 | 89.5 |
+| startup | 5 | 804 | 54.9 |
+| loop | 35 | 97 | 44.7 |
+| trim_dac | 35 | 73 | 31.4 |
+| follower | 5 | 137 | 9.8 |
+| trim_search | 2 | 301 | 9.8 |
+| step | 5 | 94 | 7.5 |
+| trim_rounding | 5 | 95 | 6.2 |
+| model | 1 | 155 | 2.6 |
+| flow | 1 | 86 | 1.4 |
+| inner_loop | 5 | 15 | 1.1 |
+| power | 1 | 46 | 0.8 |
+| noise | 1 | 13 | 0.2 |
 | logic | 1 | 1 | 0.0 |
-| all | | | 125.2 |
+| all | | | 259.8 |
 
 ## Use
 
@@ -161,7 +161,7 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 | `make datasheet-plots` | redraws the datasheet's curves in `doc/plots/` from the last `signoff run` of the buffer, installing gnuplot if it is missing |
 | `make crossings` | runs the loop, inner-loop, step, follower, start-up and rounding benches once at the corner crossings, outside CI (`doc/crossings.rst`) |
 
-`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 26 December 2026, on commit 9aca29c, took 1269 s (21 minutes). buffer came out SIGNOFF PASS, with its rows in 968 s and its three planted faults caught in 166 s, buffer_rc SIGNOFF PASS and core SIGNOFF OPEN on its area goal alone, and the own tests gave 110 passed, 0 failed. The whole sign-off of every configuration stays within 25 minutes on 8 cores and CI within 30. The figures under Results, Drawn core and Planted faults come from the run before it, on commit 2e5959f (1265 s), with the same circuits and layout; every row's values in the two runs are the same.
+`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 26 December 2026, on commit 9aca29c, took 1269 s (21 minutes). buffer came out SIGNOFF PASS, with its rows in 968 s and its three planted faults caught in 166 s, buffer_rc SIGNOFF PASS and core SIGNOFF OPEN on its area goal alone, and the own tests gave 110 passed, 0 failed.
 
 ## Documents
 
