@@ -221,7 +221,7 @@ Min, typ and max are taken over the five corners, typ being tt. The loop rows an
      - mV
      - extracted
      - A
-   * - Start-up after a 10 us or 1 ms supply ramp, to 1 mV
+   * - Start-up after a 10 us or 1 ms supply ramp, to 1 mV, code 0
      - 0.87
      - 3.72
      - 7.97
@@ -263,7 +263,7 @@ Start-up
 
 The start-up bench of run A ramps the supply in 10 us and in 1 ms at each corner, with the buffer at its trimmed code. The table gives the 10 us ramp, because the pin has settled by the end of the 1 ms ramp. The start-up time counts from the end of the ramp to the pin's last exit from 1 mV, and says nothing about the path. In the waveform of the 10 us ramp at ss, written out from a copy of the start-up deck on commit 15bbc5d (the earlier second stage), the pin stays near 0.8 V until about 2.7 us after the ramp, runs to the 1.62 V supply from about 3.5 to 5.4 us after it, and then settles. A load that must not see the supply on the pin during power-up must be held off for about 10 us after the ramp.
 
-The start-up row is met at the trimmed code only. At the full-scale codes (+31 and -31) it is missed, because the trim DAC's mirror settles 20 to 40 us after the bias: a three-code version of the bench gave 34.7 to 53.5 us after the 10 us ramp on the extraction of commit c6c3332 (trim DAC document, start-up). Three attempts on the DAC's start-up path shortened the full-scale times, the best to 5.1 to 12.8 us, but none kept the row at every corner (design notes, full-scale start-up).
+The start-up row is met at code 0, which the nominal corners trim to. It fails at other codes that parts trim to, for example -5 at tt and at ss, and at the full-scale codes. At the full-scale codes (+31 and -31) it is missed, because the trim DAC's mirror settles 20 to 40 us after the bias: a three-code version of the bench gave 34.7 to 53.5 us after the 10 us ramp on the extraction of commit c6c3332 (trim DAC document, start-up). Three attempts on the DAC's start-up path shortened the full-scale times, the best to 5.1 to 12.8 us, but none kept the row at every corner (design notes, full-scale start-up).
 
 Main curves
 -----------

@@ -718,3 +718,6 @@ Power and bandwidth at the low end of the input range
         - 38.43, 38.44, 34.70, 34.94 us
 
    The loop bench now takes three operating points of the closed loop where it took one, each by gmin stepping, and its run at tt (``signoff sim signoff/buffer.toml loop --corner tt --samples 0 -j 1``, with extraction) took 74 CPU-seconds on 73854dd against 37 s for the one-input deck on e7f9b54, on a machine loaded with five other runs. A first guess held by a nodeset converged directly at tt and at the hot corners, but not at -40 C, where the mismatch run lies, so it was not kept.
+
+Start-up at trimmed codes away from 0
+   The datasheet, the README, the trim DAC document and the pending list said that the start-up row is met at the trimmed code. The sign-off's start-up bench trims each corner's nominal part, which finds code 0, and at code 0 no unit reaches n1 or the mirror's diode node, so the bench cannot see the DAC's start-up path. Parts with mismatch trim to other codes, from -4 to +6 among the 30 samples at ss in the sign-off run on commit 73854dd. The one-buffer copy of the start-up deck of the note above (10 us ramp, judged until 150 us) at code -5 gave 18.23 us at tt and 10.18 us at ss on commit 2478fed, against 10 us. The cause is the full-scale codes' own: until the DAC's start latch clears, its holder drives nunit above its final value and the units carry too much current. The documents now say that the row is met at code 0 and fails at other trimmed codes, and the item stays in ``signoff/pending``.

@@ -128,7 +128,7 @@ The revision that follows the drawn core (sign-off time, margins, a power-down w
      - Fix
      - Covered by
    * - P3
-     - The start-up path leaves nunit 10 to 140 mV under its final value at the end of a 10 us ramp. That is harmless at the trimmed code of the nominal sample, near -2, but at +31 and -31 it needs 20 to 56 us to come within 1 mV.
+     - The start-up path leaves nunit 10 to 140 mV under its final value at the end of a 10 us ramp. That is harmless at code 0, which the nominal sample trims to, but at +31 and -31 it needs 20 to 56 us to come within 1 mV.
      - serious
      - Not fixed. Three attempts on the DAC's start-up path were made: a holder that stops near the final value, a sense pair drawn as one stack, and that stack with the ramp follower kept. The last brought the full-scale codes to 5.1 to 12.8 us on the extraction with 9.59 us at the trimmed code at fs, but still missed at ss, sf and fs, so none was adopted (design notes, start-up at the full-scale codes).
      - A three-code version of the start-up bench on the extraction of commit c6c3332, which gave 34.7 to 37.3 us at +31 and -31 at tt, ss, ff and fs and 53.5 us at sf against 10 us (trim DAC, start-up). The sign-off's start-up bench runs the trimmed code, and item startup_full_scale of ``signoff/pending`` holds the miss.
@@ -137,3 +137,8 @@ The revision that follows the drawn core (sign-off time, margins, a power-down w
      - serious
      - Every closed-loop operating point needed gmin stepping from the initial guess. The operating-point benches now run once each: their first point starts from a first guess, later points from its solution held at parameters that follow the supply, and trim decisions are read with a servo that holds the pin at the input (design notes, closed-loop operating points, and operating-point benches in one run). The transient benches hold their time step to what the waveform needs, and the follower ramps one buffer for each input (design notes, bench run times).
      - The table of each bench's run time in the README, from the CI run's own folders, and the CI time recorded there.
+   * - P6
+     - Parts trimmed to codes away from 0 start slowly too: code -5 took 18.2 us at tt.
+     - serious
+     - Not fixed. Documents say the row holds at code 0 only (design notes).
+     - Item startup_full_scale in ``signoff/pending``.

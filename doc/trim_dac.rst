@@ -112,7 +112,7 @@ After a supply ramp the trimmed code takes effect only once nunit, the gate line
 
 Once the latch has cleared, no device of the path carries current. In ``signoff run signoff/buffer.toml`` on commit 73854dd, the pin came within 1 mV of the input 7.97 us after a 10 us ramp at ss, 6.08 us at fs, 3.72 us at tt, 2.97 us at sf and 0.87 us at ff, against the 10 us limit. The design notes give the attempts that led to it.
 
-At the full-scale codes the path is too slow, and the start-up row is not met there. A version of the start-up bench ran the code that the trim rule finds, +31 and -31, each after a 10 us and a 1 ms ramp. The sign-off's start-up bench runs the trimmed code alone, and the full-scale times stand in ``signoff/pending`` (design notes, start-up bench for three codes). For +31 and -31 the band is centred on the pin's own settled value, since such a code moves the pin about 10 mV off the input. The table gives the times after the 10 us ramp on the extraction, from ``signoff sim signoff/buffer.toml startup --corner tt,ss,ff,fs -j 2`` with that version of the bench on the core of commit c6c3332. At sf the 10 us ramps were run from the command's deck with the 1 ms ramps taken out, because each 1 ms ramp takes 15 to 18 minutes there. The pin was within the band by the end of every 1 ms ramp that was run (0 us, all codes at tt, ss, ff and fs, the trimmed code at sf).
+At codes away from 0, such as -5, and at the full-scale codes the path is too slow, and the start-up row is not met there. A version of the start-up bench ran the code that the trim rule finds, +31 and -31, each after a 10 us and a 1 ms ramp. The sign-off's start-up bench runs the trimmed code alone, and the full-scale times stand in ``signoff/pending`` (design notes, start-up bench for three codes). For +31 and -31 the band is centred on the pin's own settled value, since such a code moves the pin about 10 mV off the input. The table gives the times after the 10 us ramp on the extraction, from ``signoff sim signoff/buffer.toml startup --corner tt,ss,ff,fs -j 2`` with that version of the bench on the core of commit c6c3332. At sf the 10 us ramps were run from the command's deck with the 1 ms ramps taken out, because each 1 ms ramp takes 15 to 18 minutes there. The pin was within the band by the end of every 1 ms ramp that was run (0 us, all codes at tt, ss, ff and fs, the trimmed code at sf).
 
 .. list-table::
    :header-rows: 1

@@ -65,7 +65,7 @@ The figures below come from `signoff run` on each configuration in `signoff/`, o
 | Co-simulated search against the best code | at most 1 LSB | 0 LSB (tt, ss) | extracted and RTL |
 | Supply power at tt | at most 1.0 mW | 0.992 mW (0.7 V) | schematic |
 | Follower error after power-up, untrimmed | at most 3 mV | 0.191 mV (fs) | extracted |
-| Start-up after 10 us and 1 ms supply ramps | at most 10 us | 7.97 us (ss), 6.08 us (fs), 3.72 us (tt) | extracted |
+| Start-up after 10 us and 1 ms supply ramps, at code 0 | at most 10 us | 7.97 us (ss), 6.08 us (fs), 3.72 us (tt) | extracted |
 | Trim logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
 | Model against transistors, unity-gain bandwidth at tt | at most 10% | 2.99% (2.95 against 3.04 MHz); phase margin 67.8 against 60.8 deg | model and extracted |
 | Trim logic setup and hold slack, slow and fast, 5% derate | at least 0 ns | 7997 ns and 0.105 ns | OpenROAD flow |
