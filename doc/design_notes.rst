@@ -677,7 +677,7 @@ Full-scale start-up, attempt 3: ramp follower kept beside the stacked sense pair
 Power and bandwidth at the low end of the input range
    The power and loop benches ran the input at 0.9 V only, while the specification's rows hold over the whole input range. Run at 0.7, 0.9 and 1.1 V on commit 85bd639, the power at tt was 1.0045, 0.983 and 0.956 mW against at most 1.0 mW, and on the extraction the unity-gain frequency at ff_rc_high_hot was 1.98, 2.02 and 2.04 MHz against at least 2 MHz. The third stage's source (pfet_01v8_lvt, L=0.5) drew more current as the pin fell, because its drain moved away from its diode's: on the schematic at tt it carried 463.5, 451.9 and 437.1 uA at the three inputs. The first stage's gm at ff_rc_high_hot fell 1.6% from 0.9 to 0.7 V, 0.7% from the tail's output resistance and 0.9% from the pair's slope factor, which grows as the pair's source falls. The phase margin at sf_rc_low_cold (50.3 degrees) left no room to buy bandwidth with Cc or the tail alone: on the schematic with the estimated wire loads each percent of unity-gain frequency cost about 0.19 degrees there, and each percent of power taken from the third or fourth stage cost as much.
 
-   The third stage's source, M5a, M5b and the copy device are now L=1 with W doubled, drawn as 7 um fingers (64 in the source, two in each of the others). The source then carries 473.6, 472.9 and 470.3 uA at the three inputs, and its higher gm for its current lifts the unity-gain frequency by about 3%. The fourth-stage tail is W=44 in place of 40, which buys back the margin that the slower drive nodes cost. On the schematic, L=0.8 kept about 4 degrees more of inner-loop margin but gave only 2% of bandwidth, and L=1.2 with a tail of W=45 gave less margin at sf_rc_low_cold for more power. The tail's fingers (11 um) are taller than those beside it, so its guard ring now stands 0.8 um from theirs, which cleared licon.2. The core's area is unchanged. With a 1.1 V input the pin rose above the ramping supply and the power bench's time step collapsed near 0.77 V of supply, so the power bench takes 1 fF on every node, which moved the power at 0.7 and 0.9 V by under 1 nW.
+   The third stage's source, M5a, M5b and the copy device are now L=1 with W doubled, drawn as 7 um fingers (64 in the source, two in each of the others). The source then carries 473.6, 472.9 and 470.3 uA at the three inputs, and its higher gm for its current lifts the unity-gain frequency by about 3%. The fourth-stage tail is W=44 in place of 40, which buys back the margin that the slower drive nodes cost. On the schematic, L=0.8 kept about 4 degrees more of inner-loop margin but gave only 2% of bandwidth, and L=1.2 with a tail of W=45 gave less margin at sf_rc_low_cold for more power. The doubled devices were first drawn as 14 um fingers, which made the PMOS row 7 um taller so that it ran into the first-stage mirror and Magic reported 198 problems when it wrote the GDS; 7 um fingers keep the row's height and widen it into the free space to its right. The model bench first read the transistors' loop at the first input that the loop bench printed, 0.7 V, while the model's blocks are measured at 0.9 V, so both of its loops now run at 0.9 V alone. The tail's fingers (11 um) are taller than those beside it, so its guard ring now stands 0.8 um from theirs, which cleared licon.2. The core's area is unchanged. With a 1.1 V input the pin rose above the ramping supply and the power bench's time step collapsed near 0.77 V of supply, so the power bench takes 1 fF on every node, which moved the power at 0.7 and 0.9 V by under 1 nW.
 
    Each figure below is the worst of the three inputs, from ``signoff sim`` on the extraction of the two commits (power on the schematic, as its row sets). ss_rc_low_cold, a crossing that CI did not hold, became the lowest phase margin at 0.7 V, and ``signoff/buffer_rc.toml`` now holds it. The start-up at the full-scale codes comes from a one-buffer copy of the start-up deck at +31 and -31 with a 10 us ramp, judged until 150 us.
 
