@@ -4,7 +4,7 @@ reach-buffer datasheet
 Trimmed unity-gain output buffer for SKY130
 -------------------------------------------
 
-reach-buffer is a hard macro that drives the voltage of an on-chip DAC onto a pin loaded with up to 100 pF. It works from a supply of 1.62 to 1.98 V and from -40 to 85 C. Its offset is trimmed once in production by a 6-bit signed current DAC, and after trim it stays within ±1.5 mV over temperature and supply.
+reach-buffer is a hard macro that drives the voltage of an on-chip DAC onto a pin loaded with 100 pF. It works from a supply of 1.62 to 1.98 V and from -40 to 85 C. Its offset is trimmed once in production by a 6-bit signed current DAC, and after trim it stays within ±1.5 mV over temperature and supply.
 
 The amplifier has four gain stages and one compensation capacitor. A fully differential fourth stage takes the first stage's output (n1) and the slow second stage's inverted copy of it (n2), and its two outputs drive a push-pull third stage at the pin. Cc, a single cap_mim_m3_1 of about 0.9 pF from the pin to n1, therefore sits inside two Miller loops. The outer loop passes the second stage and sets the DC gain, and the inner loop bypasses it and carries the loop at high frequency. This keeps 55.7 degrees of phase margin with 100 pF at ss, 1.62 V and -40 C over the whole input range (extracted, run A), where a two-stage Miller buffer needs a large capacitor and loses gain and margin.
 
@@ -40,7 +40,7 @@ Pins
      - DAC voltage, 0.7 to 1.1 V
    * - out
      - output
-     - pin, up to 100 pF
+     - pin, 100 pF
    * - trim[5:0]
      - input
      - trim code, sign and magnitude: trim[5] high for negative codes, trim[4:0] the magnitude (trim5 to trim0 in SPICE)
@@ -74,13 +74,15 @@ Operating conditions
      - 1.1
      - V
    * - Load capacitance
-     -
+     - 100
      - 100
      - pF
    * - Source resistance of the DAC
      -
      - 10
      - kohm
+
+With a light load on the pin, such as 1 pF at tt, the follower oscillates.
 
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf (1.62 V, 85 C) and fs (1.62 V, -40 C). Mismatch runs use 30 samples with fixed seeds.
 

@@ -20,7 +20,7 @@ The amplifier has four gain stages and a single compensation capacitor. A fully 
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | in | input | DAC voltage, 0.7 to 1.1 V |
-| out | output | pin, up to 100 pF |
+| out | output | pin, 100 pF |
 | trim[5:0] | input | trim code, sign and magnitude (trim5 to trim0 in SPICE) |
 | trim_mode | input | high opens the loop for the trim search |
 | decision | output | high when the pin rose during a compare window |
