@@ -124,25 +124,25 @@ Each planted fault is a patch in `tests/faults/` that the sign-off command appli
 
 A closed-loop operating point of the buffer cannot be found by Newton's method from the simulator's initial guess, because the pin and n2 sit behind stages whose transfer saturates within a few tens of millivolts, so such a point needs gmin stepping, about 5 s and 884 Newton iterations on the extraction at tt in an ngspice run with the sign-off's init file on commit fa49d96 (design notes, closed-loop operating points fell back to gmin stepping). The kit's HSPICE-compatible mode, which the sign-off command sets, starts every point of a DC sweep from that guess too. The operating-point benches (trim_offset, trim_dac, trim_rounding and the search bench's code sweep) are therefore command benches that run ngspice once each (`scripts/seeded_ops.tcl`). They hold the loop's nets and the DAC's reference with a nodeset whose values are parameters. The first point starts from a first guess, the buffer's operating point at tt in `benches/guess.inc`, from which it converges directly at every corner at 27 C and 1.8 V. Its solution then replaces the guess, and the nets that sit below the supply follow the supply when trim_offset sets 1.62 and 1.98 V. Trim decisions are read with a servo that holds the pin at the input, so that each decision is a closed loop too and reads the sign of the open loop's imbalance where the compare window starts. A held point takes 40 to 70 iterations, about 0.65 s of CPU on the extraction at tt, in ngspice runs with the sign-off's init file on commit 95466f5 (design notes, operating-point benches in one run). These benches set reltol to 1e-6, vntol to 1 nV and abstol to 1 fA, so that offsets and steps taken as differences of operating points resolve 0.2 uV. The design notes give the causes and the run times before and after (closed-loop operating points fell back to gmin stepping, operating-point benches in one run, bench run times).
 
-The table gives each bench's runs in the buffer's sign-off, its longest run and the sum of its runs, from the buffer's sign-off in the clean-clone CI run on commit 9d22255, 26 December 2026 (`tclsh scripts/bench_times.tcl --markdown build/signoff/buffer/spec`). A run's time is the time between the first and the last file written in its folder. With eight runs on eight cores it is close to the run's CPU time. In that run the buffer's rows took 1981 s and its planted faults 232 s, and every row's values were those of the runs on commits 73854dd and 8649eee under Results. The loop bench runs three inputs, so it takes three closed-loop operating points and their gmin stepping where it took one: a run at tt took 74 CPU-seconds against 37 s with one input (design notes, power and bandwidth at the low end of the input range). The machine of that run is slower than that of the earlier CI runs: on it the start-up bench of commit e7f9b54 took 592 CPU-seconds at tt, against a longest run of 358 s in the CI run on commit 9aca29c, when the bench runs added up to 125.2 minutes.
+The table gives each bench's runs in the buffer's sign-off, its longest run and the sum of its runs, from the buffer's sign-off in the clean-clone CI run on commit 1cc0b46, 26 December 2026 (`tclsh scripts/bench_times.tcl --markdown build/signoff/buffer/spec`). A run's time is the time between the first and the last file written in its folder. With eight runs on eight cores it is close to the run's CPU time. In that run the buffer's rows took 1173 s and its planted faults 172 s, and every row's values were those of the runs on commits 73854dd and 8649eee under Results. The loop bench runs three inputs, so it takes three closed-loop operating points and their gmin stepping where it took one: a run at tt took 74 CPU-seconds against 37 s with one input on a slower machine (design notes, power and bandwidth at the low end of the input range). The time depends on the machine: in the clean-clone CI run on commit 9d22255, with the same benches, the bench runs added up to 254.1 minutes and the start-up bench's longest run took 880 s, against 151.5 minutes and 458 s here.
 
 | Bench | Runs | Longest run (s) | All runs (min) |
 |---|---|---|---|
-| trim_offset | 150 | 63 | 83.5 |
-| startup | 5 | 880 | 62.6 |
-| loop | 35 | 80 | 35.6 |
-| trim_dac | 35 | 70 | 31.5 |
-| trim_search | 2 | 354 | 11.7 |
-| follower | 5 | 137 | 10.0 |
-| trim_rounding | 5 | 97 | 6.8 |
-| step | 5 | 73 | 5.5 |
-| model | 1 | 179 | 3.0 |
-| flow | 1 | 89 | 1.5 |
-| inner_loop | 5 | 20 | 1.3 |
-| power | 1 | 47 | 0.8 |
-| noise | 1 | 16 | 0.3 |
+| trim_offset | 150 | 48 | 54.8 |
+| startup | 5 | 458 | 32.2 |
+| loop | 35 | 49 | 24.0 |
+| trim_dac | 35 | 35 | 17.9 |
+| trim_search | 2 | 187 | 5.9 |
+| follower | 5 | 73 | 5.1 |
+| step | 5 | 53 | 4.1 |
+| trim_rounding | 5 | 51 | 3.7 |
+| model | 1 | 94 | 1.6 |
+| flow | 1 | 66 | 1.1 |
+| inner_loop | 5 | 9 | 0.7 |
+| power | 1 | 19 | 0.3 |
+| noise | 1 | 8 | 0.1 |
 | logic | 1 | 1 | 0.0 |
-| all | | | 254.1 |
+| all | | | 151.5 |
 
 ## Use
 
@@ -161,7 +161,7 @@ You need the sign-off command `signoff`, which is installed on the machine and w
 | `make datasheet-plots` | redraws the datasheet's curves in `doc/plots/` from the last `signoff run` of the buffer, installing gnuplot if it is missing |
 | `make crossings` | runs the loop, inner-loop, step, follower, start-up and rounding benches once at the corner crossings, outside CI (`doc/crossings.rst`) |
 
-`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 26 December 2026, on commit 9d22255, took 2425 s (40 minutes), over the 30 minutes that CI aims at, which `signoff/pending` lists. buffer came out SIGNOFF PASS, with its rows in 1981 s and its three planted faults caught in 232 s, buffer_rc SIGNOFF PASS and core SIGNOFF OPEN on its area goal alone, and the own tests gave 113 passed, 0 failed. The run before it, on commit 9aca29c on a faster machine, took 1269 s.
+`.ci/run` installs the Debian packages that the flow uses and calls `make test`. Its last run, in a clean clone on 8 cores with an empty HOME on 26 December 2026, on commit 1cc0b46, took 1496 s (25 minutes), within the 30 minutes that CI aims at. buffer came out SIGNOFF PASS, with its rows in 1173 s and its three planted faults caught in 172 s, buffer_rc SIGNOFF PASS and core SIGNOFF OPEN on its area goal alone, and the own tests gave 113 passed, 0 failed. The run before it, on commit 9d22255 with the same benches on a slower machine, took 2425 s (40 minutes), over the aim, so the aim holds on a machine as fast as that of the last run.
 
 ## Documents
 
