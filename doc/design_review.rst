@@ -108,7 +108,7 @@ The plan of the buffer was reviewed by working concrete cases through it, and th
      - Third stage and its loads at L=1, fourth-stage tail W=44 (design notes).
      - Power and loop benches at 0.7, 0.9 and 1.1 V.
    * - 20
-     - With 1 pF on the pin in place of 100 pF the follower oscillates near 160 MHz at tt.
+     - With 1 pF on the pin in place of 100 pF, the follower oscillates at tt.
      - serious
      - The datasheet requires 100 pF on the pin.
      - None: every bench loads the pin with 100 pF.
